@@ -1,0 +1,10 @@
+* narrowbias: 1 uA, two-output, temperature-flat current reference with enable kick (top level).
+* Only wires the leaf blocks; every device is in them.
+* Ports: VDD VSS EN TRIM0..TRIM3 (1.8 V CMOS; default code 8 = TRIM3 high) IOUTA IOUTB (1 uA sinks).
+.subckt narrowbias VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUTA IOUTB
+XPG   VDD VSS EN VDDI ENI ENIB nb_pgate
+XREF  VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 nb_ref2t
+XKICK VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL nb_kick
+XVI   VDDI VSS VREF VBP IIN nb_vtoi
+XMIR  VDDI VSS IIN IOUTA IOUTB VBP ISNS ENIB nb_mirror
+.ends narrowbias

@@ -1,0 +1,201 @@
+* nb_kick: the enable kick. An always-on replica 2T (on VDD, twice the main 2T's width, the same
+* unit devices and the same trim code) keeps VREP settled through power-down. From EN rising until
+* release, a unity-gain follower drives VREF to VREP through a switch, and a start current pulls
+* on VBP so the self-biased V-to-I loop cannot rest at zero. Release to run needs all of:
+*   T1    : a minimum kick time (about 8 us) has passed, blanking the VDDI edge;
+*   ISOK  : the loop current on ISNS is above half its nominal value;
+*   DONE or T2 : the follower's output current is inside a small window (VREF has reached VREP),
+*           or the long timer T2 (about 45 us) has run out.
+* The start current stays on until release, and release never comes without ISOK, so the loop is
+* running when the kick lets go. An SR latch on VDD holds REL; only EN low (ENIB) resets it.
+* In run the follower, comparators, timers and start current have no bias: leakage only.
+* Junction geometry: one finger, 0.29 um of diffusion each side: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+.subckt nb_kick VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL
+*
+* ---- replica 2T on VDD: 2 x the main 2T, unit for unit ------------------------------------------
+* Two M2 copies (24/3 lvt each) and 32 M1 units (1.5/4 each), two per main unit, in the main
+* array's groups (2 always on, then 2, 4, 8, 16) with the same gate switches on the same TRIM pins,
+* their TRIMB inverters on VDD.
+XR2A VREP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XR2B VREP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRU0  VSS VSS VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU1  VSS VSS VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU2  VSS RG1 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU3  VSS RG1 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU4  VSS RG2 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU5  VSS RG2 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU6  VSS RG2 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU7  VSS RG2 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU8  VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU9  VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU10 VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU11 VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU12 VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU13 VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU14 VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU15 VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU16 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU17 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU18 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU19 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU20 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU21 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU22 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU23 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU24 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU25 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU26 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU27 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU28 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU29 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU30 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRU31 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRSN0A RG1 TRIM0 RSN0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSN0B RSN0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSR0A RG1 RTB0 RSR0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSR0B RSR0 RTB0 VREP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSN1A RG2 TRIM1 RSN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSN1B RSN1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSR1A RG2 RTB1 RSR1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSR1B RSR1 RTB1 VREP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSN2A RG4 TRIM2 RSN2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSN2B RSN2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSR2A RG4 RTB2 RSR2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSR2B RSR2 RTB2 VREP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSN3A RG8 TRIM3 RSN3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSN3B RSN3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSR3A RG8 RTB3 RSR3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSR3B RSR3 RTB3 VREP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTI0N RTB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTI0P RTB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRTI1N RTB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTI1P RTB1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRTI2N RTB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTI2P RTB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRTI3N RTB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTI3P RTB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Replica array n-well (on VREP) to substrate, estimated 600 um2 and 110 um of perimeter.
+XRDNW VSS VREP sky130_fd_pr__model__parasitic__diode_pd2nw area=600 perim=110
+* VREP capacitor, MIM 4 pF (45 x 45 um): holds VREP against the follower input's charge at enable
+* and release (about 1.5 fC, 0.4 mV here, where the replica's own 0.4 pF would move 3.5 mV).
+XCREP VREP VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* Estimated wire load on VREP: 20 fF (kit poly-over-field-oxide parasitic, 0.106 fF/um2).
+XCW1 VREP VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=189
+*
+* ---- release latch on VDD: NOR SR latch, REL = NOR(RELB, ENIB), RELB = NOR(REL, SET) ------------
+* L = 0.5 um for leakage, since it stays powered in power-down. Skew: a gate capacitor holds REL
+* to VSS and one holds RELB to VDD, so that at power-up with EN high the latch starts in kick.
+XLA1 REL_X RELB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLA2 REL ENIB REL_X VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLA3 REL RELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLA4 REL ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLB1 RELB_X REL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLB2 RELB SET RELB_X VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLB3 RELB REL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLB4 RELB SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLCA VSS REL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLCB VDD RELB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*
+* ---- kick enable on VDDI: KICKB = NAND(ENI, RELB), KICK = NOT KICKB -------------------------------
+XK1 KICKB ENI VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XK2 KICKB RELB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XK3 KICKB ENI K_X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK4 K_X RELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK5 KICK KICKB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XK6 KICK KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*
+* ---- kick bias: about 4 uA through a res_high_po string while KICK is high --------------------------
+* I = (VDDI - VGS(KN)) / 305 kOhm. Crude (VDD and corners move it by +-40%), which the start current,
+* the follower's bias and the comparator thresholds tolerate: every threshold is a ratio to it.
+XBS KR KICKB VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRK1 KR KR1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRK2 KR1 KR2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRK3 KR2 KR3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRK4 KR3 KR4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRK5 KR4 KR5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRK6 KR5 KN VSS sky130_fd_pr__res_high_po w=0.35 l=50
+* Ratios use identical unit devices (nfet 1/2, pfet 1/2), so no ratio spans two model bins.
+* KN: 4 nfet units.
+XKN1 KN KN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKNC KN KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* KP: one nfet unit (a quarter of the bias, about 0.8 uA) into a pfet diode of 4 units, so one
+* pfet unit of KP carries about 0.2 uA.
+XKPN KP KN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP KP KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKPC KP KICK VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Start current: 2 nfet units, half the bias, about 1.6 uA pulled from VBP until release [L3].
+XST VBP KN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*
+* ---- follower: five-transistor unity-gain buffer, VREP in, output and sense switched onto VREF --------
+* Input pair lvt 4/2 with wells on VDD, not VDDI, so the well does not swing at enable and the
+* gate-to-well charge of the VREP input stays put (VREP is a picoampere node).
+* Sense and output reach VREF through separate switches (SB and BO), opened at release, so the
+* buffer's bias can collapse afterwards without moving VREF through its gate capacitance.
+* Tail: 5 pfet units, about 1 uA.
+XFT FTAIL KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFA FA VREP FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFB BO SB FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet loads 1/8: long, for a systematic offset well under 1 mV (the output sits near 0.5 V, the
+* diode near 0.65 V).
+XFLA FA FA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFLB BO FA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Switches: 0.42/0.5, small for little charge into VREF at release, L = 0.5 for their off current.
+XSO BO KICK VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSS SB KICK VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Output-current window: the buffer sources Ib - Ia = Itail - 2 Ia into VREF. Copies of Ia are
+* held against 0.4 and 0.6 of the tail (2 and 3 pfet units against the tail's 5): DONE while 0.4 < Ia/Itail < 0.6,
+* that is while the output current is within +-0.2 uA.
+* FDET is high while Ia < 0.4 Itail (still charging); FDET2 is high while Ia < 0.6 Itail.
+XFD1N FDET FA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFD1P FDET KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFD2N FDET2 FA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFD2P FDET2 KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFI1 FDETB FDET VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFI2 FDETB FDET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*
+* ---- loop-current check: ISNS sinks half the loop current (nb_mirror, 0.5 uA nominal); one pfet
+* unit of KP (about 0.2 uA) sources into it: ISNS falls once the loop carries about 40% of nominal.
+XIS ISNS KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XII1 ISOK ISNS VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XII2 ISOK ISNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*
+* ---- timers: pfet copies of KP charge nfet gate capacitors; emptied by ENIB in power-down and by
+* KICKB in run, so that no timer node rests at an inverter's threshold (crowbar current) after release.
+* T1: one pfet unit (about 0.2 uA) through a second in series (about 0.1 uA) into a 0.88 pF MIM
+* capacitor: about 8 us to the inverter's threshold.
+* T2: four units in series (about 0.05 uA) into a 2.45 pF MIM capacitor: about 45 us.
+XT1I C1N KP T1S VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1J T1S KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1C C1N VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XT1Q C1N KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1R C1N ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1A T1B C1N VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1B T1B C1N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1D T1 T1B VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT1E T1 T1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2I C2N KP T2S1 VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2J T2S1 KP T2S2 VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2K T2S2 KP T2S3 VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2L T2S3 KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2C C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XT2Q C2N KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2R C2N ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2A T2B C2N VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT2B T2B C2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2D T2 T2B VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT2E T2 T2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*
+* ---- release condition: SETB = NOT(T1 . ISOK . (FDETB . FDET2 + T2)), one complex gate; SET to the latch
+XG1 SETB T1 G_X1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG2 G_X1 ISOK G_X2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG3 G_X2 FDETB G_X3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG4 G_X3 FDET2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG5 G_X2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG6 SETB T1 VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XG7 SETB ISOK VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XG8 G_Y1 FDETB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XG9 G_Y1 FDET2 VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XG10 SETB T2 G_Y1 VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XG11 SET SETB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XG12 SET SETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends nb_kick

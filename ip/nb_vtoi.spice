@@ -1,0 +1,41 @@
+* nb_vtoi: V-to-I converter. A five-transistor OTA with pfet_01v8_lvt inputs forces VR = VREF;
+* Mp (pfet_01v8) sources I = VREF / R into a res_high_po string; Mc, Mp's twin, copies I to IIN.
+* The OTA's tail is a copy of VBP, the mirror's bias leg, so the loop is self-biased: the kick's
+* start current into VBP brings it out of the zero-current state.
+* Polarity: VR drives the diode side of the nfet load, VREF the output side, so a rise of VR lifts
+* OG (Mp's gate) and cuts Mp's current: negative feedback.
+* Junction geometry: one finger, 0.29 um of diffusion each side: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+.subckt nb_vtoi VDDI VSS VREF VBP IIN
+* Tail: 1/8, the twin of the VBP diode in nb_mirror: 0.25 uA; long L for output resistance.
+XMT TAIL VBP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Input pair: lvt, wells on VDDI (body effect lifts the tail and the top of OG's range [O3]);
+* 4/4 = 16 um2 each for offset, weak inversion for gm/I near 25 /V.
+XMA NA VR   TAIL VDDI sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB OG VREF TAIL VDDI sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet load: 2/8, long for gain (A0 >= 54 dB [B3]); OG can fall to about 0.1 V, below the 0.25 V
+* that Mp's gate needs at ss, 0 C, 1.6 V.
+XML1 NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML2 OG NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mp and Mc: 7/8 = 56 um2 each at 1 uA, Vov near 0.2 V: 1.2% current sigma [B5], and OG near
+* 0.6 V at tt, inside the OTA's range at both supply ends [O3].
+XMP VR  OG VDDI VDDI sky130_fd_pr__pfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMC IIN OG VDDI VDDI sky130_fd_pr__pfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* R: ten res_high_po segments of 0.35 x 50 um, 509 kOhm at 27 C: 1.0 uA from VREF = 0.515 V at tt.
+XR1 VR  R1  VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XR2 R1  R2  VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XR3 R2  R3  VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XR4 R3  R4  VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XR5 R4  R5  VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XR6 R5  R6  VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XR7 R6  R7  VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XR8 R7  R8  VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XR9 R8  R9  VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XR10 R9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+* Compensation: Miller capacitor from OG to VR with a nulling resistor RZ, splitting the OTA
+* output pole from the pole at VR.
+XCC OG CZ sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRZ CZ VR VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* Estimated wire load on OG and VR: 10 fF each (kit poly-over-field-oxide parasitic, 0.106 fF/um2).
+XCW1 OG VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=94
+XCW2 VR VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=94
+.ends nb_vtoi
