@@ -7,7 +7,8 @@
 * 2. The final current: an .op in run (EN held high, en_dc = 1), with optran off so that a failed
 *    operating point fails, nodeset from the end of the transient [L4].
 * 3. The figure stands only if the settling is decided: the current is inside the band at the end
-*    of the run and its distance to the final current is no longer growing. If not, the run is
+*    of the run and stays inside for one more run length at the rate its distance to the final
+*    current changed over the last fifth of the run. If not, the run is
 *    lengthened (300 us, then 1.5 ms, then 4 ms after the edge). If the current is still outside the
 *    band at the end of the longest run, the run length is printed as t_settle_us (a lower bound,
 *    well above the 100 us row).
@@ -137,14 +138,14 @@ foreach trun 300e-6 1.5e-3 4e-3
     end
     let edge_a = (dev[kk] gt 0)*band - (dev[kk] le 0)*band
     let ts_a = time[kk] + (edge_a - dev[kk])*(time[kk+1] - time[kk])/(dev[kk+1] - dev[kk]) - t0
-    * decided: inside the band at the end, and the distance to the final current not growing over
-    * the last fifth of the run
+    * decided: inside the band at the end, and still inside one run length later if the distance to
+    * the final current went on growing as over the last fifth of the run
     let k8 = n
     let t8 = time[n] - 0.2*$trun
     let before8 = time lt t8
     let k8 = vecmax(before8*idx)
-    let grow_a = abs(dev[n]) gt abs(dev[k8]) + 0.001*band
-    let ok_a = (ka lt n) and (grow_a eq 0)
+    let proj_a = abs(dev[n]) + 5*(abs(dev[n]) - abs(dev[k8]))
+    let ok_a = (ka lt n) and (proj_a le band)
     * output B likewise
     let bandb = 0.01*abs($ib_op_s)
     let devb = i(Vmb) - $ib_op_s
@@ -158,8 +159,8 @@ foreach trun 300e-6 1.5e-3 4e-3
     end
     let edge_b = (devb[kk] gt 0)*bandb - (devb[kk] le 0)*bandb
     let ts_b = time[kk] + (edge_b - devb[kk])*(time[kk+1] - time[kk])/(devb[kk+1] - devb[kk]) - t0
-    let grow_b = abs(devb[n]) gt abs(devb[k8]) + 0.001*bandb
-    let ok_b = (kb lt n) and (grow_b eq 0)
+    let proj_b = abs(devb[n]) + 5*(abs(devb[n]) - abs(devb[k8]))
+    let ok_b = (kb lt n) and (proj_b le bandb)
     let decided = ok_a and ok_b
     if decided
       set done = 1

@@ -8,7 +8,9 @@
 *           or the long timer T2 (about 45 us) has run out.
 * The start current stays on until release, and release never comes without ISOK, so the loop is
 * running when the kick lets go. An SR latch on VDD holds REL; only EN low (ENIB) resets it.
-* In run the follower, comparators, timers and start current have no bias: leakage only.
+* In run the follower, comparators and start current have no bias: leakage only. The timer nodes are
+* held at VDDI in run, so SET stays asserted while EN is high and in run: with EN high and the loop
+* running, run is the latch's only DC state (no metastable .op solution; the latch ignores SET in run).
 * Junction geometry: one finger, 0.29 um of diffusion each side: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 .subckt nb_kick VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL
 *
@@ -127,18 +129,26 @@ XKPC KP KICK VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 XST VBP KN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * ---- follower: five-transistor unity-gain buffer, VREP in, output and sense switched onto VREF --------
-* Input pair lvt 4/2 with wells on VDD, not VDDI, so the well does not swing at enable and the
+* Input pair lvt 16/2 with wells on VDD, not VDDI, so the well does not swing at enable and the
 * gate-to-well charge of the VREP input stays put (VREP is a picoampere node).
+* 16/2 (32 um2): the pair's VT mismatch (10.9 mV um for lvt) is 2.7 mV sigma, half that of the first
+* cut's 4/2 (5.4 mV), and this offset goes straight into VREF at release. Not larger: L stays at 2,
+* since the pair's inversion charge, which moves VREP at enable, grows as L^2 (L = 8 moved VREP by
+* 2.8 mV at tt); W stays at 16, since its overlap charge grows with W (VREP moves +0.3 mV at ss_cold
+* and +0.5 mV at tt with 16/2), and gate leakage of a larger gate shifts VREP at ss, 0 C (a 32/2 pair
+* moved VREP by 19 mV in power-down).
 * Sense and output reach VREF through separate switches (SB and BO), opened at release, so the
 * buffer's bias can collapse afterwards without moving VREF through its gate capacitance.
 * Tail: 5 pfet units, about 1 uA.
 XFT FTAIL KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFA FA VREP FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFB BO SB FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nfet loads 1/8: long, for a systematic offset well under 1 mV (the output sits near 0.5 V, the
-* diode near 0.65 V).
-XFLA FA FA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFLB BO FA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFA FA VREP FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFB BO SB FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* nfet loads 4/8: the systematic offset comes from the different drain voltages of the two sides
+* (the diode FA near 0.74 V, the output at VREF, 0.44 to 0.60 V). 4/8 rather than the first cut's 1/8
+* lowers FA towards VREF: the offset at tt fell from +2.1 to +1.0 mV, at ss_cold from +3.1 to +2.4 mV
+* (startup bench, 16/2 pair). Long L for output resistance.
+XFLA FA FA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFLB BO FA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Switches: 0.42/0.5, small for little charge into VREF at release, L = 0.5 for their off current.
 XSO BO KICK VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSS SB KICK VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -146,9 +156,10 @@ XSS SB KICK VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 * held against 0.4 and 0.6 of the tail (2 and 3 pfet units against the tail's 5): DONE while 0.4 < Ia/Itail < 0.6,
 * that is while the output current is within +-0.2 uA.
 * FDET is high while Ia < 0.4 Itail (still charging); FDET2 is high while Ia < 0.6 Itail.
-XFD1N FDET FA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The nfet copies are the loads' twins (4/8), so the ratios hold.
+XFD1N FDET FA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFD1P FDET KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFD2N FDET2 FA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFD2N FDET2 FA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFD2P FDET2 KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFI1 FDETB FDET VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XFI2 FDETB FDET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -159,15 +170,21 @@ XIS ISNS KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 XII1 ISOK ISNS VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XII2 ISOK ISNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
-* ---- timers: pfet copies of KP charge nfet gate capacitors; emptied by ENIB in power-down and by
-* KICKB in run, so that no timer node rests at an inverter's threshold (crowbar current) after release.
+* ---- timers: pfet copies of KP charge nfet gate capacitors; emptied by ENIB in power-down, and held
+* at VDDI in run (two pfets in series, gated by KICK and ENIB), so that no timer node rests at an
+* inverter's threshold (crowbar current) after release, and T1 and T2 stay high in run. The first cut
+* emptied them by KICKB in run instead; then SET fell after release, the latch was a bare bistable
+* with EN high, and the ff_hot .op in run solved at its metastable point (REL = RELB = 0.83 V).
+* The hold pfets are minimum 0.42/0.5: they carry no DC current. The ENIB pfet in series keeps them
+* off while EN is low, so that the ENIB nfets empty the timers in any EN-low pulse.
 * T1: one pfet unit (about 0.2 uA) through a second in series (about 0.1 uA) into a 0.88 pF MIM
 * capacitor: about 8 us to the inverter's threshold.
 * T2: four units in series (about 0.05 uA) into a 2.45 pF MIM capacitor: about 45 us.
 XT1I C1N KP T1S VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1J T1S KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1C C1N VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-XT1Q C1N KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1H1 T1H ENIB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1H2 C1N KICK T1H VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT1R C1N ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT1A T1B C1N VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT1B T1B C1N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -178,19 +195,24 @@ XT2J T2S1 KP T2S2 VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 XT2K T2S2 KP T2S3 VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2L T2S3 KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2C C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XT2Q C2N KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2H1 T2H ENIB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2H2 C2N KICK T2H VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2R C2N ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2A T2B C2N VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT2B T2B C2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2D T2 T2B VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT2E T2 T2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
-* ---- release condition: SETB = NOT(T1 . ISOK . (FDETB . FDET2 + T2)), one complex gate; SET to the latch
-XG1 SETB T1 G_X1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- release condition: SETB = NOT(ENI . T1 . ISOK . (FDETB . FDET2 + T2)), one complex gate; SET
+* to the latch. ENI drops SET within a gate delay of EN falling, whatever the timers hold, so that a
+* short EN-low pulse always leaves the latch reset in kick (RELB high) for the next rise.
+XG0 SETB ENI G_X0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG1 G_X0 T1 G_X1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG2 G_X1 ISOK G_X2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG3 G_X2 FDETB G_X3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG4 G_X3 FDET2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG5 G_X2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XG13 SETB ENI VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG6 SETB T1 VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG7 SETB ISOK VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG8 G_Y1 FDETB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
