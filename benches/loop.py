@@ -28,34 +28,34 @@ Mp and Mc stays still, the OTA sees its input change with its tail current, VR a
 output loaded only by CC and the wire (the gates draw no current at low frequency); the ratio of OG
 to v(VRA) - v(VREF) at the lowest frequency is its open-loop gain at the run operating point.
 
-Steps (one ngspice deck, run once per corner and sample):
+Steps, once per corner and sample (decks and operating point by benches/nbsim.py):
   1. the design's netlist ($SIGNOFF_NETLIST) is copied into $SIGNOFF_DIR with the probes inserted
      (all sources dc 0, so the operating point is the design's); the copy says so at its top;
-  2. a transient from power-down through the kick (EN rises at 5 us, as in the dc bench) to 150 us;
-  3. nodesets from its end, optran off (a failed operating point fails), an .op in run; the latch
-     must have released (REL high) in the transient and in the .op, and the .op's output current
-     must agree with the transient's end within 2%;
-  4. five .ac runs (each probe's voltage and current injection, then VTA), written to raw files,
-     then the .op again, which must repeat the first;
-  5. T = (Tv Ti - 1) / (Tv + Ti + 2) for each probe, margins from T.
-Prints pm_deg (the smaller of the two probes' margins), pm_gate_deg, pm_otaout_deg, ugf_hz (gate
-probe), ugf_otaout_hz, gm_db and gm_otaout_db (gain margins; absent, with a note, where the phase
-never reaches -180 deg while |T| > 1 after the crossing... see margins()), a0_db (|T| at the lowest
-frequency) and ota_a0_db. Any failed simulation or check prints "bench check failed" and no figure,
-and exits non-zero.
+  2. a transient on that copy from power-down through the kick (EN rises at 5 us, as in the dc
+     bench) to 150 us;
+  3. nbsim's two-pass .op in run from the transient's last point, with ngspice's op-to-transient
+     fallback off (a failed .op fails); the latch must be released (REL high) in the transient and
+     in the .op, and the .op's output current within 2% of the transient's last value;
+  4. in the same deck, five .ac runs (each probe's voltage, then current injection, then VTA; the
+     sources' ac magnitudes set by alter, no reset), then the .op again, which must repeat the first;
+  5. T = (Tv Ti - 1) / (Tv + Ti + 2) for each probe (middlebrook()), margins from T (margins()).
+Prints, with the checks' values, pm_deg (the smaller of the two probes' phase margins),
+pm_gate_deg, pm_otaout_deg, ugf_hz and ugf_otaout_hz, gm_db and gm_otaout_db (gain margins), a0_db
+and a0_otaout_db (|T| at 0.01 Hz; equal, since at DC both breaks hold every loop) and ota_a0_db.
+Bode data go to loop_gain.csv in the run folder. Any failed simulation or check prints "bench check
+failed" and no figure, and exits non-zero.
 """
 
-import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-from meas.rawfile import RawFileError, read_raw  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import nbsim  # noqa: E402
+from nbsim import last_values, value  # noqa: E402
+
+ROOT = nbsim.ROOT
 
 # .ac sweep: from well below the loops' dominant poles to far above their unity-gain frequencies.
 AC_SWEEP = "dec 20 0.01 1e9"
@@ -65,13 +65,6 @@ DC_PHASE_TOL_DEG = 10.0
 
 class BenchError(RuntimeError):
     """A simulation or a check failed: no figure may be printed."""
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"environment variable {name} is not set (run through signoff)")
-    return value
 
 
 # ---- the probed copy of the netlist ---------------------------------------------------------------
@@ -121,53 +114,42 @@ def probe_netlist(text, cell, edits, extra, header):
     return "\n".join(out) + "\n"
 
 
-# ---- running ngspice -------------------------------------------------------------------------------
+# ---- reading the .ac runs ---------------------------------------------------------------------------
 
-FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
-ERR_RE = re.compile(r"\berror\b|timestep too small|singular matrix|no convergence|"
-                    r"gmin stepping failed|source stepping failed|simulation\(s\) aborted", re.I)
-
-
-def run_ngspice(deck, log, marker):
-    """Run a deck in batch mode; return its echoed `name = value` pairs. Fails on any error."""
-    proc = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                          cwd=str(deck.parent))
-    log.write_text(proc.stdout + "\n---- stderr ----\n" + proc.stderr)
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice exited with {proc.returncode} (see {log})")
-    bad = [ln for ln in (proc.stdout + proc.stderr).splitlines() if ERR_RE.search(ln)]
-    if bad:
-        raise BenchError(f"ngspice reported: {bad[0].strip()} (see {log})")
-    if marker not in proc.stdout:
-        raise BenchError(f"deck did not reach its end ({marker} missing; see {log})")
-    values = {}
-    for ln in proc.stdout.splitlines():
-        m = FIG_RE.match(ln)
-        if m:
-            values[m.group(1)] = float(m.group(2))
-    return values
-
-
-def read_ac(path, names):
-    """Frequency and the named complex vectors of the one .ac plot in a raw file."""
-    try:
-        plots = read_raw(path)
-    except RawFileError as exc:
-        raise BenchError(str(exc)) from exc
-    acs = [p for p in plots if p.flags == "complex"]
-    if len(acs) != 1:
-        raise BenchError(f"{path}: expected one complex (.ac) plot, found {len(acs)}")
-    p = acs[0]
+def ac_vectors(plot, names):
+    """Frequency and the named complex vectors of an .ac plot (a raw file's first plot)."""
+    if plot.flags != "complex":
+        raise BenchError(f"plot {plot.plotname!r} is not an .ac (complex) plot")
     vecs = {}
     for n in names:
         # ngspice writes a `let` vector under its type: v(name) or i(name).
-        hits = [k for k in (n, f"v({n})", f"i({n})") if k in p.names]
+        hits = [k for k in (n, f"v({n})", f"i({n})") if k in plot.names]
         if len(hits) != 1:
-            raise BenchError(f"{path}: vector {n} not found once; has {p.names}")
-        vecs[n] = np.asarray(p[hits[0]], dtype=complex)
+            raise BenchError(f"vector {n} not found once in the .ac plot; has {plot.names}")
+        vecs[n] = np.asarray(plot[hits[0]], dtype=complex)
         if not np.all(np.isfinite(vecs[n])):
-            raise BenchError(f"{path}: {n} has NaN or inf")
-    return np.real(p.scale), vecs
+            raise BenchError(f"{n} has NaN or inf in the .ac plot")
+    return np.real(plot.scale), vecs
+
+
+def ac_runs(runs, sources, lets, first_raw=2):
+    """Control lines for the .ac runs, run after nbsim's operating point in the same deck.
+
+    runs: {source: acmag} per run, in order; every probe source in `sources` not listed in a run
+    is set to 0 for it (alter, no reset: the circuit and its nodesets stay as at the .op). Each
+    run writes the `lets` vectors to $RAWk, k from first_raw on; then all sources go back to 0 and
+    an .op is written to the next raw, so that the bench can check that it repeats the first.
+    Returns the control text and the number of raws it writes.
+    """
+    ctl = []
+    for k, mags in enumerate(runs):
+        ctl += [f"alter @{s}[acmag] = {mags.get(s, 0)}" for s in sources]
+        ctl += [f"ac {AC_SWEEP}"]
+        ctl += [f"let {name} = {expr}" for name, expr in lets]
+        ctl += [f"write $RAW{first_raw + k} {' '.join(name for name, _ in lets)}"]
+    ctl += [f"alter @{s}[acmag] = 0" for s in sources]
+    ctl += ["op", f"write $RAW{first_raw + len(runs)}"]
+    return "\n".join(ctl), len(runs) + 1
 
 
 # ---- loop-gain arithmetic ----------------------------------------------------------------------------
@@ -182,7 +164,8 @@ def middlebrook(v_drv, v_load, i_probe):
         i(V) for "V b a"); the driver's return current is i_r = -i_probe and the current into the
         load is i_f = 1 + i_r                                          -> Ti = -i_r/i_f
     T = (Tv Ti - 1) / (Tv + Ti + 2), positive real at low frequency for negative feedback.
-    Checked against a driver E = -A v(b) behind an RC into an RC load, where T = A Zb'/(Za'+Zb').
+    (Run once against a driver E = -A v(b) behind an RC, into an RC load, whose loop gain is
+    A Zb/(Za + Zb) with Za, E taken as the driver's Thevenin equivalent: agreement to 2e-13.)
     """
     tv = -v_drv / v_load
     i_r = -i_probe
@@ -240,87 +223,64 @@ def write_curve(path, f, curves):
             fh.write(",".join(f"{x:.6g}" for x in row) + "\n")
 
 
-# ---- the deck ----------------------------------------------------------------------------------------
+# ---- checks ------------------------------------------------------------------------------------------
 
-# Nodes the harness nodesets (dc bench pattern [L4]): (vector, harness parameter). Their values at
-# the end of the transient become the nodesets of the .op.
-NODESET_NODES = [
-    ("v(XDUT.VREF)", "ns_vref"), ("v(XDUT.XKICK.VREP)", "ns_vrep"), ("v(XDUT.VDDI)", "ns_vddi"),
-    ("v(XDUT.VBP)", "ns_vbp"), ("v(XDUT.IIN)", "ns_iin"), ("v(XDUT.ISNS)", "ns_isns"),
-    ("v(XDUT.REL)", "ns_rel"), ("v(XDUT.XKICK.RELB)", "ns_relb"), ("v(XDUT.XKICK.KICK)", "ns_kick"),
-    ("v(XDUT.XKICK.KICKB)", "ns_kickb"), ("v(XDUT.XVI.VR)", "ns_vr"), ("v(XDUT.XVI.OG)", "ns_og"),
-    ("v(XDUT.XVI.TAIL)", "ns_tail"), ("v(XDUT.XVI.NA)", "ns_na"), ("v(XDUT.XMIR.VCAS)", "ns_vcas"),
-    ("v(XDUT.XMIR.NI)", "ns_ni"), ("v(XDUT.XKICK.SB)", "ns_sb"), ("v(XDUT.XKICK.BO)", "ns_bo"),
-    ("v(XDUT.XKICK.FTAIL)", "ns_ftail"), ("v(XDUT.XKICK.FA)", "ns_fa"), ("v(TA)", "ns_ta"),
-    ("v(TB)", "ns_tb"),
-]
-
-
-def write_deck(deck, title, includes, tstop, new_nets, op_echo, ac_runs, lets, marker):
-    """Write the bench deck.
-
-    new_nets: (nodeset vector of the new net, vector whose transient end value it takes).
-    op_echo: (name, expression) echoed after each .op. ac_runs: (raw file, {source: acmag}) in
-    order; every probe source not listed in a run is set to 0 for it. lets: (name, expression)
-    vectors written to each raw file.
-    """
-    sources = sorted({s for _, mags in ac_runs for s in mags})
-    params = [f"ns_new{k}" for k in range(len(new_nets))]
-    lines = [f"* {title}"] + [f".include {p}" for p in includes]
-    lines += [".param " + " ".join(f"{p}=0" for p in params)] if params else []
-    lines += [f".nodeset {vec}={{{p}}}" for (vec, _), p in zip(new_nets, params)]
-    ctl = ["set num_threads=1"]
-    nodes = NODESET_NODES + [(src, p) for (_, src), p in zip(new_nets, params)]
-    ctl += [f"save {' '.join(v for v, _ in NODESET_NODES)} i(Vma) i(Vmb) v(vsup)",
-            f"tran 0.1u {tstop}",
-            "let n = length(time) - 1"]
-    for name, expr in [("rel_tran", "v(XDUT.REL)"), ("ia_tran", "i(Vma)"), ("vdd_tran", "v(vsup)"),
-                       ("vref_tran", "v(XDUT.VREF)"), ("vrep_tran", "v(XDUT.XKICK.VREP)")]:
-        ctl += [f"let x = {expr}[n]", f"echo {name} = $&x"]
-    for vec, par in nodes:
-        ctl += [f"let x = {vec}[n]", f"alterparam {par} = $&x"]
-    ctl += ["alterparam en_dc = 1", "reset", "save all", "optran 1 1 1 0 0 0", "op"]
-    for name, expr in op_echo:
-        ctl += [f"let x = {expr}", f"echo {name} = $&x"]
-    for raw, mags in ac_runs:
-        for s in sources:
-            ctl += [f"alter @{s}[acmag] = {mags.get(s, 0)}"]
-        ctl += [f"ac {AC_SWEEP}"]
-        ctl += [f"let {name} = {expr}" for name, expr in lets]
-        ctl += [f"write {raw} {' '.join(name for name, _ in lets)}"]
-    for s in sources:
-        ctl += [f"alter @{s}[acmag] = 0"]
-    ctl += ["op"]
-    for name, expr in op_echo:
-        ctl += [f"let x = {expr}", f"echo {name}_again = $&x"]
-    ctl += [f"echo {marker}"]
-    lines += [".control"] + ctl + [".endc", ".end", ""]
-    deck.write_text("\n".join(lines))
-
-
-def check_op_repeat(vals, names):
-    """The .op after the .ac runs must repeat the first (same circuit, same nodesets)."""
-    for n in names:
-        a, b = vals.get(n), vals.get(n + "_again")
-        if a is None or b is None:
-            raise BenchError(f"deck printed no {n} or {n}_again")
-        if abs(a - b) > 1e-6 * max(abs(a), abs(b)) + 1e-12:
+def check_op_repeat(first, again, names):
+    """The .op after the .ac runs must land on the first one's solution (same circuit, same
+    nodesets). names: (vector, tolerance); the picoampere nodes jitter by about 1e-5 between solves
+    at ss_cold, so the tolerances are loose against that and tight against another solution."""
+    for n, tol in names:
+        a, b = value(first, n), value(again, n)
+        if abs(a - b) > tol:
             raise BenchError(f"the .op after the .ac runs differs from the first: {n} {a:g} vs {b:g}")
 
 
-def need(vals, names):
-    miss = [k for k in names if k not in vals]
-    if miss:
-        raise BenchError(f"deck printed no {', '.join(miss)}")
+def run_probed(bench, probed, runs, sources, lets, t_stop):
+    """Transient from power-down on the probed copy, nbsim's .op in run, the .ac runs.
+
+    Returns (transient plot, .op plot, [.ac plots], repeated .op plot)."""
+    bench.netlist = str(probed)
+    tran = bench.settle({"t_on": "5u"}, t_stop=t_stop)
+    ctl, nraw = ac_runs(runs, sources, lets)
+    plots = bench.op({"en_dc": 1}, last_values(tran), analyses=ctl)
+    if len(plots) != 1 + nraw:
+        raise BenchError(f"expected {1 + nraw} plots from the .op deck, got {len(plots)}")
+    return tran, plots[0], plots[1:-1], plots[-1]
+
+
+def loop_gains(acs, names, probes):
+    """T for each probe: probes is {tag: (v run index, i run index, driver, load, probe current)}."""
+    f0 = None
+    vecs = []
+    for plot in acs:
+        f, v = ac_vectors(plot, names)
+        if f0 is not None and (len(f) != len(f0) or np.any(f != f0)):
+            raise BenchError("the .ac runs have different frequency points")
+        f0 = f
+        vecs.append(v)
+    ts = {tag: middlebrook(vecs[iv][drv], vecs[iv][load], vecs[ii][cur])
+          for tag, (iv, ii, drv, load, cur) in probes.items()}
+    return f0, vecs, ts
+
+
+def print_margins(prefix, tag_of, ms):
+    """Print each probe's margins; tag_of maps probe tag to its suffix in the figure names."""
+    for tag, m in ms.items():
+        sfx = tag_of[tag]
+        print(f"{prefix}a0{sfx}_db = {m['a0_db']:.4g}")
+        print(f"{prefix}ugf{sfx}_hz = {m['ugf_hz']:.4g}")
+        if m["gm_db"] is not None:
+            print(f"{prefix}gm{sfx}_db = {m['gm_db']:.4g}")
+        else:
+            print(f"note: {tag} probe: the phase does not reach -180 deg in the band, no gain margin")
+        print(f"{prefix}unity_crossings{sfx} = {m['n_crossings']}")
+        print(f"{prefix}pm_{tag}_deg = {m['pm_deg']:.4g}")
 
 
 def main():
-    sdir = pathlib.Path(env("SIGNOFF_DIR"))
-    header = env("SIGNOFF_HEADER")
-    netlist = pathlib.Path(env("SIGNOFF_NETLIST"))
-    sdir.mkdir(parents=True, exist_ok=True)
-
-    probed = sdir / "loop_probed_cells.spice"
+    bench = nbsim.Bench("loop")
+    netlist = pathlib.Path(bench.netlist)
+    probed = bench.dir / "loop_probed_cells.spice"
     probed.write_text(probe_netlist(
         netlist.read_text(), "nb_vtoi",
         edits=[("XMP", 2, "OG", "OGP"), ("XMC", 2, "OG", "OGP"),
@@ -341,61 +301,41 @@ def main():
                 "Every added source is dc 0, so the operating point is the design's. CC, RZ and the",
                 "wire load stay on OG.", ""]))
 
-    deck = sdir / "loop.sp"
-    pre = "v.xdut.xvi."
-    runs = [("loop_gate_v.raw", {pre + "vtp": 1}), ("loop_gate_i.raw", {"i.xdut.xvi.itp": 1}),
-            ("loop_out_v.raw", {pre + "vto": 1}), ("loop_out_i.raw", {"i.xdut.xvi.ito": 1}),
-            ("loop_ota.raw", {pre + "vta": 1})]
-    lets = [("og", "v(XDUT.XVI.OG)"), ("ogp", "v(XDUT.XVI.OGP)"), ("ogd", "v(XDUT.XVI.OGD)"),
-            ("vra", "v(XDUT.XVI.VRA)"), ("vref", "v(XDUT.VREF)"), ("vr", "v(XDUT.XVI.VR)"),
-            ("vddi", "v(XDUT.VDDI)"), ("vbp", "v(XDUT.VBP)"),
+    src = ["v.xdut.xvi.vtp", "i.xdut.xvi.itp", "v.xdut.xvi.vto", "i.xdut.xvi.ito", "v.xdut.xvi.vta"]
+    runs = [{src[0]: 1}, {src[1]: 1}, {src[2]: 1}, {src[3]: 1}, {src[4]: 1}]
+    lets = [("og", "v(xdut.xvi.og)"), ("ogp", "v(xdut.xvi.ogp)"), ("ogd", "v(xdut.xvi.ogd)"),
+            ("vra", "v(xdut.xvi.vra)"), ("vref", "v(xdut.vref)"),
             ("ivtp", "i(v.xdut.xvi.vtp)"), ("ivto", "i(v.xdut.xvi.vto)")]
-    op_echo = [("rel_op", "v(XDUT.REL)"), ("ia_op", "i(Vma)"), ("og_op", "v(XDUT.XVI.OG)"),
-               ("ota_margin_hi_v", "v(XDUT.XVI.TAIL) - v(XDUT.XVI.OG)"),
-               ("vref_op", "v(XDUT.VREF)"), ("vr_op", "v(XDUT.XVI.VR)"), ("vddi_op", "v(XDUT.VDDI)")]
-    write_deck(deck, "loop: V-to-I loop gain, Tian probes (deck written by benches/loop.py)",
-               [header, probed, ROOT / "ip" / "narrowbias.spice", ROOT / "benches" / "nb_harness.inc"],
-               "150u",
-               new_nets=[("v(XDUT.XVI.OGP)", "v(XDUT.XVI.OG)"), ("v(XDUT.XVI.OGD)", "v(XDUT.XVI.OG)"),
-                         ("v(XDUT.XVI.VRA)", "v(XDUT.XVI.VR)")],
-               op_echo=op_echo, ac_runs=[(sdir / r, m) for r, m in runs], lets=lets,
-               marker="loop_deck_done")
+    tran, op, acs, op2 = run_probed(bench, probed, runs, src, lets, "150u")
 
-    vals = run_ngspice(deck, sdir / "loop.log", "loop_deck_done")
-    need(vals, ["rel_tran", "ia_tran", "vdd_tran"] + [n for n, _ in op_echo])
-    vdd = vals["vdd_tran"]
-    loopdev = 100 * abs(vals["ia_op"] - vals["ia_tran"]) / abs(vals["ia_op"])
-    print(f"rel_tran = {vals['rel_tran']:.4g}")
-    print(f"rel_op = {vals['rel_op']:.4g}")
-    print(f"iout_a_op_ua = {1e6 * vals['ia_op']:.5g}")
+    vdd = bench.vdd
+    rel_tran, ia_tran = value(tran, "v(xdut.rel)"), value(tran, "i(vma)")
+    rel_op, ia_op = value(op, "v(xdut.rel)"), value(op, "i(vma)")
+    og, tail = value(op, "v(xdut.xvi.og)"), value(op, "v(xdut.xvi.tail)")
+    loopdev = 100 * abs(ia_op - ia_tran) / abs(ia_op)
+    print(f"rel_tran = {rel_tran:.4g}")
+    print(f"rel_op = {rel_op:.4g}")
+    print(f"iout_a_op_ua = {1e6 * ia_op:.5g}")
     print(f"loop_vs_tran_pct = {loopdev:.3g}")
-    print(f"ota_margin_lo_v = {vals['og_op']:.4g}")
-    print(f"ota_margin_hi_v = {vals['ota_margin_hi_v']:.4g}")
-    if not vals["rel_tran"] > 0.9 * vdd:
+    print(f"ota_margin_lo_v = {og:.4g}")
+    print(f"ota_margin_hi_v = {tail - og:.4g}")
+    if not rel_tran > 0.9 * vdd:
         raise BenchError("latch not released at the end of the transient")
-    if not vals["rel_op"] > 0.9 * vdd:
+    if not rel_op > 0.9 * vdd:
         raise BenchError("latch not released in the .op")
     if not loopdev < 2.0:
         raise BenchError(f".op current differs from the transient's by {loopdev:.3g}% (limit 2%)")
-    check_op_repeat(vals, ["rel_op", "ia_op", "og_op"])
+    check_op_repeat(op, op2, [("v(xdut.rel)", 0.01), ("i(vma)", 1e-3 * abs(ia_op)),
+                              ("v(xdut.xvi.og)", 1e-3)])
 
     names = [n for n, _ in lets]
-    acs = {}
-    for raw, _ in runs:
-        f, acs[raw] = read_ac(sdir / raw, names)
-        if "f" in acs and (len(f) != len(acs["f"]) or np.any(f != acs["f"])):
-            raise BenchError("the .ac runs have different frequency points")
-        acs["f"] = f
-    f = acs["f"]
-    gv, gi = acs["loop_gate_v.raw"], acs["loop_gate_i.raw"]
-    ov, oi = acs["loop_out_v.raw"], acs["loop_out_i.raw"]
-    av = acs["loop_ota.raw"]
-    t_gate = middlebrook(gv["og"], gv["ogp"], gi["ivtp"])
-    t_out = middlebrook(ov["ogd"], ov["og"], oi["ivto"])
-    mg, mo = margins(f, t_gate), margins(f, t_out)
+    f, vecs, ts = loop_gains(acs, names, {"gate": (0, 1, "og", "ogp", "ivtp"),
+                                          "otaout": (2, 3, "ogd", "og", "ivto")})
+    ms = {tag: margins(f, t) for tag, t in ts.items()}
 
     # OTA gain: VTA's run plus k times the gate probe's voltage run, with k such that the gate line
     # OGP stays still; at the lowest frequency.
+    gv, av = vecs[0], vecs[4]
     k = -av["ogp"][0] / gv["ogp"][0]
     og_s = av["og"][0] + k * gv["og"][0]
     vid_s = (av["vra"][0] - av["vref"][0]) + k * (gv["vra"][0] - gv["vref"][0])
@@ -403,29 +343,16 @@ def main():
     if not (np.real(a_ota) > 0 and abs(np.angle(a_ota, deg=True)) < DC_PHASE_TOL_DEG):
         raise BenchError(f"OTA gain {a_ota:.4g} is not positive real (VR up must lift OG)")
 
-    write_curve(sdir / "loop_gain.csv", f, {"gate": t_gate, "otaout": t_out})
-    print(f"a0_db = {mg['a0_db']:.4g}")
-    print(f"a0_otaout_db = {mo['a0_db']:.4g}")
+    write_curve(bench.dir / "loop_gain.csv", f, ts)
     print(f"ota_a0_db = {20 * np.log10(abs(a_ota)):.4g}")
-    print(f"ugf_hz = {mg['ugf_hz']:.4g}")
-    print(f"ugf_otaout_hz = {mo['ugf_hz']:.4g}")
-    for tag, m in (("", mg), ("_otaout", mo)):
-        if m["gm_db"] is not None:
-            print(f"gm{tag}_db = {m['gm_db']:.4g}")
-        else:
-            print(f"note: probe{tag or '_gate'}: the phase stays above -180 deg over the band, "
-                  "no gain-margin point")
-    print(f"unity_crossings = {mg['n_crossings']}")
-    print(f"unity_crossings_otaout = {mo['n_crossings']}")
-    print(f"pm_gate_deg = {mg['pm_deg']:.4g}")
-    print(f"pm_otaout_deg = {mo['pm_deg']:.4g}")
-    print(f"pm_deg = {min(mg['pm_deg'], mo['pm_deg']):.4g}")
+    print_margins("", {"gate": "", "otaout": "_otaout"}, ms)
+    print(f"pm_deg = {min(m['pm_deg'] for m in ms.values()):.4g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except BenchError as exc:
+    except (BenchError, nbsim.SimError) as exc:
         print(f"bench check failed: {exc}")
         sys.exit(1)
