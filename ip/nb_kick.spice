@@ -15,11 +15,11 @@
 .subckt nb_kick VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL
 *
 * ---- replica 2T on VDD: 2 x the main 2T, unit for unit ------------------------------------------
-* Two M2 copies (24/3 lvt each) and 32 M1 units (1.5/4 each), two per main unit, in the main
+* Two M2 copies (80/10 lvt each) and 32 M1 units (1.5/4 each), two per main unit, in the main
 * array's groups (2 always on, then 2, 4, 8, 16) with the same gate switches on the same TRIM pins,
 * their TRIMB inverters on VDD.
-XR2A VREP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XR2B VREP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XR2A VREP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XR2B VREP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XRU0  VSS VSS VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XRU1  VSS VSS VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XRU2  VSS RG1 VREP VREP sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -9,9 +9,11 @@
 * leaks well under 1% of the 2T current into VSS at ss, 0 C, where the 2T carries about 0.1 pA.
 * Default code 8 (TRIM3 high): 9 units. TRIMB inverters are on VDDI (VREF is held at VSS in power-down).
 .subckt nb_ref2t VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3
-* M2: W/L = 24/3 sets S2/S1 so that VREF rises about +500 ppm/C at code 8 (res_high_po TC1 is +514),
-* L = 3 um (not 0.35) for low DIBL: VREF line sensitivity; 72 um2 for a VT sigma near 1 mV.
-XM2 VREF VDDI VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* M2: W/L = 8 sets S2/S1 so that VREF rises about +500 ppm/C at code 8 (res_high_po TC1 is +514).
+* 80/10 rather than the first cut's 24/3: DIBL moved VREF by 5.2 mV/V at L = 3 um, 2.3 mV/V at
+* L = 10 um (inside the 3 mV/V of the line budget [B3]); L = 15 and 20 gained nothing more (ref2t
+* alone, .dc of VDDI, tt, ss 0 C and ff 70 C). 800 um2 also brings M2's VT sigma under 0.5 mV.
+XM2 VREF VDDI VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * M1 units: W/L = 1.5/4, 6 um2 each, 54 um2 at code 8; separate instances so that each unit
 * draws its own mismatch. L = 4 keeps every unit in one model bin.
 XU0  VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -8,14 +8,20 @@
 .subckt nb_vtoi VDDI VSS VREF VBP IIN
 * Tail: 1/8, the twin of the VBP diode in nb_mirror: 0.25 uA; long L for output resistance.
 XMT TAIL VBP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Input pair: lvt, wells on VDDI (body effect lifts the tail and the top of OG's range [O3]);
-* 4/4 = 16 um2 each for offset, weak inversion for gm/I near 25 /V.
-XMA NA VR   TAIL VDDI sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB OG VREF TAIL VDDI sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nfet load: 2/8, long for gain (A0 >= 54 dB [B3]); OG can fall to about 0.1 V, below the 0.25 V
-* that Mp's gate needs at ss, 0 C, 1.6 V.
-XML1 NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML2 OG NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Input pair: lvt, wells on VDDI (body effect lifts the tail and the top of OG's range [O3]).
+* 8/16 (128 um2 each): Mp's gate must follow VDDI, so the input error moves by dVDD / A0 [B3]. The
+* lvt pair's output conductance, not L, sets the gain: gds/Id is about 0.03 /V at 8/16 and grows
+* towards weak inversion (wider pairs gained no dB). 8/16 gave the most gain in a sweep of the OTA
+* alone (4/4 to 64/16, three corners): about 50 dB against 43 dB for the first cut's 4/4.
+XMA NA VR   TAIL VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB OG VREF TAIL VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nfet load: 0.5/20, narrow and at the longest model bin, so it runs in strong inversion (Vov near
+* 0.2 V at 0.12 uA), where its output conductance (1.3 nS) is a quarter of the 2/8 load's of the first
+* cut (6.6 nS in weak inversion). OG still falls to 0.36 V at ss, 0 C, 1.6 V, inside its range [O3].
+* Not 0.42 wide: at 0.42/20 the power-down .op at ss, 0 C did not converge (gmin, source stepping and
+* the transient op all failed).
+XML1 NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XML2 OG NA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Mp and Mc: 7/8 = 56 um2 each at 1 uA, Vov near 0.2 V: 1.2% current sigma [B5], and OG near
 * 0.6 V at tt, inside the OTA's range at both supply ends [O3].
 XMP VR  OG VDDI VDDI sky130_fd_pr__pfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
