@@ -1,10 +1,14 @@
 * ramp: start-up from a 1 us supply ramp with EN high [design review, case 1 of the second review]
 * VDD (10 Ohm source) ramps from 0 to vdd in 1 us from t = 0; EN (through 1 kOhm) and the TRIM pins
 * (through 1 kOhm each) ramp with it, as logic on the same supply would drive them. The always-on
-* replica starts from zero here, so at ss_cold VREP takes milliseconds, and the kick's timer may
-* release before the loop runs: the product must still end at its final current, never at zero.
+* replica starts from zero here; nb_kick's power-up aid pulls VREP above its settled value for about
+* 10 us, and VREP (and VREF, copied from it by the kick) then falls to its settled value with the 2T's
+* own time constant (milliseconds at tt, about 0.5 s at ss_cold, where the 2T carries picoamperes).
+* The product must still end at its final current, never at zero.
 * 1. A transient from the ramp, long enough for VREP and the output to settle (300 us, then 3 ms,
-*    then 30 ms, then 300 ms, until the settling is decided; a coarse maximum step, a two-thousandth of the run).
+*    then 30 ms, then 300 ms, then 3 s, until the settling is decided; a coarse maximum step, a
+*    two-thousandth of the run). The 3 s run is there for ss_cold, where the output enters the 1%
+*    band about 2 s after the ramp (work runs of this deck, power-up aid in place).
 * 2. The final current: an .op in run (VDD at vdd, EN held high), optran off, nodeset from the end of
 *    the transient [L4].
 * 3. t_settle_us: from the start of the ramp to the last time output A is outside +-1% of the .op's
@@ -39,7 +43,7 @@ let x = @Vtr3[dc]
 set v3_s = $&x
 set done = 0
 set tries = 0
-foreach trun 300e-6 3e-3 30e-3 300e-3
+foreach trun 300e-6 3e-3 30e-3 300e-3 3
   if $done eq 0
     let tries = $tries + 1
     set tries = $&tries

@@ -1,7 +1,20 @@
 * nb_kick: the enable kick. An always-on replica 2T (on VDD, twice the main 2T's width, the same
 * unit devices and the same trim code) keeps VREP settled through power-down. From EN rising until
 * release, a unity-gain follower drives VREF to VREP through a switch, and a start current pulls
-* on VBP so the self-biased V-to-I loop cannot rest at zero. Release to run needs all of:
+* on VBP so the self-biased V-to-I loop cannot rest at zero. Release is in two steps:
+*   at release (REL high) the start current stops (KICK low) while the follower still holds VREF
+*   (KICK2 high), so the V-to-I loop settles to its own tail current with VREF held;
+*   the hold timer T3 (about 6 us at tt) then ends the hold (KICK2 low): the switches open and the
+*   follower's bias stops.
+* The first cut stopped both at once: the start current over-biases the OTA tail through VBP (VBP
+* near 0.15 V in kick), the tail node fell by 160 mV when it stopped, and it coupled into VREF
+* through the 8/16 input pair's gate capacitance after the follower had let go: VREF stepped by
+* -16 mV at tt and t_settle ran to the 4 ms run length (startup bench, tt).
+* The follower, its bias, the comparator copies and the timers draw from VDD, not VDDI: their
+* current (about 7 uA) stops at the end of the hold, and on VDDI it stepped the rail by 20 mV
+* through the header (1.776 to 1.797 V), which moved VREF by +2 mV through M2 and the OTA's input
+* pair (wells and tail on VDDI) after the switches had opened (startup bench, tt). Release to run
+* (REL) needs all of:
 *   T1    : a minimum kick time (about 8 us) has passed, blanking the VDDI edge;
 *   ISOK  : the loop current on ISNS is above half its nominal value;
 *   DONE or T2 : the follower's output current is inside a small window (VREF has reached VREP),
@@ -84,6 +97,29 @@ XCREP VREP VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * Estimated wire load on VREP: 20 fF (kit poly-over-field-oxide parasitic, 0.106 fF/um2).
 XCW1 VREP VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=189
 *
+* ---- power-up aid on VDD: at a VDD ramp, VREP is pulled above its settled value for about 10 us ----
+* The replica charges VREP from zero with its zero-VGS current (about 3e-13 A at ss_cold into 4.4 pF:
+* seconds, slew-limited), but it discharges an excess through the M1 array exponentially fast: from
+* above, the final approach takes a few of VREP's time constants C n UT / I (about 0.5 s at ss_cold,
+* milliseconds at tt) instead of a slew from zero (ramp bench: ss_cold output 84% low after 300 ms
+* without the aid; within 0.2% after 3 s with it). A power-on timer (PC, charged from VDD through
+* two long pfets into a 1.8 pF MIM capacitor) holds PCB high for about 10 us after the ramp;
+* meanwhile two stacked 0.42/4 nfets (source followers) pull VREP up to about VDD - 0.9 V, where the
+* M1 array's current balances theirs. When PC crosses the inverter's threshold they turn off; PC then
+* rests at VDD, so the aid draws no current afterwards, and run and power-down each have one DC state
+* (PC = VDD, PCB = VSS). Nfets, not pfets: with gate VSS and source VREP they are off by -0.43 V, and
+* their junctions at VREP are n+ in the substrate with only VREP across them. A pfet pair (0.42/4,
+* gates at VDD, junction in the VDD well) raised the settled VREP by 2 mV at ss_cold (7% of the
+* replica's current) and made startup at ss_cold miss (+1.4% at release). PC discharges into VDD
+* through the pfets' drain junctions when VDD falls, so a later ramp restarts the timer.
+XPU1 PUM PCB VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPU2 VREP PCB PUM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC1 PCS VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC2 PC VSS PCS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPCC PC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XPI1 PCB PC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPI2 PCB PC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*
 * ---- release latch on VDD: NOR SR latch, REL = NOR(RELB, ENIB), RELB = NOR(REL, SET) ------------
 * L = 0.5 um for leakage, since it stays powered in power-down. Skew: a gate capacitor holds REL
 * to VSS and one holds RELB to VDD, so that at power-up with EN high the latch starts in kick.
@@ -98,18 +134,27 @@ XLB4 RELB SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 XLCA VSS REL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLCB VDD RELB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
-* ---- kick enable on VDDI: KICKB = NAND(ENI, RELB), KICK = NOT KICKB -------------------------------
+* ---- kick enable on VDDI: KICKB = NAND(ENI, RELB), KICK = NOT KICKB (the start current) ----------
 XK1 KICKB ENI VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK2 KICKB RELB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK3 KICKB ENI K_X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK4 K_X RELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK5 KICK KICKB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK6 KICK KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- hold enable on VDD: KICK2B = NAND(ENI, T3B), KICK2 = NOT KICK2B (follower, bias, switches) ---
+* On VDD, since it switches the bias, which is on VDD; ENI low holds KICK2B at VDD in power-down, so
+* the bias pfet XBS is off there. L = 0.5 for leakage, as the latch (powered in power-down).
+XH1 KICK2B ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XH2 KICK2B T3B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XH3 KICK2B ENI H_X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH4 H_X T3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH5 KICK2 KICK2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XH6 KICK2 KICK2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
-* ---- kick bias: about 4 uA through a res_high_po string while KICK is high --------------------------
-* I = (VDDI - VGS(KN)) / 305 kOhm. Crude (VDD and corners move it by +-40%), which the start current,
+* ---- kick bias: about 4 uA through a res_high_po string while KICK2 is high --------------------------
+* I = (VDD - VGS(KN)) / 305 kOhm. Crude (VDD and corners move it by +-40%), which the start current,
 * the follower's bias and the comparator thresholds tolerate: every threshold is a ratio to it.
-XBS KR KICKB VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBS KR KICK2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRK1 KR KR1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRK2 KR1 KR2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRK3 KR2 KR3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
@@ -119,14 +164,16 @@ XRK6 KR5 KN VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * Ratios use identical unit devices (nfet 1/2, pfet 1/2), so no ratio spans two model bins.
 * KN: 4 nfet units.
 XKN1 KN KN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKNC KN KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKNC KN KICK2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * KP: one nfet unit (a quarter of the bias, about 0.8 uA) into a pfet diode of 4 units, so one
 * pfet unit of KP carries about 0.2 uA.
 XKPN KP KN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKP KP KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKPC KP KICK VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP KP KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKPC KP KICK2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Start current: 2 nfet units, half the bias, about 1.6 uA pulled from VBP until release [L3].
-XST VBP KN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XSTK cuts it at release (KICK low) while the bias (KICK2) still runs the follower.
+XST VBP KN STS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSTK STS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * ---- follower: five-transistor unity-gain buffer, VREP in, output and sense switched onto VREF --------
 * Input pair lvt 16/2 with wells on VDD, not VDDI, so the well does not swing at enable and the
@@ -139,8 +186,8 @@ XST VBP KN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 p
 * moved VREP by 19 mV in power-down).
 * Sense and output reach VREF through separate switches (SB and BO), opened at release, so the
 * buffer's bias can collapse afterwards without moving VREF through its gate capacitance.
-* Tail: 5 pfet units, about 1 uA.
-XFT FTAIL KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Tail: 5 pfet units, about 1 uA, from VDD (as all of the kick's bias: see the header).
+XFT FTAIL KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFA FA VREP FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XFB BO SB FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * nfet loads 4/8: the systematic offset comes from the different drain voltages of the two sides
@@ -150,28 +197,30 @@ XFB BO SB FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.5
 XFLA FA FA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFLB BO FA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Switches: 0.42/0.5, small for little charge into VREF at release, L = 0.5 for their off current.
-XSO BO KICK VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSS SB KICK VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Gated by KICK2: they open at the end of the hold, not at release. 0.42/4 switches cut no leakage
+* that mattered (the main 2T's .op VREF moved by 0.06 mV at ss_cold) and injected -2.9 mV.
+XSO BO KICK2 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSS SB KICK2 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Output-current window: the buffer sources Ib - Ia = Itail - 2 Ia into VREF. Copies of Ia are
 * held against 0.4 and 0.6 of the tail (2 and 3 pfet units against the tail's 5): DONE while 0.4 < Ia/Itail < 0.6,
 * that is while the output current is within +-0.2 uA.
 * FDET is high while Ia < 0.4 Itail (still charging); FDET2 is high while Ia < 0.6 Itail.
 * The nfet copies are the loads' twins (4/8), so the ratios hold.
 XFD1N FDET FA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFD1P FDET KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFD1P FDET KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFD2N FDET2 FA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFD2P FDET2 KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFD2P FDET2 KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFI1 FDETB FDET VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XFI2 FDETB FDET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
 * ---- loop-current check: ISNS sinks half the loop current (nb_mirror, 0.5 uA nominal); one pfet
 * unit of KP (about 0.2 uA) sources into it: ISNS falls once the loop carries about 40% of nominal.
-XIS ISNS KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIS ISNS KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XII1 ISOK ISNS VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XII2 ISOK ISNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
 * ---- timers: pfet copies of KP charge nfet gate capacitors; emptied by ENIB in power-down, and held
-* at VDDI in run (two pfets in series, gated by KICK and ENIB), so that no timer node rests at an
+* at VDD in run (two pfets in series, gated by KICK and ENIB), so that no timer node rests at an
 * inverter's threshold (crowbar current) after release, and T1 and T2 stay high in run. The first cut
 * emptied them by KICKB in run instead; then SET fell after release, the latch was a bare bistable
 * with EN high, and the ff_hot .op in run solved at its metastable point (REL = RELB = 0.83 V).
@@ -180,28 +229,45 @@ XII2 ISOK ISNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * T1: one pfet unit (about 0.2 uA) through a second in series (about 0.1 uA) into a 0.88 pF MIM
 * capacitor: about 8 us to the inverter's threshold.
 * T2: four units in series (about 0.05 uA) into a 2.45 pF MIM capacitor: about 45 us.
-XT1I C1N KP T1S VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT1J T1S KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1I C1N KP T1S VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1J T1S KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1C C1N VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-XT1H1 T1H ENIB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1H1 T1H ENIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT1H2 C1N KICK T1H VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT1R C1N ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT1A T1B C1N VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT1B T1B C1N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT1D T1 T1B VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT1E T1 T1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XT2I C2N KP T2S1 VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2J T2S1 KP T2S2 VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2K T2S2 KP T2S3 VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2L T2S3 KP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2I C2N KP T2S1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2J T2S1 KP T2S2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2K T2S2 KP T2S3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2L T2S3 KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2C C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XT2H1 T2H ENIB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2H1 T2H ENIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2H2 C2N KICK T2H VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2R C2N ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2A T2B C2N VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT2B T2B C2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2D T2 T2B VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT2E T2 T2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* T3 (hold): starts at release (XT3G on when RELB falls); two long pfets 0.42/20 in series with
+* their gates at VSS (about 0.2 uA at tt, 0.1 uA at ss_cold, 0.5 uA at ff_hot) charge a 0.88 pF MIM
+* capacitor: about 5 us at tt, 9 us at ss_cold, 2 us at ff_hot, which the V-to-I loop needs to settle
+* after the start current stops (VR settles in about 2 us at tt, startup bench). Not from KP, which
+* dies with the bias at the end of the hold: then C3N needed a hold pfet gated by KICK2, T3 was a
+* latch of its own in kick, and the follow bench's .op (with gmin stepping) found C3N high with the
+* follower off (ss_cold). Here C3N is set by RELB alone: at VDD in run, at VSS in kick and power-down
+* (XT3K, XT3R): one DC state in each mode. Its inverter is on VDD: T3B crosses mid-rail at the end of
+* the hold, and on VDDI its crowbar current pulled VDDI down by 10 mV just before the switches opened.
+XT3G T3G RELB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3J T3S VSS T3G VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT3I C3N VSS T3S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT3C C3N VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XT3R C3N ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT3K C3N RELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT3A T3B C3N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT3N T3B C3N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
 * ---- release condition: SETB = NOT(ENI . T1 . ISOK . (FDETB . FDET2 + T2)), one complex gate; SET
 * to the latch. ENI drops SET within a gate delay of EN falling, whatever the timers hold, so that a
