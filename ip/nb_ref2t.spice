@@ -9,29 +9,33 @@
 * leaks well under 1% of the 2T current into VSS at ss, 0 C, where the 2T carries about 0.1 pA.
 * Default code 8 (TRIM3 high): 9 units. TRIMB inverters are on VDDI (VREF is held at VSS in power-down).
 .subckt nb_ref2t VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3
-* M2: W/L = 8 sets S2/S1 so that VREF rises about +500 ppm/C at code 8 (res_high_po TC1 is +514).
-* 80/10 rather than the first cut's 24/3: DIBL moved VREF by 5.2 mV/V at L = 3 um, 2.3 mV/V at
-* L = 10 um (inside the 3 mV/V of the line budget [B3]); L = 15 and 20 gained nothing more (ref2t
-* alone, .dc of VDDI, tt, ss 0 C and ff 70 C). 800 um2 also brings M2's VT sigma under 0.5 mV.
-XM2 VREF VDDI VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* M1 units: W/L = 1.5/4, 6 um2 each, 54 um2 at code 8; separate instances so that each unit
+* M2: W/L = 16 against the M1 units' 0.75 sets S2/S1, so that VREF rises with temperature against
+* res_high_po's +514 ppm/C; the trim's flat point falls at codes 11 to 13 (trim bench), where the
+* trim's steps are finest. L = 10 rather than the first cut's 3: DIBL moved VREF by 5.2 mV/V at
+* L = 3 um, 2.3 mV/V at L = 10 um (inside the 3 mV/V of the line budget [B3]); L = 15 and 20 gained
+* nothing more (ref2t alone, .dc of VDDI, tt, ss 0 C and ff 70 C).
+* Width 160 with M1 units of 3/4: twice the 2T current of 80/10 with 1.5/4 at the same ratio, so that
+* the leakage into VREF (OTA input gate, switches, n-well diode) is half as large a share at ss, 0 C:
+* line sensitivity at ss_cold went from 1.54 to 1.29 %/V (line bench) and the current rose 7%.
+XM2 VREF VDDI VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* M1 units: W/L = 3/4, 12 um2 each, 108 um2 at code 8; separate instances so that each unit
 * draws its own mismatch. L = 4 keeps every unit in one model bin.
-XU0  VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU1  VSS G1 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU2  VSS G2 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU3  VSS G2 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU4  VSS G4 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU5  VSS G4 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU6  VSS G4 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU7  VSS G4 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU8  VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU9  VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU10 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU11 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU12 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU13 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU14 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XU15 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XU0  VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU1  VSS G1 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU2  VSS G2 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU3  VSS G2 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU4  VSS G4 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU5  VSS G4 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU6  VSS G4 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU7  VSS G4 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU8  VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU9  VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU10 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU11 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU12 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU13 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU14 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU15 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Gate switches, TRIMk high: Gk to VSS; TRIMk low: Gk to VREF. Two stacked 0.42/4 nfets each.
 XSN0A G1 TRIM0 SN0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN0B SN0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -63,8 +67,8 @@ XTI3P TB3 TRIM3 VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XHA VREF ENIB HN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHB HN ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * n-well of the M1 array (on VREF) to the p-substrate: the kit's n-well diode, since the MOS model
-* has none. Estimated well: 16 units of 2.6 x 5.1 um plus 1.3 um margin: 300 um2, 70 um perimeter.
-XDNW VSS VREF sky130_fd_pr__model__parasitic__diode_pd2nw area=300 perim=70
+* has none. Estimated well: 16 units of 4.1 x 5.1 um plus 1.3 um margin: 440 um2, 85 um perimeter.
+XDNW VSS VREF sky130_fd_pr__model__parasitic__diode_pd2nw area=440 perim=85
 * VREF capacitor, MIM 2 pF (32 x 32 um): the follower's switches and the enable edge move charge
 * of order 1 fC into VREF; on the array's own 0.1 pF that is 10 mV (2%), on 2.1 pF under 0.5 mV.
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
