@@ -26,17 +26,18 @@ XML2 OG NA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 
 * 0.6 V at tt, inside the OTA's range at both supply ends [O3].
 XMP VR  OG VDDI VDDI sky130_fd_pr__pfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMC IIN OG VDDI VDDI sky130_fd_pr__pfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* R: ten res_high_po segments of 0.35 x 50 um, 509 kOhm at 27 C: 1.0 uA from VREF = 0.515 V at tt.
-XR1 VR  R1  VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XR2 R1  R2  VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XR3 R2  R3  VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XR4 R3  R4  VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XR5 R4  R5  VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XR6 R5  R6  VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XR7 R6  R7  VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XR8 R7  R8  VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XR9 R8  R9  VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XR10 R9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+* R: ten res_high_po segments of 0.35 x 51.7 um, about 526 kOhm at 27 C: 1.0 uA at the default code
+* at tt (50 um segments gave 1.035 uA once the 2T ran at twice its first current; dc bench, tt).
+XR1 VR  R1  VSS sky130_fd_pr__res_high_po w=0.35 l=51.7
+XR2 R1  R2  VSS sky130_fd_pr__res_high_po w=0.35 l=51.7
+XR3 R2  R3  VSS sky130_fd_pr__res_high_po w=0.35 l=51.7
+XR4 R3  R4  VSS sky130_fd_pr__res_high_po w=0.35 l=51.7
+XR5 R4  R5  VSS sky130_fd_pr__res_high_po w=0.35 l=51.7
+XR6 R5  R6  VSS sky130_fd_pr__res_high_po w=0.35 l=51.7
+XR7 R6  R7  VSS sky130_fd_pr__res_high_po w=0.35 l=51.7
+XR8 R7  R8  VSS sky130_fd_pr__res_high_po w=0.35 l=51.7
+XR9 R8  R9  VSS sky130_fd_pr__res_high_po w=0.35 l=51.7
+XR10 R9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=51.7
 * Compensation: Miller capacitor from OG to VR with a nulling resistor RZ, splitting the OTA
 * output pole from the pole at VR.
 XCC OG CZ sky130_fd_pr__cap_mim_m3_1 w=22 l=22
