@@ -14,8 +14,11 @@ they are during a long kick: the follower drives the real VREF load.
 Two single-point breaks, each a valid loop gain of the same closed loop; the figure is the worse:
   sense probe (VTF, ITF): at XFB's gate (SB to the new net SBP). Breaks the follower's loop; XSS's
     channel and junctions stay on SB, on the driver side.
-  output probe (VTB, ITB): between the buffer's output devices (XFB and XFLB drains, new net BOD)
-    and BO. XSO and its junctions stay on BO, on the load side.
+  output probe (VTB, ITB): between the buffer's output devices (XFB, XFX and XFLB drains, new net
+    BOD) and BO. XSO and its junctions stay on BO, on the load side.
+XFX, the auto-zero's nulling input, sits during the kick with its gate on H, which XSH ties to VREF:
+a second sense input in parallel with XFB. The copy moves its gate to SBP and its drain to BOD with
+XFB's, so that both probes break every path of the loop (in kick SB and H both sit on VREF).
 Neither breaks the V-to-I loop (closed, in kick, with the start current on); it loads VREF through
 XMB's gate capacitance and is part of the plant. The comparator copies (XFD1N, XFD2N) read FA and
 do not feed back.
@@ -53,7 +56,8 @@ def main():
         netlist.read_text(), "nb_kick",
         edits=[("XLB2", 2, "SET", "VSS"), ("XLB4", 2, "SET", "VSS"),
                ("XFB", 2, "SB", "SBP"),
-               ("XFB", 1, "BO", "BOD"), ("XFLB", 1, "BO", "BOD")],
+               ("XFB", 1, "BO", "BOD"), ("XFLB", 1, "BO", "BOD"),
+               ("XFX", 2, "H", "SBP"), ("XFX", 1, "BO", "BOD")],
         extra=["* Probes of the follow bench (all dc 0): sense probe SB -> SBP, output probe BOD -> BO.",
                "VTF SBP SB dc 0 ac 0", "ITF VSS SBP dc 0 ac 0",
                "VTB BO BOD dc 0 ac 0", "ITB VSS BO dc 0 ac 0"],
@@ -64,7 +68,10 @@ def main():
                 "  XFB's gate moved from SB to the new net SBP, with a Tian probe between (VTF, voltage",
                 "    source SB -> SBP; ITF, current source into SBP);",
                 "  XFB's and XFLB's drains moved from BO to the new net BOD, with a Tian probe between",
-                "    (VTB, voltage source BOD -> BO; ITB, current source into BO).",
+                "    (VTB, voltage source BOD -> BO; ITB, current source into BO);",
+                "  XFX's gate moved from H to SBP and its drain from BO to BOD (in kick H sits on VREF",
+                "    through XSH, so XFX is a second sense input beside XFB; both probes then break",
+                "    every path of the loop).",
                 "Every added source is dc 0.", ""]))
 
     src = ["v.xdut.xkick.vtf", "i.xdut.xkick.itf", "v.xdut.xkick.vtb", "i.xdut.xkick.itb"]

@@ -4,8 +4,21 @@
 * on VBP so the self-biased V-to-I loop cannot rest at zero. Release is in two steps:
 *   at release (REL high) the start current stops (KICK low) while the follower still holds VREF
 *   (KICK2 high), so the V-to-I loop settles to its own tail current with VREF held;
-*   the hold timer T3 (about 6 us at tt) then ends the hold (KICK2 low): the switches open and the
+*   with VREF still held, the follower then auto-zeroes its own offset (see the follower section):
+*   T3 (about 5 us at tt, 9 us at ss_cold, 2 us at ff_hot) lets the V-to-I loop settle, the
+*   auto-zero sample runs from T3 to T6 (about half of T3), the follower then corrects VREF with its
+*   offset held until T7 (as long again), and T7 ends the hold (KICK2 low): the switches open and the
 *   follower's bias stops.
+* Why the auto-zero: after release the main 2T corrects VREF with a time constant of about 0.7 s at
+* ss_cold (5 ms at tt), so VREF must leave the kick within 1% of the main 2T's own settled value.
+* The plain follower put VREF +2.5 mV from VREP at ss_cold (its 37-38 dB gain against the different
+* drain voltages of its two sides) plus its random offset (2.7 mV sigma for the 16/2 lvt pair):
+* startup bench at ss_cold, 8 of 30 mismatch samples never settled and 1 of 30 at tt (1832 us).
+* With the auto-zero the follower's offset left at release is +0.45 mV at ss_cold (was +2.5 mV);
+* VREF 10 us after the hold against the .op: +0.28% at ss_cold, +0.09% at tt, +0.04% at ff_hot
+* (was +0.92%, +0.27%, -0.01%); the rest at ss_cold is the main 2T settling 1.44 mV below the
+* replica (loads on VREF that the replica lacks: XSO and XSS 0.5 mV, nb_ref2t's hold switch
+* 0.3 mV, the V-to-I OTA's gate 0.1 mV; startup work runs with each removed in turn).
 * The first cut stopped both at once: the start current over-biases the OTA tail through VBP (VBP
 * near 0.15 V in kick), the tail node fell by 160 mV when it stopped, and it coupled into VREF
 * through the 8/16 input pair's gate capacitance after the follower had let go: VREF stepped by
@@ -142,13 +155,13 @@ XK3 KICKB ENI K_X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XK4 K_X RELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK5 KICK KICKB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XK6 KICK KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- hold enable on VDD: KICK2B = NAND(ENI, T3B), KICK2 = NOT KICK2B (follower, bias, switches) ---
+* ---- hold enable on VDD: KICK2B = NAND(ENI, T7B), KICK2 = NOT KICK2B (follower, bias, switches) ---
 * On VDD, since it switches the bias, which is on VDD; ENI low holds KICK2B at VDD in power-down, so
 * the bias pfet XBS is off there. L = 0.5 for leakage, as the latch (powered in power-down).
 XH1 KICK2B ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XH2 KICK2B T3B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XH2 KICK2B T7B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XH3 KICK2B ENI H_X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XH4 H_X T3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH4 H_X T7B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XH5 KICK2 KICK2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XH6 KICK2 KICK2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
@@ -176,7 +189,7 @@ XKPC KP KICK2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 XST VBP KN STS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSTK STS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
-* ---- follower: five-transistor unity-gain buffer, VREP in, output and sense switched onto VREF --------
+* ---- follower: auto-zeroed unity-gain buffer, VREP in, output and sense switched onto VREF ----------
 * Input pair lvt 16/2 with wells on VDD, not VDDI, so the well does not swing at enable and the
 * gate-to-well charge of the VREP input stays put (VREP is a picoampere node).
 * 16/2 (32 um2): the pair's VT mismatch (10.9 mV um for lvt) is 2.7 mV sigma, half that of the first
@@ -190,7 +203,33 @@ XSTK STS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * Tail: 5 pfet units, about 1 uA, from VDD (as all of the kick's bias: see the header).
 XFT FTAIL KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFA FA VREP FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XFB BO SB FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Auto-zero through a nulling input: the sense side is two 8/2 halves, XFB (gate SB) and XFX (gate
+* H, on the hold capacitor XCH), together the width of XFA, so both sides match when H = SB.
+*   kick, and T3 after release (phase A): H on VREF (XSH), SB on VREF (XSS): a plain follower.
+*   T3 to T6 (phase B): SB on VREP (XSZ; XSS open), so XFA and XFB see the same gate voltage; the
+*     loop now closes through XFX alone (VREF -> XSH -> H -> XFX -> BO -> VREF) and settles where the
+*     buffer's output current is zero with both main inputs on VREP: H then holds the correction
+*     for every offset of the buffer (pair, loads, drain voltages), with BO at VREF's own level.
+*   T6: XSH opens (H holds); then (T6D, two long inverters later) XSZ opens and XSS closes again.
+*   T6 to T7 (phase C): the nulled follower drives VREF to VREP through XFB.
+* The sample is taken on the follower's own nodes (H) and on VREF; VREP only sees XFB's gate,
+* which moves from VREF to VREP by the phase-A offset (0.1 pF for 8/2: about 2% of the offset on
+* VREP's 4.4 pF) and XSZ's channel charge.
+* Phase B after release, not in the kick: sampled before release (work runs, AZ from T1 to a later
+* timer from EN), the start current and the still-settling V-to-I loop moved VREF through the OTA's
+* gate during the sample, and release coincided with the hold at ff_hot: H stepped by -1.4 mV and
+* VREF left the kick +0.21% off at ff_hot (against +0.04% now).
+* XFB 8/2 (was 16/2): half of the sense side; the loop gain in phases A and C is that of the sum.
+XFB BO SB FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* XFX: nulling input, XFB's twin, so the correction range is the offset itself (H moves by about
+* twice the phase-A offset in phase B) and the hold error at H reaches VREF one to one.
+XFX BO H FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Hold capacitor, MIM 2 pF (32 x 32 um): XSH's charge at T6 (about 1 fC) moves H by under 0.5 mV.
+XCH H VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* XSH: H to VREF until T6 (HG = KICK2 and not T6). Minimum nfet for its charge onto H.
+XSH H HG VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XSZ: SB to VREP in phase B only (AZ). Minimum nfet: its channel charge is VREP's (0.1 mV).
+XSZ SB AZ VREP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nfet loads 4/8: the systematic offset comes from the different drain voltages of the two sides
 * (the diode FA near 0.74 V, the output at VREF, 0.44 to 0.60 V). 4/8 rather than the first cut's 1/8
 * lowers FA towards VREF: the offset at tt fell from +2.1 to +1.0 mV, at ss_cold from +3.1 to +2.4 mV
@@ -198,10 +237,10 @@ XFB BO SB FTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.5
 XFLA FA FA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFLB BO FA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Switches: 0.42/0.5, small for little charge into VREF at release, L = 0.5 for their off current.
-* Gated by KICK2: they open at the end of the hold, not at release. 0.42/4 switches cut no leakage
-* that mattered (the main 2T's .op VREF moved by 0.06 mV at ss_cold) and injected -2.9 mV.
+* XSO gated by KICK2, XSS by SSG (KICK2 and not AZ): they open at the end of the hold, not at
+* release. 0.42/4 switches cut no leakage that mattered (the main 2T's .op VREF moved by 0.06 mV at ss_cold) and injected -2.9 mV.
 XSO BO KICK2 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSS SB KICK2 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSS SB SSG VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Output-current window: the buffer sources Ib - Ia = Itail - 2 Ia into VREF. Copies of Ia are
 * held against 0.4 and 0.6 of the tail (2 and 3 pfet units against the tail's 5): DONE while 0.4 < Ia/Itail < 0.6,
 * that is while the output current is within +-0.2 uA.
@@ -252,15 +291,16 @@ XT2A T2B C2N VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XT2B T2B C2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2D T2 T2B VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT2E T2 T2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* T3 (hold): starts at release (XT3G on when RELB falls); two long pfets 0.42/20 in series with
-* their gates at VSS (about 0.2 uA at tt, 0.1 uA at ss_cold, 0.5 uA at ff_hot) charge a 0.88 pF MIM
-* capacitor: about 5 us at tt, 9 us at ss_cold, 2 us at ff_hot, which the V-to-I loop needs to settle
+* T3 (V-to-I settling; then the auto-zero chain T6, T7 below): starts at release (XT3G on when RELB
+* falls); two long pfets 0.42/20 in series with their gates at VSS (about 0.2 uA at tt, 0.1 uA at
+* ss_cold, 0.5 uA at ff_hot) charge a 0.88 pF MIM capacitor: about 5 us at tt, 9 us at ss_cold, 2 us at ff_hot, which the V-to-I loop needs to settle
 * after the start current stops (VR settles in about 2 us at tt, startup bench). Not from KP, which
 * dies with the bias at the end of the hold: then C3N needed a hold pfet gated by KICK2, T3 was a
 * latch of its own in kick, and the follow bench's .op (with gmin stepping) found C3N high with the
 * follower off (ss_cold). Here C3N is set by RELB alone: at VDD in run, at VSS in kick and power-down
-* (XT3K, XT3R): one DC state in each mode. Its inverter is on VDD: T3B crosses mid-rail at the end of
-* the hold, and on VDDI its crowbar current pulled VDDI down by 10 mV just before the switches opened.
+* (XT3K, XT3R): one DC state in each mode. Its inverter is on VDD: T3B crosses mid-rail inside the
+* hold (it ended the hold before the auto-zero), and on VDDI its crowbar current pulled VDDI down by
+* 10 mV just before the switches opened.
 XT3G T3G RELB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT3J T3S VSS T3G VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT3I C3N VSS T3S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -269,6 +309,50 @@ XT3R C3N ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 XT3K C3N RELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT3A T3B C3N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT3N T3B C3N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- auto-zero sequence on VDD (after release, inside the hold) -----------------------------------
+* T6 and T7 are T3's twins (two long pfets with gates at VSS into a MIM capacitor, 15 x 15 um, about
+* half of T3's): T6 starts when T3 has run out (T3B low) and T7 when T6 has (T6B low). Each timer node
+* is held at VSS by the previous timer's output until it starts, and rests at VDD in run: one DC
+* state in each mode, and a chain reset from RELB (EN low resets the latch, RELB rises, C3N, C6N and
+* C7N empty in turn). Not from KP, which dies with the bias at the end of the hold (see T3).
+XT6G T6G T3B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT6J T6S VSS T6G VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT6I C6N VSS T6S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT6C C6N VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XT6K C6N T3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT6A T6B C6N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT6N T6B C6N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* T6 = NOT T6B; T6D: T6 through two long (L = 2) inverters, so XSH has opened before XSZ and XSS move.
+XT6P T6 T6B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT6Q T6 T6B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT6E T6X T6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT6F T6X T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT6L T6D T6X VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT6M T6D T6X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* T7: phase C, then the end of the hold (KICK2B = NAND(ENI, T7B)).
+XT7G T7G T6B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT7J T7S VSS T7G VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT7I C7N VSS T7S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT7C C7N VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XT7K C7N T6B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT7A T7B C7N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XT7N T7B C7N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* HG = NOR(KICK2B, T6): XSH closed from EN until T6.
+XHGN1 HGN_X KICK2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XHGN2 HG T6 HGN_X VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XHGN3 HG KICK2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHGN4 HG T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* AZ = NOR(T3B, T6D): phase B, from T3 until T6D.
+XAZN1 AZN_X T3B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAZN2 AZ T6D AZN_X VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAZN3 AZ T3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAZN4 AZ T6D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SSG = NOR(KICK2B, AZ): XSS closed in the hold outside phase B; AZ falls before SSG rises and
+* rises before SSG falls, so XSS and XSZ never join VREF to VREP.
+XSSN1 SSN_X KICK2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSSN2 SSG AZ SSN_X VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSSN3 SSG KICK2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSSN4 SSG AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
 * ---- release condition: SETB = NOT(ENI . T1 . ISOK . (FDETB . FDET2 + T2)), one complex gate; SET
 * to the latch. ENI drops SET within a gate delay of EN falling, whatever the timers hold, so that a
