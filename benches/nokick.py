@@ -48,10 +48,16 @@ def startup(corner: str, ipdir: str, out: str) -> dict:
         cmd += ["-D", f"ipdir={ipdir}"]
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     line = next((l for l in proc.stdout.splitlines() if l.startswith(f"startup {corner}:")), "")
-    figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
+    figures = {k: float(v) for k, v in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
     if "t_settle_us" not in figures:
-        sys.exit(f"nokick: no t_settle_us from {' '.join(cmd)}:\n{proc.stdout}{proc.stderr}")
-    return {k: float(v) for k, v in figures.items()}
+        # No figure: the bench's checks failed. Without the precharge that is expected where the latch
+        # never released, or the current never reached the 1% band, within the longest run; record
+        # that as a lower bound with the current's distance from its final value at the run's end.
+        if ipdir == "ip" or "run_after_edge_us" not in figures or "loop_vs_tran_pct" not in figures:
+            sys.exit(f"nokick: no t_settle_us from {' '.join(cmd)}:\n{proc.stdout}{proc.stderr}")
+        figures["undecided"] = 1.0
+        figures["released"] = float(figures.get("rel_tran", 0.0) > 0.5 * figures.get("rel_op", 0.0) > 0)
+    return figures
 
 
 def main() -> None:
@@ -71,9 +77,16 @@ def main() -> None:
              "| corner | kicked t_settle_us | without precharge t_settle_us | run after the edge, us |",
              "|---|---|---|---|"]
     for corner, kicked, plain in rows:
-        bound = " (lower bound)" if plain["t_settle_us"] >= plain.get("run_after_edge_us", 1e99) else ""
-        lines.append(f"| {corner} | {kicked['t_settle_us']:.4g} | {plain['t_settle_us']:.4g}{bound} | "
-                     f"{plain.get('run_after_edge_us', float('nan')):.4g} |")
+        run = plain["run_after_edge_us"]
+        if plain.get("undecided"):
+            state = "released" if plain["released"] else "latch not released"
+            text = (f"> {run:.4g} ({state}; output A {plain['loop_vs_tran_pct']:.3g}% from its final "
+                    "value at the end of the run)")
+        elif plain["t_settle_us"] >= run:
+            text = f"> {run:.4g} (not settled in the run)"
+        else:
+            text = f"{plain['t_settle_us']:.4g}"
+        lines.append(f"| {corner} | {kicked['t_settle_us']:.4g} | {text} | {run:.4g} |")
     OUT.parent.mkdir(parents=True, exist_ok=True)
     OUT.write_text("\n".join(lines) + "\n")
     print(OUT.read_text())

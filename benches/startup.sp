@@ -9,9 +9,10 @@
 * 3. The figure stands only if the settling is decided: the current is inside the band at the end
 *    of the run and stays inside for one more run length at the rate its distance to the final
 *    current changed over the last fifth of the run. If not, the run is
-*    lengthened (300 us, then 1.5 ms, then 4 ms after the edge). If the current is still outside the
-*    band at the end of the longest run, the run length is printed as t_settle_us (a lower bound,
-*    well above the 100 us row).
+*    lengthened (300 us, then 1.5 ms, 4 ms, 40 ms, 400 ms and 3 s after the edge; the longer runs
+*    serve `make nokick` and a design that misses, and cost nothing where 300 us decides). If the
+*    current is still outside the band at the end of the longest run, the run length is printed as
+*    t_settle_us (a lower bound, well above the 100 us row).
 * Prints: rel (latch state at the end of the transient and in the .op), the output voltages held,
 * the final current, loop_vs_tran_pct (.op against the transient's end), and then t_settle_us and
 * t_settle_b_us. No figure if the latch did not release, the .op failed or left the latch in kick, an
@@ -28,7 +29,7 @@ save v(EN) v(XDUT.VREF) v(XDUT.XKICK.VREP) v(XDUT.VDDI) v(XDUT.VBP) v(XDUT.IIN) 
 set ton2_s = 37e-6
 set done = 0
 set tries = 0
-foreach trun 300e-6 1.5e-3 4e-3
+foreach trun 300e-6 1.5e-3 4e-3 40e-3 400e-3 3
   if $done eq 0
     let tries = $tries + 1
     set tries = $&tries
@@ -137,7 +138,12 @@ foreach trun 300e-6 1.5e-3 4e-3
       let kk = n - 1
     end
     let edge_a = (dev[kk] gt 0)*band - (dev[kk] le 0)*band
-    let ts_a = time[kk] + (edge_a - dev[kk])*(time[kk+1] - time[kk])/(dev[kk+1] - dev[kk]) - t0
+    * (a flat step, as when the output sits at zero, is taken at its start: no division by zero)
+    let dd = dev[kk+1] - dev[kk]
+    let ts_a = time[kk] - t0
+    if dd ne 0
+      let ts_a = time[kk] + (edge_a - dev[kk])*(time[kk+1] - time[kk])/dd - t0
+    end
     * decided: inside the band at the end, and still inside one run length later if the distance to
     * the final current went on growing as over the last fifth of the run
     let k8 = n
@@ -158,7 +164,11 @@ foreach trun 300e-6 1.5e-3 4e-3
       let kk = n - 1
     end
     let edge_b = (devb[kk] gt 0)*bandb - (devb[kk] le 0)*bandb
-    let ts_b = time[kk] + (edge_b - devb[kk])*(time[kk+1] - time[kk])/(devb[kk+1] - devb[kk]) - t0
+    let dd = devb[kk+1] - devb[kk]
+    let ts_b = time[kk] - t0
+    if dd ne 0
+      let ts_b = time[kk] + (edge_b - devb[kk])*(time[kk+1] - time[kk])/dd - t0
+    end
     let proj_b = abs(devb[n]) + 5*(abs(devb[n]) - abs(devb[k8]))
     let ok_b = (kb lt n) and (proj_b le bandb)
     let decided = ok_a and ok_b
