@@ -10,8 +10,8 @@
 * Default code 8 (TRIM3 high): 9 units. TRIMB inverters are on VDDI (VREF is held at VSS in power-down).
 .subckt nb_ref2t VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3
 * M2: W/L = 16 against the M1 units' 0.75 sets S2/S1, so that VREF rises with temperature against
-* res_high_po's +514 ppm/C; the trim's flat point falls at codes 11 to 13 (trim bench), where the
-* trim's steps are finest. L = 10 rather than the first cut's 3: DIBL moved VREF by 5.2 mV/V at
+* res_high_po's +514 ppm/C; the trim's best code is 9 at tt and ss_cold and 10 at ff_hot (trim
+* bench), above the default 8, where the trim's steps are finer than at the low codes. L = 10 rather than the first cut's 3: DIBL moved VREF by 5.2 mV/V at
 * L = 3 um, 2.3 mV/V at L = 10 um (inside the 3 mV/V of the line budget [B3]); L = 15 and 20 gained
 * nothing more (ref2t alone, .dc of VDDI, tt, ss 0 C and ff 70 C).
 * Width 160 with M1 units of 3/4: twice the 2T current of 80/10 with 1.5/4 at the same ratio, so that
