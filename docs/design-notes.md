@@ -1,0 +1,89 @@
+# NarrowBias design notes
+
+Each design failure met so far: what failed, its cause, its fix. Runs are schematic runs of the whole
+circuit unless a note says otherwise.
+
+## Circuit
+
+- **Picoampere floor on VREF.** With MOS junction areas left at zero, the 2T's nodes carried a leakage
+  floor near 1e-14 A that no device explained. Cause: zero `ad as pd ps` leave the kit's junction models
+  without geometry. Fix: every MOS carries its drawn one-finger geometry (0.29 um of diffusion each side).
+- **Ratio mirrors off by several percent.** Mirror legs drawn as one device of W = k x unit missed their
+  ratio. Cause: the wider device fell in another model bin. Fix: every ratio is built from identical unit
+  devices (separate instances, so that each draws its own mismatch).
+- **20 uA crowbar after release.** A timer node, no longer charged after release, drifted to its
+  inverter's threshold. Fix: the timer capacitors are emptied by KICKB in run (and by ENIB in
+  power-down), so no timer node rests mid-rail.
+- **-16 mV step on VREF at release.** The follower's switches dumped their channel charge into the bare
+  VREF node (about 0.1 pF). Fix: a 2 pF MIM capacitor on VREF.
+- **VREP pulled by the follower's input.** The follower's input device coupled about 3.5 mV into VREP at
+  enable and release, when its well sat on VDDI. Fix: the follower pair's wells on VDD, and a 4 pF MIM
+  capacitor on VREP.
+- **Open trim groups leaked 19% of the 2T current at ss_cold.** Trim units disconnected by one switch
+  left their gates floating. Fix: each group's gate is switched to VSS (unit on) or to VREF (unit off,
+  zero VGS) by stacked long switches, so no gate floats.
+- **Line sensitivity 2.5 %/V at tt, 3.2 %/V at ss_cold (row: 1.5 %/V).** Runs: `line`, schematic. VREF
+  moved 5.2 mV/V (M2's DIBL at L = 3 um) and the OTA's input error 7.4 mV/V: Mp's gate must follow VDDI,
+  and the first-cut 5T OTA had 43 dB of gain (gm 2 uS against 15 nS of output conductance at 0.12 uA
+  per side). Fix, in part: M2 80/10 (2.3 mV/V; L = 15 and 20 gained nothing: the remaining slope does
+  not scale with L) and an OTA of lvt 8/16 over nfet 0.5/20 loads (about 50 dB: the lvt pair's output
+  conductance limits it, and neither wider pairs nor stacked devices gained more than 1 dB). Now
+  1.14 %/V at ff_hot and 1.54 %/V at ss_cold, where the row still misses (`signoff/pending`).
+- **Power-down .op failed at ss, 0 C with 0.42/20 OTA loads.** Gmin stepping, source stepping and the
+  transient op all failed from the power-down state; 0.5/20, 1/20 and 0.42/16 converged. Fix: 0.5/20.
+- **-16 mV step on VREF at release with the 8/16 OTA pair (tt).** The start current over-biased the OTA's
+  tail during the kick (VBP at 0.15 V); when it stopped, the tail node fell 160 mV and coupled into VREF
+  through the pair's 1 pF gate after the follower had let go. Fix: a two-step release: the start current
+  stops at release, the follower holds VREF until a hold timer (about 3 to 5 us) runs out.
+- **+2 mV step on VREF at the end of the hold (tt).** The kick's 7 uA of bias stopped on VDDI, and the
+  header let VDDI jump 20 mV, which moved VREF through M2 and the OTA pair. Fix: the kick's bias on VDD.
+- **Release latch metastable in the .op at ff_hot** (REL = RELB = 0.83 V). The timers were emptied in
+  run, so SET fell after release and the latch was a bare bistable with EN high. Fix (circuit): the
+  timer capacitors are held at VDDI in run, so SET stays asserted while EN is high and run is the
+  latch's only DC state; SET is gated by ENI so that a short EN-low pulse still resets it.
+- **84% low after a supply ramp at ss_cold, 300 ms on.** The always-on replica charges VREP from zero at
+  about 1e-13 A into 4.4 pF, for seconds; the kick released on loop current with VREF far low. Fix: a
+  power-on timer on VDD pulls VREP above its settled value for about 10 us after the ramp; the 2T
+  discharges an excess fast (exponentially, through M1) but charges a deficit slowly. The final
+  approach is still VREP's own time constant, about 0.5 s at ss_cold.
+- **Start-up under mismatch missed at ss_cold** (8 of 30 fixed-seed samples never settled; 1 of 30 at
+  tt). After release the main 2T corrects with a time constant near 0.7 s at ss_cold, so the release
+  error must stay within 1% by itself, and the follower's offset (about 2.7 mV sigma, plus +2.5 mV
+  systematic from its 38 dB of gain) did not fit 4.3 mV at 3 sigma. Fix: the follower is auto-zeroed
+  inside the hold after release: a nulling twin of its sense input (XFX) on a held 2 pF node, sampled
+  with both main inputs on VREP, then the nulled follower drives VREF to VREP. Release error at
+  ss_cold +0.28% (was +0.92%); 30 of 30 samples within 60 us at tt and at ss_cold.
+- **Sampling the auto-zero during the kick, up to release, left +0.2% (ff_hot).** VREF was still
+  moved by the start current and the settling loop when the hold node was held. Fix: sample after
+  release, inside the hold.
+- **Remaining main-to-replica gap at ss_cold (about 1.4 mV before the 2T's current was doubled).** Found
+  by removing each load in turn: the follower switches' off leakage 0.49 mV, ref2t's power-down hold
+  switch 0.28 mV, the OTA input gate 0.13 mV, the follower gate on VREP 0.05 mV, the power-up aid
+  0.08 mV. Dummy leakage devices on VREP changed nothing. Open; doubling the 2T's current halved its
+  share.
+
+## Simulation
+
+- **.op of the whole circuit failed at ss, 1.6 V, 0 C with reltol = 1e-4.** The picoampere nodes jitter
+  by about 1e-4 between Newton iterations. Fix: reltol at ngspice's default 1e-3, with gmin = 1e-17 S and
+  abstol = 1e-16 A (far below the 2T's currents; second design review, case 3).
+- **The op-to-transient fallback hides a failed .op.** `optran 0 0 0 1n 0 0` gave a wrong operating
+  point without a word. Fix: `optran 1 1 1 0 0 0` before every DC-type analysis: direct Newton, gmin and
+  source stepping, and no transient fallback; a failed .op fails the bench.
+- **The .op put the release latch at its metastable point at ff_hot** (REL = RELB = 0.83 V), even with
+  nodesets at every net taken from a settled transient. Cause: direct Newton did not converge from the
+  transient's last point (the follower's and timers' nets float in run and hold charge that is no DC
+  value), and gmin stepping drops the nodesets and follows the latch's symmetric branch. Fix (benches):
+  a two-pass .op (benches/nbsim.py): the first from nodesets at the loop's and kick's main nets, the
+  second from every net of the first with the latch's nets from the transient; the second converges by
+  direct Newton iteration. Seeding every net from the transient in the first pass made it fail outright at
+  ss_cold.
+- **Output current rang by 5% point to point in the settled loop at ss_cold.** Cause: the trapezoidal
+  rule's numerical ringing (the dc bench's op-against-transient check read 7% off). Fix: `method=gear`
+  in the sign-off options, for every deck.
+- **The trim's .dc temp sweep lost the latch at ss_cold** (REL 0.66 V, or source stepping failed at
+  14 of 16 codes). Each point failed direct Newton from the harness' nodesets and restarted through
+  gmin and source stepping. Fix: the two-pass .op before the sweep; every point then converges directly.
+- **ngspice stopped on the ff pfet_01v8 model** ("Pclm is not positive") in decks run outside signoff.
+  Cause: the kit's models need `set ngbehavior=hsa` and `set ng_nomodcheck` before the netlist is read.
+  Fix: the command benches write them into a `.spiceinit` in their run folder.
