@@ -23,7 +23,14 @@ until a current comparator, a loop-current check and a minimum time release it i
 ```
 
 Ports of `narrowbias` (ip/narrowbias.spice): `VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUTA IOUTB`. Each
-output sinks about 1 uA from a node held at 0.5 to 1.2 V. The default (untrimmed) code is 8.
+output sinks about 1 uA from a node held at 0.5 to 1.2 V. The default (untrimmed) code is 8; the
+best code is 9 at tt and ss_cold and 10 at ff_hot (docs/results/trim-codes.md).
+
+Port contract: TRIM must be steady for 2 s before EN rises, since a code change in power-down moves
+the always-on replica, which recovers with a time constant near 0.5 s at ss, 0 C (`trimstep` bench:
+1.5 s left 0.9% of error at ss_cold, 2 s 0.2%). After power-up the replica needs up to about 1 s at ss,
+0 C (`ramp` bench) before an enable meets its start-up time; at tt about 7 ms. EN may pulse low at any
+time: each rise kicks again.
 
 ## Results
 
