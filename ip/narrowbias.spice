@@ -3,9 +3,9 @@
 * Ports: VDD VSS EN TRIM0..TRIM3 (1.8 V CMOS; default code 8 = TRIM3 high) IOUTA IOUTB (1 uA sinks,
 * each from a node held at 0.5 to 1.2 V).
 * Port contract: TRIM must be steady for 2 s before EN rises (a code change in power-down moves the
-* always-on replica, which recovers with a time constant near 0.5 s at ss, 0 C: trimstep bench);
-* after power-up the replica needs up to about 1 s at ss, 0 C before the first enable meets its
-* start-up time (ramp bench). EN may pulse low at any time; each rise kicks again.
+* always-on replica, which recovers slowly at ss, 0 C: trimstep bench); after power-up with EN high
+* the current settles in about 1 s at ss, 0 C (ramp bench). EN may pulse low at any time; each rise
+* kicks again.
 .subckt narrowbias VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUTA IOUTB
 XPG   VDD VSS EN VDDI ENI ENIB nb_pgate
 XREF  VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 nb_ref2t

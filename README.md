@@ -27,10 +27,11 @@ output sinks about 1 uA from a node held at 0.5 to 1.2 V. The default (untrimmed
 best code is 9 at tt and ss_cold and 10 at ff_hot (docs/results/trim-codes.md).
 
 Port contract: TRIM must be steady for 2 s before EN rises, since a code change in power-down moves
-the always-on replica, which recovers with a time constant near 0.5 s at ss, 0 C (`trimstep` bench:
-1.5 s left 0.9% of error at ss_cold, 2 s 0.2%). After power-up the replica needs up to about 1 s at ss,
-0 C (`ramp` bench) before an enable meets its start-up time; at tt about 7 ms. EN may pulse low at any
-time: each rise kicks again.
+the always-on replica, which recovers slowly at ss, 0 C. The `trimstep` row (code 8 to 3 in
+power-down, EN 2 s later, start-up within 100 us) is met at every corner in the run below; a shorter
+set-up time has not been measured on this circuit. After power-up with EN high the current settles to
+1% in 1.0 s at ss_cold, 74.9 us at ff_hot (`ramp` bench, run below) and 7.4 ms at tt (`make`). EN may
+pulse low at any time: each rise kicks again.
 
 ## Results
 
