@@ -53,4 +53,5 @@ pass that way.
 ---------------------------------------------------
 The follower is a feedback amplifier that drives VREF. The ``follow`` bench holds the circuit in kick
 (in a probed copy of the netlist only) and measures its loop with Tian probes at the sense gate and at
-the buffer output. Kept as the project row ``follow_pm`` (45 degrees or more at every corner).
+the buffer output. Kept as the project row ``follow_pm`` (45 degrees or more at every corner), met
+in the CI run named in README.md (84.0 to 86.7 degrees).
