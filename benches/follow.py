@@ -40,9 +40,9 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import nbsim  # noqa: E402
-from loop import (BenchError, check_op_repeat, loop_gains, margins, print_margins,  # noqa: E402
+from loop import (check_op_repeat, loop_gains, margins, print_margins,  # noqa: E402
                   probe_netlist, run_probed, write_curve)
-from nbsim import value  # noqa: E402
+from nbsim import SimError, value  # noqa: E402
 
 # VREF must sit this close to VREP in the .op for the follower to be in regulation.
 VREF_VREP_TOL_V = 5e-3
@@ -97,14 +97,14 @@ def main():
     print(f"follower_out_v = {value(op, 'v(xdut.xkick.bo)'):.4g}")
     print(f"follower_tail_vsd_v = {vddi - value(op, 'v(xdut.xkick.ftail)'):.4g}")
     if not rel_tran < 0.1 * vdd:
-        raise BenchError("latch released in the transient: the kick is not held")
+        raise SimError("latch released in the transient: the kick is not held")
     if not (rel_op < 0.1 * vdd and kick_op > 0.9 * vddi):
-        raise BenchError("the .op is not in kick (REL low, KICK high)")
+        raise SimError("the .op is not in kick (REL low, KICK high)")
     if not abs(vref - vrep) < VREF_VREP_TOL_V:
-        raise BenchError(f"VREF is {1e3 * (vref - vrep):.3g} mV from VREP in the .op: "
+        raise SimError(f"VREF is {1e3 * (vref - vrep):.3g} mV from VREP in the .op: "
                          "follower not in regulation")
     if not loopdev < 2.0:
-        raise BenchError(f".op current differs from the transient's by {loopdev:.3g}% (limit 2%)")
+        raise SimError(f".op current differs from the transient's by {loopdev:.3g}% (limit 2%)")
     check_op_repeat(op, op2, [("v(xdut.rel)", 0.01), ("i(vma)", 1e-3 * abs(ia_op)),
                               ("v(xdut.vref)", 1e-4), ("v(xdut.xkick.bo)", 1e-3)])
 
@@ -121,6 +121,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, nbsim.SimError) as exc:
+    except SimError as exc:
         print(f"bench check failed: {exc}")
         sys.exit(1)

@@ -53,7 +53,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import nbsim  # noqa: E402
-from nbsim import last_values, value  # noqa: E402
+from nbsim import SimError, last_values, value  # noqa: E402
 from meas.loopgain import middlebrook, margins as _margins  # noqa: E402
 
 ROOT = nbsim.ROOT
@@ -63,9 +63,6 @@ AC_SWEEP = "dec 20 0.01 1e9"
 # A loop gain at the lowest frequency must be near-real and positive (negative feedback).
 DC_PHASE_TOL_DEG = 10.0
 
-
-class BenchError(RuntimeError):
-    """A simulation or a check failed: no figure may be printed."""
 
 
 # ---- the probed copy of the netlist ---------------------------------------------------------------
@@ -94,20 +91,20 @@ def probe_netlist(text, cell, edits, extra, header):
         tok = card.split()
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == cell.lower():
             if start is not None:
-                raise BenchError(f"subckt {cell} defined twice in the netlist")
+                raise SimError(f"subckt {cell} defined twice in the netlist")
             start = i
         elif start is not None and end is None and tok and tok[0].lower() == ".ends":
             end = i
     if start is None or end is None:
-        raise BenchError(f"subckt {cell} not found in the netlist")
+        raise SimError(f"subckt {cell} not found in the netlist")
     for device, pin, old, new in edits:
         hits = [i for i in range(start + 1, end)
                 if cards[i].split() and cards[i].split()[0].lower() == device.lower()]
         if len(hits) != 1:
-            raise BenchError(f"device {device} found {len(hits)} times in {cell}, expected once")
+            raise SimError(f"device {device} found {len(hits)} times in {cell}, expected once")
         tok = cards[hits[0]].split()
         if tok[pin].lower() != old.lower():
-            raise BenchError(f"{device} pin {pin} is {tok[pin]}, expected {old}")
+            raise SimError(f"{device} pin {pin} is {tok[pin]}, expected {old}")
         tok[pin] = new
         cards[hits[0]] = " ".join(tok)
     out = ["* " + h if h else "*" for h in header]
@@ -120,16 +117,16 @@ def probe_netlist(text, cell, edits, extra, header):
 def ac_vectors(plot, names):
     """Frequency and the named complex vectors of an .ac plot (a raw file's first plot)."""
     if plot.flags != "complex":
-        raise BenchError(f"plot {plot.plotname!r} is not an .ac (complex) plot")
+        raise SimError(f"plot {plot.plotname!r} is not an .ac (complex) plot")
     vecs = {}
     for n in names:
         # ngspice writes a `let` vector under its type: v(name) or i(name).
         hits = [k for k in (n, f"v({n})", f"i({n})") if k in plot.names]
         if len(hits) != 1:
-            raise BenchError(f"vector {n} not found once in the .ac plot; has {plot.names}")
+            raise SimError(f"vector {n} not found once in the .ac plot; has {plot.names}")
         vecs[n] = np.asarray(plot[hits[0]], dtype=complex)
         if not np.all(np.isfinite(vecs[n])):
-            raise BenchError(f"{n} has NaN or inf in the .ac plot")
+            raise SimError(f"{n} has NaN or inf in the .ac plot")
     return np.real(plot.scale), vecs
 
 
@@ -156,11 +153,11 @@ def ac_runs(runs, sources, lets, first_raw=2):
 # ---- loop-gain arithmetic ----------------------------------------------------------------------------
 
 def margins(f, t):
-    """meas.loopgain.margins, with its ValueError as a BenchError (no figure)."""
+    """meas.loopgain.margins, with its ValueError as a SimError (no figure)."""
     try:
         return _margins(f, t, DC_PHASE_TOL_DEG)
     except ValueError as exc:
-        raise BenchError(str(exc)) from exc
+        raise SimError(str(exc)) from exc
 
 
 def write_curve(path, f, curves):
@@ -185,7 +182,7 @@ def check_op_repeat(first, again, names):
     for n, tol in names:
         a, b = value(first, n), value(again, n)
         if abs(a - b) > tol:
-            raise BenchError(f"the .op after the .ac runs differs from the first: {n} {a:g} vs {b:g}")
+            raise SimError(f"the .op after the .ac runs differs from the first: {n} {a:g} vs {b:g}")
 
 
 def run_probed(bench, probed, runs, sources, lets, t_stop):
@@ -197,7 +194,7 @@ def run_probed(bench, probed, runs, sources, lets, t_stop):
     ctl, nraw = ac_runs(runs, sources, lets)
     plots = bench.op({"en_dc": 1}, last_values(tran), analyses=ctl)
     if len(plots) != 1 + nraw:
-        raise BenchError(f"expected {1 + nraw} plots from the .op deck, got {len(plots)}")
+        raise SimError(f"expected {1 + nraw} plots from the .op deck, got {len(plots)}")
     return tran, plots[0], plots[1:-1], plots[-1]
 
 
@@ -208,7 +205,7 @@ def loop_gains(acs, names, probes):
     for plot in acs:
         f, v = ac_vectors(plot, names)
         if f0 is not None and (len(f) != len(f0) or np.any(f != f0)):
-            raise BenchError("the .ac runs have different frequency points")
+            raise SimError("the .ac runs have different frequency points")
         f0 = f
         vecs.append(v)
     ts = {tag: middlebrook(vecs[iv][drv], vecs[iv][load], vecs[ii][cur])
@@ -273,11 +270,11 @@ def main():
     print(f"ota_margin_lo_v = {og:.4g}")
     print(f"ota_margin_hi_v = {tail - og:.4g}")
     if not rel_tran > 0.9 * vdd:
-        raise BenchError("latch not released at the end of the transient")
+        raise SimError("latch not released at the end of the transient")
     if not rel_op > 0.9 * vdd:
-        raise BenchError("latch not released in the .op")
+        raise SimError("latch not released in the .op")
     if not loopdev < 2.0:
-        raise BenchError(f".op current differs from the transient's by {loopdev:.3g}% (limit 2%)")
+        raise SimError(f".op current differs from the transient's by {loopdev:.3g}% (limit 2%)")
     check_op_repeat(op, op2, [("v(xdut.rel)", 0.01), ("i(vma)", 1e-3 * abs(ia_op)),
                               ("v(xdut.xvi.og)", 1e-3)])
 
@@ -294,7 +291,7 @@ def main():
     vid_s = (av["vra"][0] - av["vref"][0]) + k * (gv["vra"][0] - gv["vref"][0])
     a_ota = og_s / vid_s
     if not (np.real(a_ota) > 0 and abs(np.angle(a_ota, deg=True)) < DC_PHASE_TOL_DEG):
-        raise BenchError(f"OTA gain {a_ota:.4g} is not positive real (VR up must lift OG)")
+        raise SimError(f"OTA gain {a_ota:.4g} is not positive real (VR up must lift OG)")
 
     write_curve(bench.dir / "loop_gain.csv", f, ts)
     print(f"ota_a0_db = {20 * np.log10(abs(a_ota)):.4g}")
@@ -306,6 +303,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, nbsim.SimError) as exc:
+    except SimError as exc:
         print(f"bench check failed: {exc}")
         sys.exit(1)

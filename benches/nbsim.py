@@ -40,8 +40,9 @@ STATE_NETS = ("v(xdut.vref)", "v(xdut.xkick.vrep)", "v(xdut.vddi)", "v(xdut.vbp)
               "v(xdut.isns)", "v(xdut.xkick.kick)", "v(xdut.xkick.kickb)", "v(xdut.xvi.vr)",
               "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.na)", "v(xdut.xmir.vcas)",
               "v(xdut.xmir.ni)", "v(ta)", "v(tb)") + LATCH_NETS
-# Bench nets driven by a source whose value a bench parameter sets: never nodeset.
-DRIVEN_NETS = {"v(enp)", "v(en2)", "v(tr0)", "v(tr1)", "v(tr2)", "v(tr3)", "v(vsup)", "v(smu)",
+# Bench nets driven by a source whose value a bench parameter sets (EN through its 1 kOhm): never
+# nodeset.
+DRIVEN_NETS = {"v(en)", "v(enp)", "v(en2)", "v(tr0)", "v(tr1)", "v(tr2)", "v(tr3)", "v(vsup)", "v(smu)",
                "v(vddl)", "v(gsa)", "v(gsb)"}
 # The kit's models need these before the netlist is read (compatibility mode, and no model-parameter
 # check, which stops ff pfet_01v8 bins with a negative Pclm); one thread a run.
@@ -137,7 +138,7 @@ class Bench:
         _, plots = self.run(tag + "1", circuit, ctl, nodesets=seeds)
         first = last_values(plots[0])
         seeds = {n: (state[n] if n in LATCH_NETS and n in state else v) for n, v in first.items()}
-        log, plots = self.run(tag + "2", circuit, ctl + ("\n" + analyses if analyses else ""),
+        _, plots = self.run(tag + "2", circuit, ctl + ("\n" + analyses if analyses else ""),
                               nodesets=seeds)
         return plots
 
@@ -146,7 +147,7 @@ def last_values(plot) -> dict:
     """Every settable net's value at a plot's last point (branch currents and device nets left out)."""
     out = {}
     for name in plot.names[1:] if plot.names[0] == "time" else plot.names:
-        if name.startswith("v(") and "#" not in name and name not in DRIVEN_NETS and name != "v(en)":
+        if name.startswith("v(") and "#" not in name and name not in DRIVEN_NETS:
             out[name] = float(plot[name][-1])
     if not out:
         raise SimError(f"no node voltages in plot {plot.plotname}")

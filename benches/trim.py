@@ -59,9 +59,6 @@ BENCH_R = ("* Bench resistor, apart from the circuit: res_high_po 0.35/50 at 1 V
            "Vrt rt 0 1\nXRT rt 0 0 sky130_fd_pr__res_high_po w=0.35 l=50\n")
 
 
-class BenchError(Exception):
-    """A simulation failed or a check did not pass: no figures."""
-
 
 def code_params(code):
     return {f"b{k}": (code >> k) & 1 for k in range(4)}  # b0..b3 = TRIM0..TRIM3
@@ -79,10 +76,10 @@ def one_plot(plots, k, kind, where):
     """The k-th raw file's plot, which must be of the given kind ('tran', 'dc', 'op')."""
     names = {"tran": "transient", "dc": "dc transfer", "op": "operating point"}
     if len(plots) <= k:
-        raise BenchError(f"{where}: raw file {k + 1} missing (an analysis failed)")
+        raise nbsim.SimError(f"{where}: raw file {k + 1} missing (an analysis failed)")
     p = plots[k]
     if names[kind] not in p.plotname.lower():
-        raise BenchError(f"{where}: raw file {k + 1} holds {p.plotname!r}, not {kind}")
+        raise nbsim.SimError(f"{where}: raw file {k + 1} holds {p.plotname!r}, not {kind}")
     return p
 
 
@@ -95,7 +92,7 @@ def settled_state(bench, params, nodesets, control, tag):
 
 
 def run_code(code):
-    """All decks of one code; returns its results or raises BenchError / nbsim.SimError."""
+    """All decks of one code; returns its results or raises nbsim.SimError."""
     where = f"code {code}"
     bench = nbsim.Bench(f"trim code {code}")
     vdd = bench.vdd
@@ -108,7 +105,7 @@ def run_code(code):
     t = tran.scale.real
     rel_tran = nbsim.value(tran, "v(xdut.rel)")
     if not rel_tran > 0.9 * vdd:
-        raise BenchError(f"{where}: latch not released at the end of the transient "
+        raise nbsim.SimError(f"{where}: latch not released at the end of the transient "
                          f"(REL = {rel_tran:g} V)")
     last = t >= t[-1] - T_AVG
     tl, il = t[last], tran["i(vma)"].real[last]
@@ -128,7 +125,7 @@ def run_code(code):
     temp = sweep.scale.real
     want = T_MIN + T_STEP * np.arange(n_sweep())
     if len(temp) != len(want) or not np.allclose(temp, want, atol=1e-9):
-        raise BenchError(f"{where}: .dc temp gave {len(temp)} points, expected {len(want)} "
+        raise nbsim.SimError(f"{where}: .dc temp gave {len(temp)} points, expected {len(want)} "
                          f"from {T_MIN:g} to {T_MAX:g} C")
     ia = sweep["i(vma)"].real
     ib = sweep["i(vmb)"].real
@@ -136,17 +133,17 @@ def run_code(code):
     irt = -sweep["i(vrt)"].real
     rel_min = min(float(rel.min()), nbsim.value(op, "v(xdut.rel)"))
     if not rel_min > 0.9 * vdd:
-        raise BenchError(f"{where}: latch not in run in the .op or the sweep "
+        raise nbsim.SimError(f"{where}: latch not in run in the .op or the sweep "
                          f"(REL down to {rel_min:g} V, at {temp[int(rel.argmin())]:g} C)")
     vout_dev = float(max(np.abs(sweep["v(iouta)"].real - 0.8).max(),
                          np.abs(sweep["v(ioutb)"].real - 0.8).max()))
     if vout_dev > LIMIT_VOUT_V:
-        raise BenchError(f"{where}: an output is {vout_dev * 1e3:.1f} mV off 0.8 V in the sweep")
+        raise nbsim.SimError(f"{where}: an output is {vout_dev * 1e3:.1f} mV off 0.8 V in the sweep")
     if not (np.all(ia > 0) and np.all(irt > 0)):
-        raise BenchError(f"{where}: output A or bench-resistor current not positive in the sweep")
+        raise nbsim.SimError(f"{where}: output A or bench-resistor current not positive in the sweep")
     loop_pct = 100 * abs(ia[0] - ia_tran) / abs(ia[0])
     if loop_pct > LIMIT_LOOP_PCT:
-        raise BenchError(f"{where}: the {T_MIN:g} C operating point is {loop_pct:.2f}% off the "
+        raise nbsim.SimError(f"{where}: the {T_MIN:g} C operating point is {loop_pct:.2f}% off the "
                          f"transient's end (limit {LIMIT_LOOP_PCT:g}%)")
     # 3. fixed temperatures against the sweep (check code only).
     fixed = {}
@@ -163,12 +160,12 @@ def run_code(code):
             p = one_plot(plots, 0, "op", where)
             r = nbsim.value(p, "v(xdut.rel)")
             if not r > 0.9 * vdd:
-                raise BenchError(f"{where}: latch not in run in the .op at {tf:g} C (REL = {r:g} V)")
+                raise nbsim.SimError(f"{where}: latch not in run in the .op at {tf:g} C (REL = {r:g} V)")
             rel_min = min(rel_min, r)
             fixed[tf] = (nbsim.value(p, "i(vma)"), -nbsim.value(p, "i(vrt)"), ia[k], irt[k])
     k27 = sweep_index(T_MAG)
     if abs(temp[k27] - T_MAG) > 1e-9:
-        raise BenchError(f"{where}: {T_MAG:g} C is not a sweep point")
+        raise nbsim.SimError(f"{where}: {T_MAG:g} C is not a sweep point")
     return {
         "temp": temp, "ia": ia, "ib": ib, "rel_min": rel_min, "loop_pct": loop_pct,
         "fixed": fixed, "vout_dev": vout_dev, "i27": float(ia[k27]),
