@@ -37,7 +37,7 @@ pulse low at any time: each rise kicks again.
 
 All figures below are from the transistor schematic of the five blocks (no layout is drawn yet), made
 by `signoff run signoff/narrowbias.toml` as `make test` runs it in CI (`bash .ci/run` in a fresh clone
-of commit 1cfcd0f, 2026-12-25, 4 minutes on 8 cores; the later commits change documents only),
+of commit 4020286, 2026-12-25, 4 minutes on 8 cores; the later commits change documents only),
 at the three corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, res and cap
 high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), with 30 fixed-seed mismatch samples where a row
 asks for them. The table is signoff's `spec/table.md` of that run. Verdict: SIGNOFF OPEN, not signed

@@ -2,7 +2,7 @@
 
 Each finding of the design review of the plan, with the bench, row or run that answers it and its
 status now. Figures are from the schematic of the whole circuit: "run 3" is `signoff run
-signoff/narrowbias.toml` as CI runs it (`bash .ci/run` in a fresh clone of commit 1cfcd0f; verdict
+signoff/narrowbias.toml` as CI runs it (`bash .ci/run` in a fresh clone of commit 4020286; verdict
 SIGNOFF OPEN: every row met but model_agree, whose model is not built); "nokick" is `make nokick`
 (docs/results/nokick.md). Cases of the second review are in doc/design_review.rst.
 
