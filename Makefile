@@ -3,6 +3,7 @@
 #   make test     CI: the measurement code's tests, then `signoff run` whole on each configuration
 #   make nokick   start-up without the kick's precharge at tt and ss_cold, beside the kicked one [O1]
 #   make trimsweep  the trim search at every corner: chosen codes and every miss, to docs/results/
+#   make layout   the drawn blocks' GDS from layout/*.py into build/gds/ (klayout.db)
 # signoff and ngspice are tools the project needs (README.md).
 
 SIGNOFF ?= signoff
@@ -10,12 +11,13 @@ PYTHON  ?= python3
 CONFIG  := signoff/narrowbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc startup ramp line iq pd loop follow trimstep trim
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/nb_*.py))
 
-.PHONY: all typical test pytest signoff nokick trimsweep
+.PHONY: all typical test pytest signoff nokick trimsweep layout
 
 all: typical
 
-typical:
+typical: layout
 	@set -e; for b in $(BENCHES); do \
 	  echo "== $$b at tt"; $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0; done
 	@echo; echo "== NarrowBias at tt (schematic; signoff sim, one bench at a time)"
@@ -27,11 +29,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
-nokick:
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/sky130.py
+	$(PYTHON) $< $@
+
+nokick: layout
 	$(PYTHON) benches/nokick.py
 
-trimsweep:
+trimsweep: layout
 	$(PYTHON) benches/trim_report.py

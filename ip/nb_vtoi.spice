@@ -42,7 +42,4 @@ XR10 R9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=51.7
 * output pole from the pole at VR.
 XCC OG CZ sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRZ CZ VR VSS sky130_fd_pr__res_high_po w=0.35 l=100
-* Estimated wire load on OG and VR: 10 fF each (kit poly-over-field-oxide parasitic, 0.106 fF/um2).
-XCW1 OG VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=94
-XCW2 VR VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=94
 .ends nb_vtoi

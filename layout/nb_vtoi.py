@@ -1,0 +1,194 @@
+"""nb_vtoi layout: the OTA, Mp and Mc in one n-well, the nfet load below it, the resistor string
+at the foot, and the compensation MIM over the pfets. Writes build/gds/nb_vtoi.gds."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from sky130 import RES_HEAD, RES_PITCH, Drawing, mos_row, mim, res_high_po, res_implants, tap, tap_ring  # noqa: E402
+
+OUT = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/nb_vtoi.gds")
+TRACK = 0.5   # met2 track pitch under a row
+SPINE = 0.6   # met1 spine pitch beside the rows
+
+d = Drawing("nb_vtoi")
+
+# pfet rows, top to bottom: (kind, W, L, gates, strips, tracks under the row)
+# Mp (VR) and Mc (IIN) interdigitated ABBA; the input pair XMA (gate VR, drain NA) and XMB (gate
+# VREF, drain OG) as a cross-coupled quad. Fingers stay as wide as the schematic allows: narrower
+# ones fall in other model bins and moved the OTA's offset at ff, 70 C (layout notes).
+P_ROWS = [
+    ("pfet", 3.5, 8, ["OG"] * 4, ["VR", "VDDI", "IIN", "VDDI", "VR"], ["VR", "VDDI", "IIN"]),
+    ("pfet", 1.0, 8, ["VBP"], ["VDDI", "TAIL"], ["VDDI", "TAIL", "VREF"]),
+    "TAP",
+    ("pfet_lvt", 4.0, 16, ["VR", "VREF"], ["NA", "TAIL", "OG"], ["NA", "TAIL", "OG"]),
+    ("pfet_lvt", 4.0, 16, ["VREF", "VR"], ["OG", "TAIL", "NA"], ["NA", "TAIL", "OG"]),
+]
+# nfet load: XML1 (diode, NA) and XML2 (OG) sharing their VSS strip
+N_ROW = ("nfet", 0.5, 20, ["NA"] * 2, ["NA", "VSS", "OG"], ["NA", "OG"])
+
+
+def row_length(nf, l):
+    return nf * l + (nf + 1) * 0.29
+
+
+XC = 0.0
+N_LEN = row_length(2, 20)
+LEFT = ["TAIL", "NA", "VR", "VREF", "VBP"]   # spines left of the rows, inside out
+RIGHT = ["OG", "VR", "VREF", "IIN"]          # spines right of the rows
+spines = {}                                   # net: [x of each spine]
+for k, net in enumerate(LEFT):
+    spines.setdefault(net, []).append(XC - N_LEN / 2 - 0.6 - k * SPINE)
+for k, net in enumerate(RIGHT):
+    spines.setdefault(net, []).append(XC + N_LEN / 2 + 0.6 + k * SPINE)
+joins = {(net, x): [] for net, xs in spines.items() for x in xs}   # y of each via1 on a spine
+
+
+def nearest_spine(net, x):
+    return min(spines[net], key=lambda sx: abs(sx - x))
+
+
+# ---- n-well: pfet rows inside an n-tap ring ----------------------------------------------------
+P_HALF = max(row_length(len(r[3]), r[2]) for r in P_ROWS if r != "TAP") / 2
+ring_x0, ring_x1 = XC - P_HALF - 1.11, XC + P_HALF + 1.11     # tap strips 0.41 wide
+top_tap_y0 = 0.0
+y = top_tap_y0 - 0.9                     # top of the first row's gate head
+rows = []
+for entry in P_ROWS:
+    if entry == "TAP":
+        # an n-tap across the well: no p diffusion more than 15 um from a tap (latch-up)
+        tap(d, "n", ring_x0 + 0.41, y - 0.41, ring_x1 - 0.41, y)
+        y -= 0.41 + 0.9
+        continue
+    kind, w, l, gates, strips, tracks = entry
+    y1 = y - 0.5
+    y0 = y1 - w
+    track_y = {net: y0 - 0.6 - k * TRACK for k, net in enumerate(tracks)}
+    x0 = XC - row_length(len(gates), l) / 2
+    rows.append((mos_row(d, kind, x0, y0, w, l, gates, strips, track_y), track_y))
+    y = min(track_y.values()) - 0.16 - 0.9
+bottom_tap_y1 = y + 0.4
+tap_ring(d, "n", ring_x0, bottom_tap_y1 - 0.41, ring_x1, top_tap_y0 + 0.41)
+nwell = (ring_x0 - 0.2, bottom_tap_y1 - 0.61, ring_x1 + 0.2, top_tap_y0 + 0.61)
+d.box("nwell", *nwell)
+
+# ---- nfet load under the n-well -----------------------------------------------------------------
+kind, w, l, gates, strips, tracks = N_ROW
+n_y1 = nwell[1] - 1.0
+n_y0 = n_y1 - w
+n_track_y = {net: n_y0 - 0.6 - k * TRACK for k, net in enumerate(tracks)}
+res_ring_y1 = min(n_track_y.values()) - 1.0        # top of the substrate tap ring, VSS
+n_track_y["VSS"] = res_ring_y1 - 0.205
+rows.append((mos_row(d, kind, XC - N_LEN / 2, n_y0, w, l, gates, strips, n_track_y),
+             {k: v for k, v in n_track_y.items() if k != "VSS"}))
+
+# ---- tracks and gate straps to the spines -------------------------------------------------------
+# A track runs from its strips to every spine of its net; a gate strap to the nearest spine.
+for row, track_y in rows:
+    for net, ty in track_y.items():
+        xs = [sx for sx, n in row.strips if n == net]
+        if net == "VDDI":
+            d.hwire("met2", ring_x0, ring_x1, ty)
+            d.via(ring_x0 + 0.205, ty, "met1", "met2")
+            d.via(ring_x1 - 0.205, ty, "met1", "met2")
+            continue
+        d.hwire("met2", min(xs + spines[net]) - 0.13, max(xs + spines[net]) + 0.13, ty)
+        for sx in spines[net]:
+            joins[(net, sx)].append(ty)
+    for net, bx0, bx1, by in row.bars:
+        sx = nearest_spine(net, (bx0 + bx1) / 2)
+        vx = bx0 + 0.3 if sx < bx0 else bx1 - 0.3
+        d.via(vx, by, "met1", "met2")
+        d.hwire("met2", min(vx, sx), max(vx, sx), by)
+        joins[(net, sx)].append(by)
+
+# ---- compensation capacitor over the pfets (XCC: top plate OG, bottom plate CZ) ----------------
+cap_w = 22.0
+cap_y0 = (top_tap_y0 + bottom_tap_y1) / 2 - cap_w / 2
+bottom_plate, top_plate = mim(d, XC - cap_w / 2, cap_y0, cap_w, cap_w)
+og_y = top_plate[3] - 1.0
+og_x = spines["OG"][0]
+d.box("met4", top_plate[2] - 0.5, og_y - 0.25, og_x + 0.25, og_y + 0.25)
+d.via(og_x, og_y, "met1", "met4")
+joins[("OG", og_x)].append(og_y)
+
+# ---- resistor string: ten segments of 51.7 um, RZ as two of 50 um, dummies ---------------------
+# Stripes top to bottom: RZb, RZa, dummy, R1 ... R10, dummy. External ends on the right.
+R_L, RZ_L = 51.7, 50.0
+stripes = ["RZb", "RZa", "D", "R1", "R2", "R3", "R4", "R5", "R6", "R7", "R8", "R9", "R10", "D"]
+r_x0 = XC - R_L / 2
+r_y_top = res_ring_y1 - 0.41 - 0.7 - 0.175
+heads = []
+for k, name in enumerate(stripes):
+    yc = r_y_top - k * RES_PITCH
+    length = RZ_L if name.startswith("RZ") else R_L
+    heads.append((name, yc, res_high_po(d, r_x0 + R_L - length, yc, length)))
+poly_x0, poly_x1 = r_x0 - RES_HEAD, r_x0 + R_L + RES_HEAD
+poly_y0, poly_y1 = heads[-1][1] - 0.175, heads[0][1] + 0.175
+res_implants(d, poly_x0, poly_y0, poly_x1, poly_y1)
+
+# substrate tap ring around the string, VSS
+rx0, rx1 = poly_x0 - 0.7 - 0.41, poly_x1 + 0.7 + 0.41
+ry0, ry1 = poly_y0 - 0.7 - 0.41, res_ring_y1
+tap_ring(d, "p", rx0, ry0, rx1, ry1)
+
+
+def strap(a, b, end):
+    """li strap joining the heads of stripes a and b (indices) at end 0 (left) or 1 (right)."""
+    box_a, box_b = heads[a][2][end], heads[b][2][end]
+    x0 = box_a[0] + 0.3 if end == 0 else box_a[2] - 0.8
+    d.box("li", x0, min(box_a[1], box_b[1]), x0 + 0.5, max(box_a[3], box_b[3]))
+
+
+def to_ring(k, end):
+    """li from a head of stripe k to the tap ring beside it."""
+    bx = heads[k][2][end]
+    yc = heads[k][1]
+    if end == 0:
+        d.box("li", rx0, yc - 0.175, bx[0] + 0.5, yc + 0.175)
+    else:
+        d.box("li", bx[2] - 0.5, yc - 0.175, rx1, yc + 0.175)
+
+
+idx = {name: k for k, name in enumerate(stripes) if name != "D"}
+strap(idx["RZa"], idx["RZb"], 0)
+for i in range(1, 10, 2):
+    strap(idx[f"R{i}"], idx[f"R{i + 1}"], 0)
+for i in range(2, 10, 2):
+    strap(idx[f"R{i}"], idx[f"R{i + 1}"], 1)
+for k in (2, len(stripes) - 1):
+    to_ring(k, 0)
+    to_ring(k, 1)
+strap(idx["R10"], len(stripes) - 1, 1)
+
+# VR down the right spine to RZa and R1; CZ from the bottom plate to RZb in met3
+head_in = heads[0][2][1][0] + 0.3
+head_out = heads[0][2][1][2] - 0.3
+vr_y = res_ring_y1 + 0.5
+vr_x = max(spines["VR"])
+d.hwire("met2", vr_x - 0.13, head_in + 0.13, vr_y)
+joins[("VR", vr_x)].append(vr_y)
+d.vwire("met2", head_in, heads[idx["R1"]][1], vr_y + 0.13)
+for name in ("RZa", "R1"):
+    d.via(head_in, heads[idx[name]][1], "met1", "met2")
+cz_y = heads[idx["RZb"]][1]
+d.via(head_out, cz_y, "met1", "met3")
+d.box("met3", bottom_plate[2] - 1.0, bottom_plate[1], head_out + 0.25, bottom_plate[1] + 1.0)
+d.box("met3", head_out - 0.25, cz_y - 0.25, head_out + 0.25, bottom_plate[1] + 1.0)
+
+# ---- spines and ports ---------------------------------------------------------------------------
+for (net, x), ys in joins.items():
+    d.vwire("met1", x, min(ys) - 0.16, max(ys) + 0.16)
+    for jy in ys:
+        d.via(x, jy, "met1", "met2")
+for net in ("VREF", "VBP", "IIN"):
+    x = min(spines[net])
+    top = max(joins[(net, x)])
+    d.pin("met1", net, x - 0.13, top - 0.13, x + 0.13, top + 0.13)
+d.pin("met1", "VDDI", ring_x0, top_tap_y0, ring_x0 + 0.41, top_tap_y0 + 0.41)
+d.pin("met1", "VSS", rx0, ry0, rx0 + 0.41, ry0 + 0.41)
+
+OUT.parent.mkdir(parents=True, exist_ok=True)
+d.write(OUT)
+bb = d.area_box()
+print(f"nb_vtoi: {bb.width():.2f} x {bb.height():.2f} um, {OUT}")
