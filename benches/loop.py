@@ -79,11 +79,14 @@ def _split_cards(text):
 
 
 def probe_netlist(text, cell, edits, extra, header):
-    """Return a copy of the netlist with pins of devices in subckt `cell` renamed and cards added.
+    """Return a copy of the netlist with pins of MOS devices in subckt `cell` renamed and cards added.
 
-    edits: (device, pin, old_net, new_net): token `pin` (1 = first node) of the card named
-    `device` in `cell` must read old_net and becomes new_net; each device must occur exactly once.
-    extra: cards added just before the cell's .ends. header: comment lines put at the top.
+    edits: (gate_net, pins, old_net, new_net): in every MOS card of `cell` whose gate is on
+    gate_net, each node token in `pins` (1 = drain, 2 = gate, 3 = source) that reads old_net becomes
+    new_net. Devices are found by their nets, not their names, so that an extracted netlist (fingers
+    renumbered, drain and source in either order) is probed like the schematic; each edit must
+    change at least one card. extra: cards added just before the cell's .ends. header: comment
+    lines put at the top.
     """
     cards = _split_cards(text)
     start = end = None
@@ -97,16 +100,21 @@ def probe_netlist(text, cell, edits, extra, header):
             end = i
     if start is None or end is None:
         raise SimError(f"subckt {cell} not found in the netlist")
-    for device, pin, old, new in edits:
-        hits = [i for i in range(start + 1, end)
-                if cards[i].split() and cards[i].split()[0].lower() == device.lower()]
-        if len(hits) != 1:
-            raise SimError(f"device {device} found {len(hits)} times in {cell}, expected once")
-        tok = cards[hits[0]].split()
-        if tok[pin].lower() != old.lower():
-            raise SimError(f"{device} pin {pin} is {tok[pin]}, expected {old}")
-        tok[pin] = new
-        cards[hits[0]] = " ".join(tok)
+    mos = [i for i in range(start + 1, end)
+           if len(cards[i].split()) > 5 and cards[i].split()[0][0] in "xX" and "fet" in cards[i].split()[5]]
+    for gate, pins, old, new in edits:
+        hits = 0
+        for i in mos:
+            tok = cards[i].split()
+            if tok[2].lower() != gate.lower():
+                continue
+            for pin in pins:
+                if tok[pin].lower() == old.lower():
+                    tok[pin] = new
+                    hits += 1
+            cards[i] = " ".join(tok)
+        if hits == 0:
+            raise SimError(f"no MOS in {cell} with its gate on {gate} has {old} at pins {pins}")
     out = ["* " + h if h else "*" for h in header]
     out += cards[:end] + extra + cards[end:]
     return "\n".join(out) + "\n"
@@ -233,9 +241,9 @@ def main():
     probed = bench.dir / "loop_probed_cells.spice"
     probed.write_text(probe_netlist(
         netlist.read_text(), "nb_vtoi",
-        edits=[("XMP", 2, "OG", "OGP"), ("XMC", 2, "OG", "OGP"),
-               ("XMB", 1, "OG", "OGD"), ("XML2", 1, "OG", "OGD"),
-               ("XMA", 2, "VR", "VRA")],
+        edits=[("OG", (2,), "OG", "OGP"),                            # Mp and Mc
+               ("VREF", (1, 3), "OG", "OGD"), ("NA", (1, 3), "OG", "OGD"),  # XMB, XML2
+               ("VR", (2,), "VR", "VRA")],                           # XMA
         extra=["* Probes of the loop bench (all dc 0): gate probe OG -> OGP, output probe OGD -> OG,",
                "* series source VR -> VRA at XMA's gate.",
                "VTP OGP OG dc 0 ac 0", "ITP VSS OGP dc 0 ac 0",
@@ -243,11 +251,12 @@ def main():
                "VTA VRA VR dc 0 ac 0"],
         header=["Probed copy of the design's netlist, made by benches/loop.py for the loop bench",
                 f"from {netlist}; it is a bench copy, not the design. The only changes, all in nb_vtoi:",
-                "  XMP's and XMC's gates moved from OG to the new net OGP, with a Tian probe between",
-                "    (VTP, voltage source OG -> OGP; ITP, current source into OGP);",
-                "  XMB's and XML2's drains moved from OG to the new net OGD, with a Tian probe between",
-                "    (VTO, voltage source OGD -> OG; ITO, current source into OG);",
-                "  XMA's gate moved from VR to the new net VRA, with a voltage source VTA VR -> VRA.",
+                "  the gates of Mp and Mc (every MOS gate on OG) moved from OG to the new net OGP, with a",
+                "    Tian probe between (VTP, voltage source OG -> OGP; ITP, current source into OGP);",
+                "  the drains of XMB and XML2 (gates on VREF and NA) moved from OG to the new net OGD, with",
+                "    a Tian probe between (VTO, voltage source OGD -> OG; ITO, current source into OG);",
+                "  XMA's gate (every MOS gate on VR) moved from VR to the new net VRA, with a voltage",
+                "    source VTA VR -> VRA.",
                 "Every added source is dc 0, so the operating point is the design's. CC, RZ and the",
                 "wire load stay on OG.", ""]))
 
