@@ -4,6 +4,7 @@
 #   make nokick   start-up without the kick's precharge at tt and ss_cold, beside the kicked one [O1]
 #   make trimsweep  the trim search at every corner: chosen codes and every miss, to docs/results/
 #   make layout   the drawn blocks' GDS from layout/*.py into build/gds/ (klayout.db)
+#   make layout-png  the drawn blocks' pictures in doc/ (committed)
 # signoff and ngspice are tools the project needs (README.md).
 
 SIGNOFF ?= signoff
@@ -13,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc startup ramp line iq pd loop follow trimstep trim
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/nb_*.py))
 
-.PHONY: all typical test pytest signoff nokick trimsweep layout
+.PHONY: all typical test pytest signoff nokick trimsweep layout layout-png
 
 all: typical
 
@@ -36,6 +37,10 @@ layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.py layout/sky130.py
 	$(PYTHON) $< $@
+
+layout-png:
+	@set -e; for s in $(wildcard layout/nb_*.py); do \
+	  b=$$(basename $$s .py); $(PYTHON) $$s build/gds/$$b.gds --png doc/$${b}_layout.png; done
 
 nokick: layout
 	$(PYTHON) benches/nokick.py

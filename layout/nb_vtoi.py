@@ -1,13 +1,20 @@
 """nb_vtoi layout: the OTA, Mp and Mc in one n-well, the nfet load below it, the resistor string
-at the foot, and the compensation MIM over the pfets. Writes build/gds/nb_vtoi.gds."""
+at the foot, and the compensation MIM over the pfets. Writes build/gds/nb_vtoi.gds (or the path
+given), and with --png PATH a picture of it."""
 
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from sky130 import RES_HEAD, RES_PITCH, Drawing, mos_row, mim, res_high_po, res_implants, tap, tap_ring  # noqa: E402
+from sky130 import (RES_HEAD, RES_PITCH, Drawing, mim, mos_row, picture, res_high_po,  # noqa: E402
+                    res_implants, tap, tap_ring)
 
-OUT = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/nb_vtoi.gds")
+args = sys.argv[1:]
+PNG = None
+if "--png" in args:
+    PNG = args.pop(args.index("--png") + 1)
+    args.remove("--png")
+OUT = pathlib.Path(args[0] if args else "build/gds/nb_vtoi.gds")
 TRACK = 0.5   # met2 track pitch under a row
 SPINE = 0.6   # met1 spine pitch beside the rows
 
@@ -192,3 +199,5 @@ OUT.parent.mkdir(parents=True, exist_ok=True)
 d.write(OUT)
 bb = d.area_box()
 print(f"nb_vtoi: {bb.width():.2f} x {bb.height():.2f} um, {OUT}")
+if PNG:
+    picture(OUT, PNG)

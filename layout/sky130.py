@@ -1,5 +1,7 @@
 """SKY130 device drawing for the NarrowBias layout scripts (klayout.db, microns, 5 nm grid)."""
 
+import os
+
 import klayout.db as db
 
 LAYER = {
@@ -223,3 +225,18 @@ def mim(d, x0, y0, w, l):
             cx, cy = ox + i * step, oy + j * step
             d.box("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
     return bottom, top
+
+
+def picture(gds, png, width=800):
+    """PNG of a GDS in the kit's layer colours, labels shown, height from the cell's aspect."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), 0)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                       "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    bb = view.active_cellview().cell.dbbox()
+    view.save_image(str(png), width, int(width * bb.height() / bb.width()))

@@ -87,3 +87,13 @@ circuit unless a note says otherwise.
 - **ngspice stopped on the ff pfet_01v8 model** ("Pclm is not positive") in decks run outside signoff.
   Cause: the kit's models need `set ngbehavior=hsa` and `set ng_nomodcheck` before the netlist is read.
   Fix: the command benches write them into a `.spiceinit` in their run folder.
+
+## Layout
+
+- **The drawn nb_vtoi moved the OTA's offset at ff.** The first cut split Mp and Mc into fingers of
+  W = 1.75 um and the input pair into fingers of W = 2 um. With VREF held at 0.45 V (vtoi deck, ff, 1.98 V),
+  VR - VREF drifted by 4.8 mV from 0 to 70 C on the extracted block against 1.1 mV on the schematic, and
+  IIN read 1.6% high at 70 C. Cause: the narrower fingers fall in other model bins (no change of wiring
+  did it: with the schematic's widths put back into the extracted netlist, it gave the schematic's
+  figures). Fix: Mp and Mc as ABBA fingers of W = 3.5 um, the pair as a cross-coupled quad of W = 4 um
+  (drift 2.4 mV); at each corner's own VREF the extracted block is within 0.17 mV of the schematic.
