@@ -23,7 +23,7 @@ d = Drawing("nb_vtoi")
 # pfet rows, top to bottom: (kind, W, L, gates, strips, tracks under the row)
 # Mp (VR) and Mc (IIN) interdigitated ABBA; the input pair XMA (gate VR, drain NA) and XMB (gate
 # VREF, drain OG) as a cross-coupled quad. Fingers stay as wide as the schematic allows: narrower
-# ones fall in other model bins and moved the OTA's offset at ff, 70 C (layout notes).
+# ones fall in other model bins and moved the OTA's offset at ff, 70 C (design notes, Layout).
 P_ROWS = [
     ("pfet", 3.5, 8, ["OG"] * 4, ["VR", "VDDI", "IIN", "VDDI", "VR"], ["VR", "VDDI", "IIN"]),
     ("pfet", 1.0, 8, ["VBP"], ["VDDI", "TAIL"], ["VDDI", "TAIL", "VREF"]),
