@@ -6,8 +6,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from sky130 import (RES_HEAD, RES_PITCH, Drawing, mim, mos_row, picture, res_high_po,  # noqa: E402
-                    res_implants, tap, tap_ring)
+from sky130 import (RES_HEAD, RES_PITCH, Drawing, Spines, mim, mos_row, picture,  # noqa: E402
+                    res_high_po, res_implants, tap, tap_ring)
 
 args = sys.argv[1:]
 PNG = None
@@ -41,18 +41,9 @@ def row_length(nf, l):
 
 XC = 0.0
 N_LEN = row_length(2, 20)
-LEFT = ["TAIL", "NA", "VR", "VREF", "VBP"]   # spines left of the rows, inside out
-RIGHT = ["OG", "VR", "VREF", "IIN"]          # spines right of the rows
-spines = {}                                   # net: [x of each spine]
-for k, net in enumerate(LEFT):
-    spines.setdefault(net, []).append(XC - N_LEN / 2 - 0.6 - k * SPINE)
-for k, net in enumerate(RIGHT):
-    spines.setdefault(net, []).append(XC + N_LEN / 2 + 0.6 + k * SPINE)
-joins = {(net, x): [] for net, xs in spines.items() for x in xs}   # y of each via1 on a spine
-
-
-def nearest_spine(net, x):
-    return min(spines[net], key=lambda sx: abs(sx - x))
+spines = Spines(d)
+spines.side(["TAIL", "NA", "VR", "VREF", "VBP"], XC - N_LEN / 2 - 0.6, -SPINE)
+spines.side(["OG", "VR", "VREF", "IIN"], XC + N_LEN / 2 + 0.6, SPINE)
 
 
 # ---- n-well: pfet rows inside an n-tap ring ----------------------------------------------------
@@ -89,35 +80,21 @@ n_track_y["VSS"] = res_ring_y1 - 0.205
 rows.append((mos_row(d, kind, XC - N_LEN / 2, n_y0, w, l, gates, strips, n_track_y),
              {k: v for k, v in n_track_y.items() if k != "VSS"}))
 
-# ---- tracks and gate straps to the spines -------------------------------------------------------
-# A track runs from its strips to every spine of its net; a gate strap to the nearest spine.
+# ---- tracks and gate straps to the spines; VDDI's spines are the ring's sides -----------------
+spines.add("VDDI", ring_x0 + 0.205)
+spines.add("VDDI", ring_x1 - 0.205)
 for row, track_y in rows:
-    for net, ty in track_y.items():
-        xs = [sx for sx, n in row.strips if n == net]
-        if net == "VDDI":
-            d.hwire("met2", ring_x0, ring_x1, ty)
-            d.via(ring_x0 + 0.205, ty, "met1", "met2")
-            d.via(ring_x1 - 0.205, ty, "met1", "met2")
-            continue
-        d.hwire("met2", min(xs + spines[net]) - 0.13, max(xs + spines[net]) + 0.13, ty)
-        for sx in spines[net]:
-            joins[(net, sx)].append(ty)
-    for net, bx0, bx1, by in row.bars:
-        sx = nearest_spine(net, (bx0 + bx1) / 2)
-        vx = bx0 + 0.3 if sx < bx0 else bx1 - 0.3
-        d.via(vx, by, "met1", "met2")
-        d.hwire("met2", min(vx, sx), max(vx, sx), by)
-        joins[(net, sx)].append(by)
+    spines.row(row, track_y)
 
 # ---- compensation capacitor over the pfets (XCC: top plate OG, bottom plate CZ) ----------------
 cap_w = 22.0
 cap_y0 = (top_tap_y0 + bottom_tap_y1) / 2 - cap_w / 2
 bottom_plate, top_plate = mim(d, XC - cap_w / 2, cap_y0, cap_w, cap_w)
 og_y = top_plate[3] - 1.0
-og_x = spines["OG"][0]
+og_x = spines.x["OG"][0]
 d.box("met4", top_plate[2] - 0.5, og_y - 0.25, og_x + 0.25, og_y + 0.25)
 d.via(og_x, og_y, "met1", "met4")
-joins[("OG", og_x)].append(og_y)
+spines.join("OG", og_x, og_y)
 
 # ---- resistor string: ten segments of 51.7 um, RZ as two of 50 um, dummies ---------------------
 # Stripes top to bottom: RZb, RZa, dummy, R1 ... R10, dummy. External ends on the right.
@@ -172,9 +149,9 @@ strap(idx["R10"], len(stripes) - 1, 1)
 head_in = heads[0][2][1][0] + 0.3
 head_out = heads[0][2][1][2] - 0.3
 vr_y = res_ring_y1 + 0.5
-vr_x = max(spines["VR"])
+vr_x = max(spines.x["VR"])
 d.hwire("met2", vr_x - 0.13, head_in + 0.13, vr_y)
-joins[("VR", vr_x)].append(vr_y)
+spines.join("VR", vr_x, vr_y)
 d.vwire("met2", head_in, heads[idx["R1"]][1], vr_y + 0.13)
 for name in ("RZa", "R1"):
     d.via(head_in, heads[idx[name]][1], "met1", "met2")
@@ -184,14 +161,9 @@ d.box("met3", bottom_plate[2] - 1.0, bottom_plate[1], head_out + 0.25, bottom_pl
 d.box("met3", head_out - 0.25, cz_y - 0.25, head_out + 0.25, bottom_plate[1] + 1.0)
 
 # ---- spines and ports ---------------------------------------------------------------------------
-for (net, x), ys in joins.items():
-    d.vwire("met1", x, min(ys) - 0.16, max(ys) + 0.16)
-    for jy in ys:
-        d.via(x, jy, "met1", "met2")
+spines.draw()
 for net in ("VREF", "VBP", "IIN"):
-    x = min(spines[net])
-    top = max(joins[(net, x)])
-    d.pin("met1", net, x - 0.13, top - 0.13, x + 0.13, top + 0.13)
+    spines.pin(net)
 d.pin("met1", "VDDI", ring_x0, top_tap_y0, ring_x0 + 0.41, top_tap_y0 + 0.41)
 d.pin("met1", "VSS", rx0, ry0, rx0 + 0.41, ry0 + 0.41)
 

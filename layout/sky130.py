@@ -105,16 +105,21 @@ class Row:
 
 
 def mos_row(d, kind, x0, y0, w, l, gates, strips, tracks):
-    """Fingers of W w and L l from x0; diffusion from y0 to y0 + w.
+    """Fingers of width w from x0; diffusion from y0 to y0 + w; l is one length or one per finger.
 
     kind: nfet, pfet or pfet_lvt. gates: the gate net of each finger; strips: the net of each of
     the nf + 1 source/drain strips. Gates are contacted above the row, joined in met1 over each run
     of neighbouring fingers of one net. Each strip goes down in met1 to its net's met2 track at
-    tracks[net] (a y below the row), with a via1 there; the caller draws the tracks.
+    tracks[net] (a y below the row), with a via1 there; the caller draws the tracks. A strip whose
+    net has no track (inside a series stack) gets no contact.
     """
     nf = len(gates)
     assert len(strips) == nf + 1
-    x1 = x0 + nf * l + (nf + 1) * SD
+    lengths = l if isinstance(l, (list, tuple)) else [l] * nf
+    edges = [x0]                              # left edge of each strip
+    for length in lengths:
+        edges.append(edges[-1] + SD + length)
+    x1 = edges[-1] + SD
     y1 = y0 + w
     d.box("diff", x0, y0, x1, y1)
     implant = "nsdm" if kind == "nfet" else "psdm"
@@ -124,8 +129,11 @@ def mos_row(d, kind, x0, y0, w, l, gates, strips, tracks):
 
     # source and drain strips
     strip_list = []
-    for i, net in enumerate(strips):
-        sx = x0 + i * (l + SD) + SD / 2
+    for edge, net in zip(edges, strips):
+        sx = edge + SD / 2
+        strip_list.append((sx, net))
+        if net not in tracks:
+            continue
         licons = d.cuts("licon", sx - 0.085, y0 + 0.04, sx + 0.085, y1 - 0.04)
         d.box("li", sx - 0.085, licons[1] - 0.08, sx + 0.085, licons[3] + 0.08)
         mcons = d.cuts("mcon", sx - 0.085, y0 + 0.06, sx + 0.085, y1 - 0.06)
@@ -133,14 +141,13 @@ def mos_row(d, kind, x0, y0, w, l, gates, strips, tracks):
         d.box("met1", sx - 0.13, ty - 0.16, sx + 0.13, mcons[3] + 0.06)
         d.box("via1", sx - 0.075, ty - 0.075, sx + 0.075, ty + 0.075)
         d.box("met2", sx - 0.13, ty - 0.16, sx + 0.13, ty + 0.16)
-        strip_list.append((sx, net))
 
     # gates, contacted on the head above the row
     gate_list = []
     hy0, hy1 = y1 + 0.235, y1 + 0.405
-    for i, net in enumerate(gates):
-        gx0 = x0 + SD + i * (l + SD)
-        gx1 = gx0 + l
+    for edge, length, net in zip(edges, lengths, gates):
+        gx0 = edge + SD
+        gx1 = gx0 + length
         d.box("poly", gx0, y0 - ENDCAP, gx1, y1 + GATE_HEAD)
         d.cuts("licon", gx0 + 0.1, hy0, gx1 - 0.1, hy1)
         d.box("li", gx0 + 0.02, hy0, gx1 - 0.02, hy1)
@@ -160,6 +167,66 @@ def mos_row(d, kind, x0, y0, w, l, gates, strips, tracks):
         bars.append((gates[i], bx0, bx1, (hy0 + hy1) / 2))
         i = j + 1
     return Row(x0, x1, y0, y1, strip_list, gate_list, bars)
+
+
+class Spines:
+    """Vertical met1 wires beside the rows, one per net and side, that the rows' met2 tracks and
+    gate straps reach with a via1 each. A net may have a spine on either side or both."""
+
+    def __init__(self, d):
+        self.d = d
+        self.x = {}        # net: [x of each of its spines]
+        self.joins = {}    # (net, x): [y of each via1]
+
+    def add(self, net, x):
+        self.x.setdefault(net, []).append(x)
+        self.joins[(net, x)] = []
+
+    def side(self, nets, x, step):
+        """Spines for nets from x outwards, step apart (negative: to the left)."""
+        for k, net in enumerate(nets):
+            self.add(net, x + k * step)
+
+    def join(self, net, x, y):
+        self.joins[(net, x)].append(y)
+
+    def nearest(self, net, x):
+        return min(self.x[net], key=lambda sx: abs(sx - x))
+
+    def track(self, net, y, xs=()):
+        """A met2 track at y from the points xs to every spine of the net."""
+        ends = list(xs) + self.x[net]
+        self.d.hwire("met2", min(ends) - 0.13, max(ends) + 0.13, y)
+        for sx in self.x[net]:
+            self.join(net, sx, y)
+
+    def strap(self, net, bx0, bx1, y):
+        """A met1 gate bar from bx0 to bx1 at y, to the nearest spine of its net in met2."""
+        sx = self.nearest(net, (bx0 + bx1) / 2)
+        vx = bx0 + 0.3 if sx < bx0 else bx1 - 0.3
+        self.d.via(vx, y, "met1", "met2")
+        self.d.hwire("met2", min(vx, sx), max(vx, sx), y)
+        self.join(net, sx, y)
+
+    def row(self, row, track_y):
+        """The tracks under a row and the straps of its gate bars."""
+        for net, ty in track_y.items():
+            self.track(net, ty, [sx for sx, n in row.strips if n == net])
+        for net, bx0, bx1, by in row.bars:
+            self.strap(net, bx0, bx1, by)
+
+    def draw(self):
+        for (net, x), ys in self.joins.items():
+            if ys:
+                self.d.vwire("met1", x, min(ys) - 0.16, max(ys) + 0.16)
+                for y in ys:
+                    self.d.via(x, y, "met1", "met2")
+
+    def pin(self, net, x=None):
+        """Port label at the top end of a spine of the net (the leftmost unless x is given)."""
+        x = min(self.x[net]) if x is None else x
+        top = max(self.joins[(net, x)])
+        self.d.pin("met1", net, x - 0.13, top - 0.13, x + 0.13, top + 0.13)
 
 
 def tap(d, kind, x0, y0, x1, y1):
