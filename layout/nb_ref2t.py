@@ -53,8 +53,8 @@ def row_length(lengths):
     return sum(lengths) + (len(lengths) + 1) * 0.29
 
 
-def tie(net, ring_x, y):
-    """A via from a net's met2 track down to the met1 of a tap strip of that net."""
+def tie(ring_x, y):
+    """A via from a met2 track down to the met1 of a tap strip of the same net."""
     d.via(ring_x, y, "met1", "met2")
 
 
@@ -75,7 +75,7 @@ for k in range(2):
                   ["VDDI", "VREF", "VDDI", "VREF", "VDDI"], track_y)
     spines.row(row, track_y)
     for ring_x in (m2_ring[0] + 0.205, m2_ring[1] - 0.205):
-        tie("VDDI", ring_x, track_y["VDDI"])
+        tie(ring_x, track_y["VDDI"])
     y = min(track_y.values()) - 0.16 - 0.9
 m2_bottom = y + 0.4 - 0.41
 tap_ring(d, "n", m2_ring[0], m2_bottom, m2_ring[1], m2_top)
@@ -140,13 +140,11 @@ for r, labels in enumerate(ARRAY):
         xs = [XC - ARRAY_HALF, XC + ARRAY_HALF]
         spines.track(net, ty, xs)
         if net == "VREF":
-            tie("VREF", a_ring[1] - 0.205, ty)
+            tie(a_ring[1] - 0.205, ty)
     if r in TAP_BANDS:
+        # li alone, so that the gates' met1 can cross it: no p diffusion 15 um from a tap (latch-up)
         tap_y = row_y0[r] - 0.6 - 4 * TRACK - 0.16 - 0.3
-        d.box("tap", a_ring[0] + 0.41, tap_y - 0.41, a_ring[1] - 0.41, tap_y)
-        d.box("nsdm", a_ring[0] + 0.41, tap_y - 0.535, a_ring[1] - 0.41, tap_y + 0.125)
-        d.cuts("licon", a_ring[0] + 0.53, tap_y - 0.29, a_ring[1] - 0.53, tap_y - 0.12)
-        d.box("li", a_ring[0] + 0.41, tap_y - 0.41, a_ring[1] - 0.41, tap_y)
+        tap(d, "n", a_ring[0] + 0.41, tap_y - 0.41, a_ring[1] - 0.41, tap_y, met1=False)
 tap_ring(d, "n", a_ring[0], a_bottom, a_ring[1], a_top)
 a_well = (a_ring[0] - 0.2, a_bottom - 0.2, a_ring[1] + 0.2, a_top + 0.2)
 d.box("nwell", *a_well)
@@ -167,11 +165,11 @@ for k, (trim, tb, g) in enumerate(TRIM):
     stack = mos_row(d, "nfet", n_x0, y1 - SWITCH_W, SWITCH_W, [INV_L] + [SWITCH_L] * 4,
                     [trim, trim, trim, tb, tb], [tb, "VSS", f"SN{k}", g, f"SR{k}", "VREF"], track_y)
     spines.track("VDDI", track_y["VDDI"], [p_x0])
-    tie("VDDI", (col_tap[0] + col_tap[1]) / 2, track_y["VDDI"])
+    tie((col_tap[0] + col_tap[1]) / 2, track_y["VDDI"])
     spines.track(tb, track_y[tb], [p_x0])
     for net in ("VSS", g, "VREF"):
         spines.track(net, track_y[net], [n_x0])
-    tie("VSS", s_ring[1] - 0.205, track_y["VSS"])
+    tie(s_ring[1] - 0.205, track_y["VSS"])
     for net, bx0, bx1, by in inv_p.bars + stack.bars:
         spines.strap(net, bx0, bx1, by)
     y = min(track_y.values()) - 0.16 - 0.9
@@ -180,7 +178,7 @@ track_y = {"VREF": y1 - SWITCH_W - 0.6, "VSS": y1 - SWITCH_W - 1.1}
 hold = mos_row(d, "nfet", n_x0, y1 - SWITCH_W, SWITCH_W, SWITCH_L, ["ENIB", "ENIB"],
                ["VREF", "HN", "VSS"], track_y)
 spines.row(hold, track_y)
-tie("VSS", s_ring[1] - 0.205, track_y["VSS"])
+tie(s_ring[1] - 0.205, track_y["VSS"])
 s_bottom = track_y["VSS"] - 0.16 - 0.9
 tap_ring(d, "p", s_ring[0], s_bottom, s_ring[1], s_top)
 tap(d, "n", col_tap[0], s_bottom + 2.0, col_tap[1], s_top - 0.5)

@@ -229,15 +229,16 @@ class Spines:
         self.d.pin("met1", net, x - 0.13, top - 0.13, x + 0.13, top + 0.13)
 
 
-def tap(d, kind, x0, y0, x1, y1):
-    """A tap strip (kind n: n+ in an n-well; p: p+ on the substrate) with li and met1 over it,
-    at least 0.41 wide."""
+def tap(d, kind, x0, y0, x1, y1, met1=True):
+    """A tap strip (kind n: n+ in an n-well; p: p+ on the substrate) with li, and met1 unless
+    met1 is False, over it; at least 0.41 wide."""
     d.box("tap", x0, y0, x1, y1)
     d.box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     d.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
     d.box("li", x0, y0, x1, y1)
-    d.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
-    d.box("met1", x0, y0, x1, y1)
+    if met1:
+        d.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+        d.box("met1", x0, y0, x1, y1)
 
 
 def tap_ring(d, kind, x0, y0, x1, y1, width=0.41):
@@ -294,8 +295,8 @@ def mim(d, x0, y0, w, l):
     return bottom, top
 
 
-def picture(gds, png, width=800):
-    """PNG of a GDS in the kit's layer colours, labels shown, height from the cell's aspect."""
+def picture(gds, png, size=800):
+    """PNG of a GDS in the kit's layer colours, labels shown; its longer side is size pixels."""
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(gds), 0)
@@ -306,4 +307,5 @@ def picture(gds, png, width=800):
     view.set_config("grid-visible", "false")
     view.zoom_fit()
     bb = view.active_cellview().cell.dbbox()
-    view.save_image(str(png), width, int(width * bb.height() / bb.width()))
+    scale = size / max(bb.width(), bb.height())
+    view.save_image(str(png), round(bb.width() * scale), round(bb.height() * scale))
