@@ -5,6 +5,7 @@ number it cannot stand behind (NaN, empty or mismatched data, no settling).
 """
 
 from collections.abc import Mapping
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -74,6 +75,48 @@ def settling_time(t, y, t0, final, tol_rel=0.01) -> float:
     edge = final + band if y[k] > final else final - band
     frac = (edge - y[k]) / (y[k + 1] - y[k])
     return float(t[k] + frac * (t[k + 1] - t[k]) - t0)
+
+
+@dataclass(frozen=True)
+class Settling:
+    """Settling of one output over one run: see settle()."""
+
+    time: float  # from t0 to the last band exit; the run length when not decided
+    decided: bool  # inside the band at the end and projected to stay inside
+    entered: bool  # inside the band at some sample from t0 on
+    run: float  # the record's length from t0
+
+
+def settle(t, y, t0, final, tol_rel=0.01, tail=0.2) -> Settling:
+    """Settling time from t0 to within +-tol_rel*|final|, and whether the record decides it.
+
+    Decided: y is inside the band at the end of the record, and would still be inside one record
+    length (from t0) later if its distance to final went on changing at the rate it had over the
+    last `tail` of that length. Undecided, the time returned is the record's length from t0, a
+    lower bound.
+    """
+    t, y = _pair(t, y, "t", "y")
+    if not 0 < tail < 1:
+        raise ValueError(f"tail={tail!r} must lie between 0 and 1")
+    run = float(t[-1] - t0)
+    try:
+        time = settling_time(t, y, t0, final, tol_rel)
+        inside_at_end = True
+    except ValueError as exc:
+        if "end of the record" not in str(exc):
+            raise
+        time, inside_at_end = run, False
+    band = tol_rel * abs(final)
+    distance = np.abs(y - final)
+    after = t >= t0
+    entered = bool(np.any(after & (distance <= band)))
+    before_tail = np.flatnonzero(t < t[-1] - tail * run)
+    if len(before_tail) == 0 or t[before_tail[-1]] < t0:
+        raise ValueError(f"the record has no sample between t0 and its last {tail:g} of the run")
+    start = distance[before_tail[-1]]
+    projected = distance[-1] + (distance[-1] - start) / tail
+    decided = inside_at_end and projected <= band
+    return Settling(time if decided else run, bool(decided), entered, run)
 
 
 def _finite_items(values, what):

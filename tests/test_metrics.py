@@ -7,6 +7,7 @@ from meas.metrics import (
     box_ls_pct_per_v,
     box_tc_ppm,
     pick_best_code,
+    settle,
     settling_time,
     worst,
 )
@@ -196,3 +197,64 @@ def test_worst_both_orders():
 def test_worst_bad_input_raises(bad, sense, match):
     with pytest.raises(ValueError, match=match):
         worst(bad, sense)
+
+
+# ---- settling decided or not -------------------------------------------------
+
+RUN = 50 * TAU
+TD = np.linspace(0.0, T0 + RUN, 50001)
+TDP = np.clip(TD - T0, 0.0, None)
+
+
+def test_settle_decided_on_exponential():
+    y = 1 - 0.5 * np.exp(-TDP / TAU)
+    s = settle(TD, y, T0, 1.0)
+    assert s.decided and s.entered
+    assert s.time == pytest.approx(TAU * math.log(50), rel=1e-3)
+    assert s.run == pytest.approx(RUN)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_projection_factor_and_sign(sign):
+    # Inside the band at the end, the distance growing linearly over the last fifth of the run:
+    # the projection one run length on adds five times the last fifth's growth.
+    growth = 0.001
+    for end, decided in ((0.0049, True), (0.0051, False)):
+        last = end - growth  # distance at the start of the last fifth
+        dist = np.interp(TD, [0, T0, T0 + 0.8 * RUN, T0 + RUN], [0.5, 0.5, last, end])
+        y = 1 + sign * dist
+        s = settle(TD, y, T0, 1.0)
+        assert s.decided is decided, (end, sign)
+        assert s.entered
+        if not decided:
+            assert s.time == pytest.approx(RUN)
+
+
+def test_settle_approaching_is_decided_receding_is_not():
+    # The same distances in the last fifth, once shrinking, once growing: a sign error in the
+    # projection swaps the two.
+    shrinking = np.interp(TD, [0, T0, T0 + 0.8 * RUN, T0 + RUN], [0.5, 0.5, 0.0095, 0.0075])
+    growing = np.interp(TD, [0, T0, T0 + 0.1 * RUN, T0 + 0.8 * RUN, T0 + RUN],
+                        [0.5, 0.5, 0.005, 0.0075, 0.0095])
+    assert settle(TD, 1 - shrinking, T0, 1.0).decided
+    assert not settle(TD, 1 - growing, T0, 1.0).decided
+
+
+def test_settle_outside_at_end_is_a_lower_bound():
+    y = 1 - 0.5 * np.exp(-TDP / (20 * TAU))
+    s = settle(TD, y, T0, 1.0)
+    assert not s.decided and s.entered is False
+    assert s.time == pytest.approx(RUN)
+
+
+@pytest.mark.parametrize("t, y, t0, final, match", [
+    (TD, np.where(TD > T0, np.nan, 0.0), T0, 1.0, "NaN"),
+    (TD[::-1], np.ones_like(TD), T0, 1.0, "monotonic"),
+    (TD, np.ones(10), T0, 1.0, "points"),
+    (TD, np.ones_like(TD), T0, 0.0, "non-zero"),
+    (TD, np.ones_like(TD), TD[-1] + 1, 1.0, "outside the record"),
+    ([0.0, 1.0], [1.0, 1.0], 0.5, 1.0, "no sample"),
+])
+def test_settle_garbled_input_raises(t, y, t0, final, match):
+    with pytest.raises(ValueError, match=match):
+        settle(t, y, t0, final)
