@@ -17,20 +17,31 @@ metastable point (seen at ff, 1.98 V, 70 C: REL = RELB = 0.83 V). So an operatin
      state's values. This one converges by direct Newton iteration from a point that is a DC solution
      everywhere but in the latch.
 The bench then checks the latch state and compares the current with the transient's.
+
+Transients through the kick [design review R4]. A 40 ns step once flipped the release latch at tt (REL
+rose 2 us after EN with SET, T1 and ISOK low); 10 ns did not. Bench.transient() bounds the step to
+FINE_STEP from each EN rise until HOLD_WINDOW later, and checks every release in the plot: at REL's
+rising crossing SET, T1 and ISOK must all be high (meas.sequence.release_events), and the release and
+the end of its hold must fall inside a bounded window, whose longest step is measured.
 """
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from meas.metrics import settle  # noqa: E402
 from meas.rawfile import read_raw  # noqa: E402
+from meas.sequence import crossings, max_step, release_events  # noqa: E402
 
 # Nets of the release latch: their settled values are kept in the second .op.
 LATCH_NETS = ("v(xdut.rel)", "v(xdut.xkick.relb)", "v(xdut.xkick.rel_x)", "v(xdut.xkick.relb_x)")
@@ -44,6 +55,22 @@ STATE_NETS = ("v(xdut.vref)", "v(xdut.xkick.vrep)", "v(xdut.vddi)", "v(xdut.vbp)
 # nodeset.
 DRIVEN_NETS = {"v(en)", "v(enp)", "v(en2)", "v(tr0)", "v(tr1)", "v(tr2)", "v(tr3)", "v(vsup)", "v(smu)",
                "v(vddl)", "v(gsa)", "v(gsb)"}
+# The release latch and its causes, by the names meas.sequence.release_events() takes.
+RELEASE_NETS = {"rel": "v(xdut.rel)", "set": "v(xdut.xkick.set)", "t1": "v(xdut.xkick.t1)",
+                "isok": "v(xdut.xkick.isok)", "fdetb": "v(xdut.xkick.fdetb)",
+                "fdet2": "v(xdut.xkick.fdet2)", "t2": "v(xdut.xkick.t2)",
+                "kick2": "v(xdut.xkick.kick2)"}
+# Saved in every transient: the .op's seeds, the release, the bench's pins and currents.
+TRAN_NETS = tuple(dict.fromkeys(STATE_NETS + tuple(RELEASE_NETS.values()) + (
+    "v(en)", "v(vsup)", "v(iouta)", "v(ioutb)", "i(vma)", "i(vmb)", "i(vsup)")))
+# Step bound from each EN rise through the kick and the hold, which end within about 60 us at ss_cold.
+FINE_STEP = 10e-9
+HOLD_WINDOW = 100e-6
+# Long runs bound the step in those windows by breakpoints. After one, ngspice cuts the step to a
+# tenth of the last and at most doubles it per step: 15 ns apart holds it near 8 ns, at about four
+# and a half steps each, so a run takes the cheaper of the two ways.
+BREAK_SPACING = 15e-9
+STEPS_PER_BREAK = 4.5
 # The kit's models need these before the netlist is read (compatibility mode, and no model-parameter
 # check, which stops ff pfet_01v8 bins with a negative Pclm); one thread a run.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -60,14 +87,60 @@ def env(name: str) -> str:
     return value
 
 
-def harness_text() -> str:
-    """benches/nb_harness.inc without its parameterised nodesets (this module sets every net)."""
-    lines = []
+def harness_text(replace: dict | None = None) -> str:
+    """benches/nb_harness.inc without its parameterised nodesets (this module sets every net).
+
+    replace: {element name: card} swaps whole cards (a PWL supply, trim pins that move)."""
+    replace = {k.lower(): v for k, v in (replace or {}).items()}
+    lines, found = [], set()
     for line in (ROOT / "benches" / "nb_harness.inc").read_text().splitlines():
         if "{ns_" in line or line.startswith(".param ns_"):
             continue
+        name = line.split()[0].lower() if line.split() else ""
+        if name in replace:
+            found.add(name)
+            line = replace[name]
         lines.append(line)
+    if found != set(replace):
+        raise SimError(f"harness has no element {', '.join(sorted(set(replace) - found))}")
     return "\n".join(lines) + "\n"
+
+
+def code_params(code: int) -> dict:
+    """Harness parameters b0..b3 (TRIM0..TRIM3) for a trim code."""
+    if not (isinstance(code, int) and 0 <= code <= 15):
+        raise SimError(f"trim code {code!r} is not 0..15")
+    return {f"b{k}": (code >> k) & 1 for k in range(4)}
+
+
+def trim_code(argv) -> int:
+    """The trim code given as a command's only argument, else the default 8."""
+    if len(argv) > 1 or (argv and not argv[0].isdigit()):
+        raise SimError(f"expected one trim code 0..15 as the argument, got {' '.join(argv)!r}")
+    code = int(argv[0]) if argv else 8
+    code_params(code)
+    return code
+
+
+def spice_number(text) -> float:
+    """A SPICE number with an optional scale suffix (5u, 2.5meg, 1e-6)."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    m = re.fullmatch(r"\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?\s*", str(text).lower())
+    if not m:
+        raise SimError(f"not a number: {text!r}")
+    return float(m.group(1)) * scales.get(m.group(2), 1.0)
+
+
+def fine_windows(edges, t_stop: float) -> list[tuple[float, float]]:
+    """Spans of bounded step: HOLD_WINDOW from each EN rise before t_stop, overlaps merged."""
+    spans = sorted((e, min(e + HOLD_WINDOW, t_stop)) for e in edges if 0 <= e < t_stop)
+    merged: list[tuple[float, float]] = []
+    for a, b in spans:
+        if merged and a <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], b))
+        else:
+            merged.append((a, b))
+    return merged
 
 
 class Bench:
@@ -82,6 +155,7 @@ class Bench:
         self.dir.mkdir(parents=True, exist_ok=True)
         (self.dir / ".spiceinit").write_text(SPICEINIT)
         self.count = 0
+        self.releases = []
 
     def circuit(self, params: dict | None = None, netlist: str | None = None,
                 harness: str | None = None) -> str:
@@ -121,11 +195,73 @@ class Bench:
         plots = [read_raw(raw)[0] for raw in raws if raw.exists()]
         return log, plots
 
+    def transient(self, tag: str, params: dict, t_stop: float, edges, t_max: float = 1e-7,
+                  t_step: float = 1e-7, harness: str | None = None, netlist: str | None = None,
+                  before: str = "", saves=(), release: bool = True):
+        """A transient from 0 to t_stop with its step bounded through the kick after each EN rise
+        (edges, in seconds) and at most t_max elsewhere; its plot, after check_sequence().
+
+        before: control lines ahead of the tran (an option). release: whether the latch may
+        release (False for a bench that holds the kick)."""
+        windows = fine_windows(edges, t_stop)
+        fine = sum(b - a for a, b in windows)
+        flat = t_stop / FINE_STEP
+        broken = STEPS_PER_BREAK * fine / BREAK_SPACING + (t_stop - fine) / t_max
+        extra = ""
+        tmax = t_max
+        if windows and flat <= broken:
+            tmax = min(t_max, FINE_STEP)
+        elif windows:
+            s = BREAK_SPACING
+            extra = "* breakpoints that bound the time step through each kick and hold\n"
+            for k, (a, b) in enumerate(windows):
+                count = math.ceil((b - a) / (4 * s))
+                extra += (f"Vbreak{k} break{k} 0 pulse(0 1 {a:.12g} {s:g} {s:g} {s:g} {4 * s:g} {count})\n"
+                          f"Rbreak{k} break{k} 0 1meg\n")
+        nets = " ".join(dict.fromkeys(TRAN_NETS + tuple(saves)))
+        control = (before + "\n" if before else "") + (
+            f"save {nets}\ntran {t_step:g} {t_stop:.12g} 0 {tmax:g}\nwrite $RAW")
+        circuit = self.circuit(params, netlist=netlist,
+                               harness=(harness if harness is not None else harness_text()) + extra)
+        _, plots = self.run(tag, circuit, control)
+        plot = plots[0]
+        self.releases = self.check_sequence(plot, windows, release)
+        return plot
+
+    def check_sequence(self, plot, windows, release: bool = True) -> list:
+        """Every release in a transient had SET, T1 and ISOK high, and it and the end of its hold lie
+        in a window whose longest step is FINE_STEP; the releases (meas.sequence.Release)."""
+        t = np.real(plot.scale)
+        try:
+            waves = {k: np.real(plot[v]) for k, v in RELEASE_NETS.items()}
+            events = release_events(t, waves, self.vdd)
+            for a, b in windows:
+                step = max_step(t, a, min(b, t[-1]))
+                if step > FINE_STEP * (1 + 1e-6):
+                    raise ValueError(f"the step reached {step * 1e9:.3g} ns in the bounded window "
+                                     f"{a * 1e6:.4g} to {b * 1e6:.4g} us")
+        except (KeyError, ValueError) as exc:
+            raise SimError(f"release sequence: {exc}") from exc
+        if events and not release:
+            raise SimError(f"release sequence: REL rose at {events[0].time * 1e6:.4g} us in a bench "
+                           "that holds the kick")
+        for ev in events:
+            window = next(((a, b) for a, b in windows if a <= ev.time <= b), None)
+            if window is None:
+                raise SimError(f"release sequence: REL rose at {ev.time * 1e6:.4g} us, outside every "
+                               "bounded-step window (a release with no EN rise before it)")
+            if (ev.hold_end is None and t[-1] > window[1]) or (ev.hold_end or 0) > window[1]:
+                raise SimError(f"release sequence: the hold after the release at "
+                               f"{ev.time * 1e6:.4g} us did not end by {window[1] * 1e6:.4g} us, "
+                               "the end of its bounded-step window")
+        return events
+
     def settle(self, params: dict, t_stop: str = "150u", t_step: str = "0.1u") -> object:
-        """A transient from power-down (EN rises at t_on) with every net saved; its plot."""
-        _, plots = self.run("tran", self.circuit(params),
-                            f"save all\ntran {t_step} {t_stop}\nwrite $RAW")
-        return plots[0]
+        """A transient from power-down (EN rises at t_on, and at t_on2 if in the run); its plot."""
+        stop = spice_number(t_stop)
+        edges = [spice_number(params.get(k, d)) for k, d in (("t_on", "5u"), ("t_on2", "2"))]
+        return self.transient("tran", params, stop, edges, t_max=spice_number(t_step),
+                              t_step=spice_number(t_step))
 
     def op(self, params: dict, state: dict, analyses: str = "", tag: str = "op") -> list:
         """The two-pass operating point from a settled state {net: volts} (module docstring).
@@ -152,6 +288,34 @@ def last_values(plot) -> dict:
     if not out:
         raise SimError(f"no node voltages in plot {plot.plotname}")
     return out
+
+
+def last_rise(plot, name: str, vdd: float) -> float:
+    """The last rising crossing of a net at vdd/2 (an EN edge on the pin)."""
+    rises = crossings(np.real(plot.scale), np.real(plot[name]), vdd / 2, name=name)
+    if not rises:
+        raise SimError(f"{name} never rises through {vdd / 2:g} V")
+    return rises[-1]
+
+
+def until_decided(bench: Bench, run_lengths, transient, run_params: dict, edge,
+                  outputs=("i(vma)",)):
+    """The run lengthening of the start-up benches: for each run length in turn, transient(run)
+    gives the plot, nbsim's two-pass .op in run (run_params) the final currents, and
+    meas.metrics.settle() each output's settling from edge(plot). Stops at the first run whose
+    outputs are all decided. Returns (transient, .op, {output: Settling}, runs)."""
+    for runs, run in enumerate(run_lengths, 1):
+        tran = transient(run)
+        (op,) = bench.op(run_params, last_values(tran), tag=f"op_run{runs}_")
+        t0 = edge(tran)
+        t = np.real(tran.scale)
+        try:
+            result = {n: settle(t, np.real(tran[n]), t0, value(op, n)) for n in outputs}
+        except ValueError as exc:
+            raise SimError(f"settling: {exc}") from exc
+        if all(s.decided for s in result.values()):
+            break
+    return tran, op, result, runs
 
 
 def value(plot, name: str) -> float:
