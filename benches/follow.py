@@ -79,7 +79,7 @@ def main():
     lets = [("sb", "v(xdut.xkick.sb)"), ("sbp", "v(xdut.xkick.sbp)"), ("bo", "v(xdut.xkick.bo)"),
             ("bod", "v(xdut.xkick.bod)"), ("vref", "v(xdut.vref)"),
             ("ivtf", "i(v.xdut.xkick.vtf)"), ("ivtb", "i(v.xdut.xkick.vtb)")]
-    tran, op, acs, op2 = run_probed(bench, probed, runs, src, lets, "100u")
+    tran, op, acs, op2 = run_probed(bench, probed, runs, src, lets, "100u", release=False)
 
     vdd = bench.vdd
     rel_tran, ia_tran = value(tran, "v(xdut.rel)"), value(tran, "i(vma)")

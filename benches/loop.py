@@ -185,12 +185,14 @@ def check_op_repeat(first, again, names):
             raise SimError(f"the .op after the .ac runs differs from the first: {n} {a:g} vs {b:g}")
 
 
-def run_probed(bench, probed, runs, sources, lets, t_stop):
+def run_probed(bench, probed, runs, sources, lets, t_stop, release=True):
     """Transient from power-down on the probed copy, nbsim's .op in run, the .ac runs.
 
+    release: whether the latch may release in the transient (nbsim's release check).
     Returns (transient plot, .op plot, [.ac plots], repeated .op plot)."""
     bench.netlist = str(probed)
-    tran = bench.settle({"t_on": "5u"}, t_stop=t_stop)
+    tran = bench.transient("tran", {"t_on": "5u"}, nbsim.spice_number(t_stop), [5e-6],
+                           release=release)
     ctl, nraw = ac_runs(runs, sources, lets)
     plots = bench.op({"en_dc": 1}, last_values(tran), analyses=ctl)
     if len(plots) != 1 + nraw:
