@@ -47,7 +47,8 @@ T_MIN, T_MAX, T_STEP = 0.0, 70.0, 1.0
 T_MAG = 27.0  # temperature of the reported untrimmed magnitude (a sweep point)
 CHECK_CODE = DEFAULT_CODE  # the code whose sweep is also checked at fixed temperatures
 T_FIXED = (0.0, 35.0, 70.0)  # fixed-temperature runs compared with the .dc temp sweep
-T_TRAN = "150u"  # transient through the kick, as the dc bench
+T_ON = 5e-6  # EN rises, as in the dc bench
+T_TRAN = 150e-6  # transient through the kick, as the dc bench
 T_AVG = 20e-6  # the transient's current is its mean over this last stretch
 JOBS = 2  # ngspice runs at once (shared machine)
 LIMIT_DCTEMP_PCT = 0.1  # .dc temp against fixed-temperature runs
@@ -58,10 +59,6 @@ LIMIT_VOUT_V = 0.02  # next stage holds each output within 20 mV of 0.8 V [L5]
 BENCH_R = ("* Bench resistor, apart from the circuit: res_high_po 0.35/50 at 1 V.\n"
            "Vrt rt 0 1\nXRT rt 0 0 sky130_fd_pr__res_high_po w=0.35 l=50\n")
 
-
-
-def code_params(code):
-    return {f"b{k}": (code >> k) & 1 for k in range(4)}  # b0..b3 = TRIM0..TRIM3
 
 
 def n_sweep():
@@ -96,12 +93,11 @@ def run_code(code):
     where = f"code {code}"
     bench = nbsim.Bench(f"trim code {code}")
     vdd = bench.vdd
-    params = dict(code_params(code), t_on="5u")
+    params = dict(nbsim.code_params(code), t_on=T_ON)
     harness = nbsim.harness_text() + BENCH_R
-    # 1. transient from power-down at T_MIN, every net saved.
-    _, plots = bench.run(f"c{code}_tran", bench.circuit(params, harness=harness),
-                         f"option temp = {T_MIN:g}\nsave all\ntran 0.1u {T_TRAN}\nwrite $RAW")
-    tran = one_plot(plots, 0, "tran", where)
+    # 1. transient from power-down at T_MIN, its step bounded through the kick (nbsim).
+    tran = bench.transient(f"c{code}_tran", params, T_TRAN, [T_ON], harness=harness,
+                           before=f"option temp = {T_MIN:g}")
     t = tran.scale.real
     rel_tran = nbsim.value(tran, "v(xdut.rel)")
     if not rel_tran > 0.9 * vdd:
