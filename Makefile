@@ -1,26 +1,39 @@
 # NarrowBias
-#   make          every bench of the whole circuit at typical (signoff sim, schematic), then the table
-#   make test     CI: the measurement code's tests, then `signoff run` whole on each configuration
-#   make nokick   start-up without the kick's precharge at tt and ss_cold, beside the kicked one [O1]
-#   make trimsweep  the trim search at every corner: chosen codes and every miss, to docs/results/
-# signoff and ngspice are tools the project needs (README.md).
+#   make            every bench of the whole circuit at typical, side by side (signoff sim, schematic), then the table
+#   make test       CI: the measurement code's tests, then `signoff run` whole on each configuration
+#   make nokick     start-up without the kick's precharge at tt and ss_cold, beside the kicked one [O1]
+#   make trimsweep  the trim search at every corner, and start-up at codes 0, 15 and the chosen code
+#   make rampstart  power-on settling from the supply ramp, run to the end at every corner
+#   make crossings  each block's shortest bench at the crossings of the specification's ranges
+# signoff and ngspice are tools the project needs (README.md). JOBS benches run at once (trim runs two
+# ngspice processes by itself).
 
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 CONFIG  := signoff/narrowbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc startup ramp line iq pd loop follow trimstep trim
+BENCHES := dc startup ramp line iq pd loop follow trimstep trim vstep
+TYPICAL := build/typical
 
-.PHONY: all typical test pytest signoff nokick trimsweep
+.PHONY: all typical test pytest signoff nokick trimsweep rampstart crossings $(BENCHES:%=typical-%)
 
 all: typical
 
 typical:
-	@set -e; for b in $(BENCHES); do \
-	  echo "== $$b at tt"; $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0; done
-	@echo; echo "== NarrowBias at tt (schematic; signoff sim, one bench at a time)"
-	@for b in $(BENCHES); do tail -n +3 build/signoff/narrowbias.sim.$$b/spec/table.md; done \
-	  | sort -u | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|'
+	@status=0; $(MAKE) --no-print-directory -k -j$(JOBS) $(BENCHES:%=typical-%) || status=1; \
+	echo; echo "== NarrowBias at tt (schematic; signoff sim, each bench in $(TYPICAL)/BENCH)"; \
+	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
+	echo "|---|---|---|---|---|---|---|---|"; \
+	for b in $(BENCHES); do tail -n +3 $(TYPICAL)/$$b/spec/table.md 2>/dev/null || \
+	  echo "| $$b | | | | tt | | | no table: see $(TYPICAL)/$$b.log |"; done; \
+	exit $$status
+
+$(BENCHES:%=typical-%): typical-%:
+	@mkdir -p $(TYPICAL)
+	@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 -j 1 --out $(TYPICAL)/$* \
+	  > $(TYPICAL)/$*.log 2>&1; status=$$?; \
+	  echo "== $* at tt: $$(head -n 1 $(TYPICAL)/$*.log)"; exit $$status
 
 test: pytest signoff
 
@@ -35,3 +48,9 @@ nokick:
 
 trimsweep:
 	$(PYTHON) benches/trim_report.py
+
+rampstart:
+	$(PYTHON) benches/rampstart.py
+
+crossings:
+	$(PYTHON) benches/crossings.py
