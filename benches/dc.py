@@ -1,7 +1,8 @@
 """dc: settled output currents at the default code (8), from the power-down state.
 
 1. A transient from power-down (EN rises at 5 us through 1 kOhm with a 10 ns edge) to 150 us, through
-   the kick, with each output on its next stage at 0.8 V. The latch must have released (REL high).
+   the kick, with each output on its next stage at 0.8 V. The latch must have released (REL high),
+   and nbsim's transient fails a release without its causes.
 2. The operating point in run (EN held high), by nbsim's two-pass .op with ngspice's op-to-transient
    fallback off, from the transient's last point [design review L4]. The latch must be released in it
    and its output current within 2% of the transient's last value.
