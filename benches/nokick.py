@@ -7,15 +7,16 @@ is the product's, the start current, latch and timers included, so the loop stil
 The product's files are not changed.
 
 Runs `signoff sim` of the startup bench at tt and ss_cold on the product and on the variant (schematic),
-and writes docs/results/nokick.md, naming the runs. The startup deck lengthens its run up to 4 ms after
+and writes docs/results/nokick.md, naming the runs. The startup bench lengthens its run up to 3 s after
 the enable edge; a time printed equal to the run length is a lower bound (not settled in the run).
 """
 
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+import records
 
 ROOT = Path(__file__).resolve().parent.parent
 VARIANT = ROOT / "build" / "nokick" / "ip"
@@ -42,19 +43,15 @@ def make_variant() -> None:
 
 
 def startup(corner: str, ipdir: str, out: str) -> dict:
-    cmd = ["signoff", "sim", "signoff/narrowbias.toml", "startup", "--corner", corner, "--samples", "0",
-           "--out", out]
-    if ipdir != "ip":
-        cmd += ["-D", f"ipdir={ipdir}"]
-    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    line = next((l for l in proc.stdout.splitlines() if l.startswith(f"startup {corner}:")), "")
-    figures = {k: float(v) for k, v in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+    defines = [f"ipdir={ipdir}"] if ipdir != "ip" else []
+    run = records.run("startup", corner, out, defines=defines)
+    figures = dict(run.figures)
     if "t_settle_us" not in figures:
         # No figure: the bench's checks failed. Without the precharge that is expected where the latch
         # never released, or the current never reached the 1% band, within the longest run; record
         # that as a lower bound with the current's distance from its final value at the run's end.
         if ipdir == "ip" or "run_after_edge_us" not in figures or "loop_vs_tran_pct" not in figures:
-            sys.exit(f"nokick: no t_settle_us from {' '.join(cmd)}:\n{proc.stdout}{proc.stderr}")
+            sys.exit(f"nokick: no t_settle_us from {run.command}: {run.failure}")
         figures["undecided"] = 1.0
         figures["released"] = float(figures.get("rel_tran", 0.0) > 0.5 * figures.get("rel_op", 0.0) > 0)
     return figures

@@ -1,0 +1,119 @@
+"""Bench runs for the records in doc/results/: `signoff sim` of one bench at one corner, its figures
+read back from the run's own log (a failed run's log still holds the figures printed before the
+failure), two runs at a time.
+"""
+
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/narrowbias.toml"
+LIMITS = ROOT / "signoff" / "narrowbias.limits.toml"
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+ROW = re.compile(r"^row (\S+), (.*)$")
+JOBS = 2  # ngspice runs at once (shared machine); each run below is one ngspice process
+
+
+@dataclass
+class Run:
+    bench: str
+    corner: str
+    command: str
+    defines: dict = field(default_factory=dict)  # -D NAME=VALUE of the run
+    figures: dict = field(default_factory=dict)
+    rows: dict = field(default_factory=dict)  # row name -> signoff's verdict line
+    failure: str | None = None
+    notes: list = field(default_factory=list)  # the bench's own lines that are not figures
+
+
+def limits_corners(path=LIMITS) -> list[dict]:
+    corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    if not corners:
+        raise SystemExit(f"no corners in {path}")
+    return corners
+
+
+def circuit_commit() -> str:
+    """The circuit these runs simulate: the last commit of ip/, and whether the work tree differs."""
+    def git(*args):
+        proc = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+        if proc.returncode != 0:
+            raise SystemExit(f"git {' '.join(args)} failed: {proc.stderr.strip()}")
+        return proc.stdout.strip()
+    commit = git("log", "-1", "--format=%h", "--", "ip")
+    head = git("rev-parse", "--short", "HEAD")
+    dirty = git("status", "--porcelain", "--", "ip")
+    text = f"ip/ at commit {commit} (work tree at {head})"
+    return text + (", with uncommitted changes in ip/" if dirty else "")
+
+
+def parse_log(text: str) -> tuple[dict, list]:
+    figures, notes = {}, []
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            try:
+                figures[m.group(1)] = float(m.group(2))
+                continue
+            except ValueError:
+                pass
+        if line.strip() and not line.startswith("SIGNOFF_"):
+            notes.append(line.strip())
+    return figures, notes
+
+
+def run(bench: str, corner: str, out: str, config: str = CONFIG, defines=()) -> Run:
+    """`signoff sim CONFIG BENCH --corner C --samples 0` into its own folder `out`."""
+    cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1"]
+    for d in defines:
+        cmd += ["-D", d]
+    record = Run(bench, corner, " ".join(cmd), dict(d.split("=", 1) for d in defines))
+    cmd += ["--out", out]
+    print(f"records: {' '.join(cmd)}", file=sys.stderr, flush=True)
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    log = ROOT / out / "spec" / bench / corner / "command.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    record.figures, record.notes = parse_log(text)
+    for line in proc.stdout.splitlines():
+        m = ROW.match(line)
+        if m:
+            record.rows[m.group(1)] = m.group(2)
+    failed = [n for n in record.notes if "bench check failed" in n]
+    if failed:
+        record.failure = failed[0]
+    elif proc.returncode != 0:
+        first = (proc.stdout + proc.stderr).strip().splitlines()
+        record.failure = first[0] if first else f"signoff exited with {proc.returncode}"
+    return record
+
+
+def run_all(jobs: list[tuple]) -> list[Run]:
+    """run() for each (bench, corner, out[, config[, defines]]), JOBS at once, in the given order."""
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
+
+
+def corner_text(corner: dict) -> str:
+    rc = f"res/cap {corner['res']}" if "res" in corner else "res/cap typical"
+    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, {rc}"
+
+
+def number(figures: dict, name: str, digits: int = 4) -> str:
+    return f"{figures[name]:.{digits}g}" if name in figures else "-"
+
+
+def microseconds(figures: dict, name: str) -> str:
+    """A time in us, with its value in ms or s beside it when long."""
+    if name not in figures:
+        return "-"
+    x = figures[name]
+    if x >= 1e6:
+        return f"{x:.4g} ({x / 1e6:.3g} s)"
+    if x >= 1e4:
+        return f"{x:.4g} ({x / 1e3:.3g} ms)"
+    return f"{x:.4g}"
