@@ -5,6 +5,7 @@ locked limits, two at a time, and writes doc/results/rampstart.md. Exit status 1
 t_settle_us (the record still lists it).
 """
 
+import argparse
 import sys
 
 import records
@@ -52,10 +53,15 @@ def write(corners, runs, circuit) -> list:
     return failed
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--reuse", action="store_true",
+                    help=f"write the record from the runs already in {RUN_DIR}, simulating nothing")
+    args = ap.parse_args(argv)
     corners = records.limits_corners()
-    circuit = records.circuit_commit()
-    runs = records.run_all([("ramp", c["name"], f"{RUN_DIR}/{c['name']}") for c in corners])
+    circuit = records.circuit_of_runs(RUN_DIR, args.reuse)
+    runs = records.run_all([("ramp", c["name"], f"{RUN_DIR}/{c['name']}") for c in corners],
+                           args.reuse)
     failed = write(corners, runs, circuit)
     print(OUT.read_text())
     for r in failed:

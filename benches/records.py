@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/narrowbias.toml"
 LIMITS = ROOT / "signoff" / "narrowbias.limits.toml"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
-ROW = re.compile(r"^row (\S+), (.*)$")
 JOBS = 2  # ngspice runs at once (shared machine); each run below is one ngspice process
 
 
@@ -67,35 +66,68 @@ def parse_log(text: str) -> tuple[dict, list]:
     return figures, notes
 
 
-def run(bench: str, corner: str, out: str, config: str = CONFIG, defines=()) -> Run:
-    """`signoff sim CONFIG BENCH --corner C --samples 0` into its own folder `out`."""
+def run(bench: str, corner: str, out: str, config: str = CONFIG, defines=(), reuse=False) -> Run:
+    """`signoff sim CONFIG BENCH --corner C --samples 0` into its own folder `out`, read back by
+    collect(). reuse: read back the run already in `out`, without simulating."""
     cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1"]
     for d in defines:
         cmd += ["-D", d]
     record = Run(bench, corner, " ".join(cmd), dict(d.split("=", 1) for d in defines))
-    cmd += ["--out", out]
-    print(f"records: {' '.join(cmd)}", file=sys.stderr, flush=True)
-    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    log = ROOT / out / "spec" / bench / corner / "command.log"
-    text = log.read_text(errors="replace") if log.exists() else ""
-    record.figures, record.notes = parse_log(text)
-    for line in proc.stdout.splitlines():
-        m = ROW.match(line)
-        if m:
-            record.rows[m.group(1)] = m.group(2)
-    failed = [n for n in record.notes if "bench check failed" in n]
+    if not reuse:
+        cmd += ["--out", out]
+        print(f"records: {' '.join(cmd)}", file=sys.stderr, flush=True)
+        proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+        (ROOT / out).mkdir(parents=True, exist_ok=True)
+        (ROOT / out / "signoff.out").write_text(proc.stdout + proc.stderr)
+    return collect(record, ROOT / out)
+
+
+def collect(record: Run, out: Path) -> Run:
+    """Figures from the bench's log, row verdicts from signoff's spec/values.csv and table.md (in
+    the same order), and a failure: the bench's own failure line, or signoff's word that the bench
+    did not finish."""
+    log = out / "spec" / record.bench / record.corner / "command.log"
+    if not log.exists():
+        record.failure = f"no run in {out.relative_to(ROOT)}"
+        return record
+    record.figures, record.notes = parse_log(log.read_text(errors="replace"))
+    values, table = out / "spec" / "values.csv", out / "spec" / "table.md"
+    if values.exists() and table.exists():
+        rows = [ln.split(",") for ln in values.read_text().splitlines()[1:] if ln.strip()]
+        statuses = [ln.strip().strip("|").split("|")[-1].strip()
+                    for ln in table.read_text().splitlines()[2:] if ln.startswith("|")]
+        if len(rows) == len(statuses):
+            record.rows = {r[0]: f"{status}: {r[2]} {r[3]}" for r, status in zip(rows, statuses)}
+    said = out / "signoff.out"
+    said = said.read_text(errors="replace") if said.exists() else ""
+    ended = [ln for ln in said.splitlines()
+             if ln.startswith(f"{record.bench} {record.corner}: the command")]
+    failed = [n for n in record.notes if "bench check failed" in n or n.startswith("Traceback")]
     if failed:
         record.failure = failed[0]
-    elif proc.returncode != 0:
-        first = (proc.stdout + proc.stderr).strip().splitlines()
-        record.failure = first[0] if first else f"signoff exited with {proc.returncode}"
+    elif ended:
+        record.failure = ended[0]
+    elif not record.figures:
+        record.failure = "the bench printed no figures"
     return record
-
-
-def run_all(jobs: list[tuple]) -> list[Run]:
+def run_all(jobs: list[tuple], reuse=False) -> list[Run]:
     """run() for each (bench, corner, out[, config[, defines]]), JOBS at once, in the given order."""
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        return list(pool.map(lambda job: run(*job), jobs))
+        return list(pool.map(lambda job: run(*job, reuse=reuse), jobs))
+
+
+def circuit_of_runs(folder: str, reuse: bool) -> str:
+    """circuit_commit() when simulating, kept in the runs' folder for a record written again
+    from them (reuse)."""
+    path = ROOT / folder / "circuit.txt"
+    if reuse:
+        if not path.exists():
+            raise SystemExit(f"no runs to reuse in {folder}")
+        return path.read_text().strip()
+    text = circuit_commit()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text + "\n")
+    return text
 
 
 def corner_text(corner: dict) -> str:
