@@ -2,15 +2,17 @@
 """trim_report: the trim sweep at every corner, recorded in docs/results/trim-codes.md.
 
 Runs `signoff sim signoff/narrowbias.toml trim --corner C` for each corner of the locked limits
-(all 16 codes over 0 to 70 C on the transistor schematic; benches/trim.py), and writes the chosen
-code per corner, every code's TC per corner, and every miss: a corner whose bench failed (no
-figures), a corner whose best TC misses the tc_trim row or its stretch row, and the codes whose TC
-is above the row. The limits are read from signoff/narrowbias.limits.toml.
+(all 16 codes over 0 to 70 C on the transistor schematic; benches/trim.py), then the startup bench
+at codes 0, 15 and each corner's chosen code [design review L2], two runs at a time. It writes the
+chosen code per corner, every code's TC per corner, the start-up at those codes, and every miss: a
+corner whose bench failed (no figures), a corner whose best TC misses the tc_trim row or its stretch
+row, and the codes whose TC is above the row. The limits are read from
+signoff/narrowbias.limits.toml.
 
-Exit status: 1 if the bench failed at any corner (the file still records it), else 0; a row miss
+Exit status: 1 if a bench failed at any corner (the file still records it), else 0; a row miss
 is recorded, not an error of this script.
 
-Usage, from the project root: python3 benches/trim_report.py [--out docs/results/trim-codes.md]
+Usage, from the project root: python3 benches/trim_report.py [--out docs/results/trim-codes.md] [--reuse]
 """
 
 import argparse
@@ -21,11 +23,15 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import records  # noqa: E402
+
 CONFIG = "signoff/narrowbias.toml"
 LIMITS = ROOT / "signoff" / "narrowbias.limits.toml"
-RUN_DIR = ROOT / "build" / "signoff" / "narrowbias.sim.trim" / "spec" / "trim"
+RUN_DIR = ROOT / "build" / "trimsweep"
 COMMAND = "python3 benches/trim_report.py"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+STARTUP_CODES = (0, 15)  # with each corner's chosen code
 
 
 def limits():
@@ -38,12 +44,21 @@ def limits():
     return data.get("corner", []), float(row), float(stretch)
 
 
-def run_corner(name):
-    """Run the bench at one corner; return (figures, failure text or None, per-code log lines)."""
-    cmd = ["signoff", "sim", CONFIG, "trim", "--corner", name]
-    print(f"trim_report: {' '.join(cmd)}", file=sys.stderr, flush=True)
-    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    log_path = RUN_DIR / name / "command.log"
+def run_corner(name, reuse=False):
+    """Run the bench at one corner (reuse: read the run already in RUN_DIR); return (figures,
+    failure text or None, per-code log lines). A row missed is no failure here."""
+    out = RUN_DIR / name / "trim"
+    said_path = out / "signoff.out"
+    if reuse:
+        said = said_path.read_text(errors="replace") if said_path.exists() else ""
+    else:
+        cmd = ["signoff", "sim", CONFIG, "trim", "--corner", name, "--out", str(out)]
+        print(f"trim_report: {' '.join(cmd)}", file=sys.stderr, flush=True)
+        proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+        said = proc.stdout + proc.stderr
+        out.mkdir(parents=True, exist_ok=True)
+        said_path.write_text(said)
+    log_path = out / "spec" / "trim" / name / "command.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     figures = {}
     for line in log.splitlines():
@@ -54,12 +69,11 @@ def run_corner(name):
             except ValueError:
                 pass
     detail = [ln[len("trim: "):] for ln in log.splitlines() if ln.startswith("trim: ")]
-    failed = [ln for ln in (log + proc.stdout).splitlines() if "bench check failed" in ln]
+    failed = [ln for ln in (log + said).splitlines()
+              if "bench check failed" in ln or ln.startswith(f"trim {name}: the command")]
     need = ["tc_best_ppm", "best_code"] + [f"tc_code_{c}_ppm" for c in range(16)]
-    if proc.returncode != 0 or failed or any(k not in figures for k in need):
-        why = failed[0].strip() if failed else (
-            f"signoff exited with {proc.returncode}" if proc.returncode else "figures missing")
-        return None, why, detail
+    if failed or any(k not in figures for k in need):
+        return None, failed[0].strip() if failed else "figures missing", detail
     return figures, None, detail
 
 
@@ -67,7 +81,56 @@ def fmt(x, nd=1):
     return f"{x:.{nd}f}"
 
 
-def write_report(out, corners, results, row, stretch):
+def startup_jobs(corners, results):
+    """startup runs at codes 0, 15 and the chosen code of each corner that has one."""
+    jobs = []
+    for c in corners:
+        figs = results[c["name"]][0]
+        codes = list(STARTUP_CODES)
+        if figs is not None and int(figs["best_code"]) not in codes:
+            codes.append(int(figs["best_code"]))
+        jobs += [("startup", c["name"], f"build/trimsweep/{c['name']}/code{code}", CONFIG,
+                  [f"startup_code={code}"]) for code in sorted(codes)]
+    return jobs
+
+
+def startup_lines(corners, results, startups):
+    lines = ["", "## Start-up at codes 0, 15 and the chosen code", "",
+             "The startup bench at each code (`signoff sim " + CONFIG + " startup --corner C",
+             "--samples 0 -D startup_code=N`): from the last EN rise, after a short EN-low pulse, to",
+             "within 1% of the final current at that code.", "",
+             "| corner | code | chosen | t_settle_us | t_settle_b_us | final current A (uA) "
+             "| release after EN (us) | released by |",
+             "|---|---|---|---|---|---|---|---|"]
+    misses = []
+    rows = {r["name"]: r for r in tomllib.loads(LIMITS.read_text()).get("spec", [])}
+    limit = float(rows["startup"]["max"])
+    for c in corners:
+        figs = results[c["name"]][0]
+        best = int(figs["best_code"]) if figs is not None else None
+        for r in startups:
+            if r.corner != c["name"]:
+                continue
+            code = int(r.defines["startup_code"])
+            f = r.figures
+            settle = records.number(f, "t_settle_us")
+            if r.failure:
+                settle = f"no figure: {r.failure}"
+                misses.append(f"{c['name']}: start-up at code {code} gave no figure: {r.failure}")
+            elif any("t_settle_us is the run length" in n for n in r.notes):
+                settle = f"> {settle} (not decided)"
+            if "t_settle_us" in f and f["t_settle_us"] > limit:
+                misses.append(f"{c['name']}: start-up at code {code} takes {f['t_settle_us']:.4g} us, "
+                              f"over the startup row ({limit:g} us)")
+            timer = {0.0: "comparator", 1.0: "timer T2"}.get(f.get("released_by_timer"), "-")
+            lines.append(f"| {c['name']} | {code} | {'yes' if code == best else ''} | {settle} "
+                         f"| {records.number(f, 't_settle_b_us')} "
+                         f"| {records.number(f, 'iout_final_ua', 5)} "
+                         f"| {records.number(f, 't_release_us')} | {timer} |")
+    return lines, misses
+
+
+def write_report(out, corners, results, row, stretch, startups=None, circuit=None):
     lines = [
         "# Trim codes per corner",
         "",
@@ -75,7 +138,8 @@ def write_report(out, corners, results, row, stretch):
         f"`signoff sim {CONFIG} trim --corner C` at each corner (benches/trim.py: all 16 codes",
         "of TRIM3..TRIM0, each from a transient through the kick at 0 C, then an operating point in",
         "run and `.dc temp 0 70 1`, outputs on their next stage at 0.8 V). Figures from the",
-        "transistor schematic of the five blocks, not an extracted layout.",
+        "transistor schematic of the five blocks, not an extracted layout"
+        + (f": {circuit}." if circuit else "."),
         "Box-method TC of output A over 0 to 70 C. The trim corrects TC only; the magnitude is the",
         "untrimmed current at the chosen code and 27 C. Do not edit: regenerate.",
         "",
@@ -131,8 +195,12 @@ def write_report(out, corners, results, row, stretch):
             if codes:
                 over.append(f"{c['name']}: codes {', '.join(map(str, codes))} are over "
                             f"{row:g} ppm/C (not chosen)")
-    lines += ["", "The chosen code is in bold. Equal TCs would go to the code nearest 8.", "",
-              "## Misses", ""]
+    lines += ["", "The chosen code is in bold. Equal TCs would go to the code nearest 8."]
+    if startups is not None:
+        more, startup_misses = startup_lines(corners, results, startups)
+        lines += more
+        misses += startup_misses
+    lines += ["", "## Misses", ""]
     lines += [f"- {m}" for m in misses] or ["- none: every corner's best code meets the row and "
                                              "the stretch row"]
     lines += ["", "Codes over the row at each corner (a miss of that code, not of the row):", ""]
@@ -145,19 +213,26 @@ def write_report(out, corners, results, row, stretch):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=str(ROOT / "docs" / "results" / "trim-codes.md"))
+    ap.add_argument("--reuse", action="store_true",
+                    help="write the record from the runs already in build/trimsweep, simulating nothing")
     args = ap.parse_args(argv)
     corners, row, stretch = limits()
     if not corners:
         print(f"trim_report: no corners in {LIMITS}", file=sys.stderr)
         return 1
-    results = {c["name"]: run_corner(c["name"]) for c in corners}
+    circuit = records.circuit_of_runs("build/trimsweep", args.reuse)
+    results = {c["name"]: run_corner(c["name"], args.reuse) for c in corners}
+    startups = records.run_all(startup_jobs(corners, results), args.reuse)
     out = Path(args.out)
-    write_report(out, corners, results, row, stretch)
+    write_report(out, corners, results, row, stretch, startups, circuit)
     print(f"trim_report: wrote {out}", file=sys.stderr)
     failed = [n for n, (figs, _, _) in results.items() if figs is None]
     for name in failed:
         print(f"trim_report: {name}: {results[name][1]}", file=sys.stderr)
-    return 1 if failed else 0
+    for r in startups:
+        if r.failure:
+            print(f"trim_report: startup at {r.corner}: {r.failure}", file=sys.stderr)
+    return 1 if failed or any(r.failure for r in startups) else 0
 
 
 if __name__ == "__main__":

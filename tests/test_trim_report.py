@@ -24,7 +24,7 @@ def log_text(figs):
 
 class Done:
     def __init__(self, rc):
-        self.returncode, self.stdout = rc, ""
+        self.returncode, self.stdout, self.stderr = rc, "", ""
 
 
 @pytest.fixture
@@ -32,8 +32,9 @@ def fake_run(tmp_path, monkeypatch):
     monkeypatch.setattr(trim_report, "RUN_DIR", tmp_path)
 
     def use(name, text, rc=0):
-        (tmp_path / name).mkdir()
-        (tmp_path / name / "command.log").write_text(text)
+        log = tmp_path / name / "trim" / "spec" / "trim" / name
+        log.mkdir(parents=True)
+        (log / "command.log").write_text(text)
         monkeypatch.setattr(trim_report.subprocess, "run", lambda *a, **k: Done(rc))
     return use
 
@@ -79,3 +80,11 @@ def test_not_measured_corner_is_a_miss(tmp_path):
     text = out.read_text()
     assert "a: the bench gave no figures: bench check failed" in text
     assert "| a | tt | 1.8 | typ/typ | - | - | not measured" in text
+
+
+def test_missed_row_is_not_a_failure(fake_run):
+    # signoff exits 1 when a row is missed; the figures still stand.
+    tcs = [400.0] * 3 + [170.0] + [400.0] * 12
+    fake_run("a", log_text(figures(3, tcs)), rc=1)
+    figs, why, _ = trim_report.run_corner("a")
+    assert why is None and figs["tc_best_ppm"] == 170.0
