@@ -1,29 +1,42 @@
 # NarrowBias
-#   make          every bench of the whole circuit at typical (signoff sim, schematic), then the table
-#   make test     CI: the measurement code's tests, then `signoff run` whole on each configuration
-#   make nokick   start-up without the kick's precharge at tt and ss_cold, beside the kicked one [O1]
-#   make trimsweep  the trim search at every corner: chosen codes and every miss, to docs/results/
-#   make layout   the drawn blocks' GDS from layout/*.py into build/gds/ (klayout.db)
-#   make layout-png  the drawn blocks' pictures in doc/ (committed)
-# signoff and ngspice are tools the project needs (README.md).
+#   make            every bench of the whole circuit at typical, side by side (signoff sim, schematic), then the table
+#   make test       CI: the measurement code's tests, then `signoff run` whole on each configuration
+#   make nokick     start-up without the kick's precharge at tt and ss_cold, beside the kicked one [O1]
+#   make trimsweep  the trim search at every corner, and start-up at codes 0, 15 and the chosen code
+#   make rampstart  power-on settling from the supply ramp, run to the end at every corner
+#   make crossings  each block's shortest bench at the crossings of the specification's ranges
+#   make layout     the drawn blocks' GDS from layout/*.py into build/gds/ (klayout.db)
+#   make layout-png the drawn blocks' pictures in doc/ (committed)
+# signoff and ngspice are tools the project needs (README.md). JOBS benches run at once (trim runs two
+# ngspice processes by itself).
 
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 CONFIG  := signoff/narrowbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc startup ramp line iq pd loop follow trimstep trim
+BENCHES := dc startup ramp line iq pd loop follow trimstep trim vstep
+TYPICAL := build/typical
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/nb_*.py))
 
-.PHONY: all typical test pytest signoff nokick trimsweep layout layout-png
+.PHONY: all typical test pytest signoff nokick trimsweep rampstart crossings layout layout-png $(BENCHES:%=typical-%)
 
 all: typical
 
 typical: layout
-	@set -e; for b in $(BENCHES); do \
-	  echo "== $$b at tt"; $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0; done
-	@echo; echo "== NarrowBias at tt (schematic; signoff sim, one bench at a time)"
-	@for b in $(BENCHES); do tail -n +3 build/signoff/narrowbias.sim.$$b/spec/table.md; done \
-	  | sort -u | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|'
+	@status=0; $(MAKE) --no-print-directory -k -j$(JOBS) $(BENCHES:%=typical-%) || status=1; \
+	echo; echo "== NarrowBias at tt (schematic; signoff sim, each bench in $(TYPICAL)/BENCH)"; \
+	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
+	echo "|---|---|---|---|---|---|---|---|"; \
+	for b in $(BENCHES); do tail -n +3 $(TYPICAL)/$$b/spec/table.md 2>/dev/null || \
+	  echo "| $$b | | | | tt | | | no table: see $(TYPICAL)/$$b.log |"; done; \
+	exit $$status
+
+$(BENCHES:%=typical-%): typical-%:
+	@mkdir -p $(TYPICAL)
+	@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 -j 1 --out $(TYPICAL)/$* \
+	  > $(TYPICAL)/$*.log 2>&1; status=$$?; \
+	  echo "== $* at tt: $$(head -n 1 $(TYPICAL)/$*.log)"; exit $$status
 
 test: pytest signoff
 
@@ -47,3 +60,9 @@ nokick: layout
 
 trimsweep: layout
 	$(PYTHON) benches/trim_report.py
+
+rampstart: layout
+	$(PYTHON) benches/rampstart.py
+
+crossings: layout
+	$(PYTHON) benches/crossings.py
