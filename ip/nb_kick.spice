@@ -94,6 +94,15 @@ XRSN3A RG8 TRIM3 RSN3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218
 XRSN3B RSN3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRSR3A RG8 RTB3 RSR3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRSR3B RSR3 RTB3 VREP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bootstraps of the off stacks, as the main 2T's
+XRBN0 RSN0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRBR0 VDD TRIM0 RSR0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRBN1 RSN1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRBR1 VDD TRIM1 RSR1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRBN2 RSN2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRBR2 VDD TRIM2 RSR2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRBN3 RSN3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRBR3 VDD TRIM3 RSR3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRTI0N RTB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRTI0P RTB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRTI1N RTB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -239,8 +248,14 @@ XFLB BO FA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.
 * Switches: 0.42/0.5, small for little charge into VREF at release, L = 0.5 for their off current.
 * XSO gated by KICK2, XSS by SSG (KICK2 and not AZ): they open at the end of the hold, not at
 * release. 0.42/4 switches cut no leakage that mattered (the main 2T's .op VREF moved by 0.06 mV at ss_cold) and injected -2.9 mV.
-XSO BO KICK2 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSO BOM KICK2 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSOB BO KICK2 BOM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSS SB SSG VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Off-switch bootstraps: weak pull-ups hold BOM and SB at VDD outside the hold, so XSO, XSS and XSZ
+* sit at VGS = -VREF or -VREP; the shared gate KICK2 opens the nfets before the pfets conduct.
+* BOM, not BO: pulled up, BO back-biased the buffer's pfets and ran its loads at 2.5 uA.
+XOP BOM KICK2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP SB KICK2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Output-current window: the buffer sources Ib - Ia = Itail - 2 Ia into VREF. Copies of Ia are
 * held against 0.4 and 0.6 of the tail (2 and 3 pfet units against the tail's 5): DONE while 0.4 < Ia/Itail < 0.6,
 * that is while the output current is within +-0.2 uA.
