@@ -8,13 +8,11 @@
 .subckt nb_vtoi VDDI VSS VREF VBP IIN
 * Tail: 1/8, the twin of the VBP diode in nb_mirror: 0.25 uA; long L for output resistance.
 XMT TAIL VBP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Input pair: lvt, wells on VDDI (body effect lifts the tail and the top of OG's range [O3]).
-* 8/16 (128 um2 each): Mp's gate must follow VDDI, so the input error moves by dVDD / A0 [B3]. The
-* lvt pair's output conductance, not L, sets the gain: gds/Id is about 0.03 /V at 8/16 and grows
-* towards weak inversion (wider pairs gained no dB). 8/16 gave the most gain in a sweep of the OTA
-* alone (4/4 to 64/16, three corners): about 50 dB against 43 dB for the first cut's 4/4.
-XMA NA VR   TAIL VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB OG VREF TAIL VDDI sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Input pair: lvt, wells on VDDI (body effect lifts the tail and the top of OG's range [O3]). 2/16: the
+* body effect moves the tail with VDDI, and the pair's gate capacitance carries that into VREF; L sets
+* the gain (42 to 48 dB over the corners)
+XMA NA VR   TAIL VDDI sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB OG VREF TAIL VDDI sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * nfet load: 0.5/20, narrow and at the longest model bin, so it runs in strong inversion (Vov near
 * 0.2 V at 0.12 uA), where its output conductance (1.3 nS) is a quarter of the 2/8 load's of the first
 * cut (6.6 nS in weak inversion). OG still falls to 0.36 V at ss, 0 C, 1.6 V, inside its range [O3].
