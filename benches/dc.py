@@ -7,15 +7,64 @@
    fallback off, from the transient's last point [design review L4]. The latch must be released in it
    and its output current within 2% of the transient's last value.
 3. The same circuit with each output held at 0.5 and at 1.2 V by a bench source (1 Ohm).
+4. The 2T's current balance in the run .op [review R1]: leak_share_pct, the share of M2's drain
+   current that does not reach the M1 array (every other device on VREF, and M1's n-well, takes it).
+   M2 and the M1 units are found by their terminals and model in nb_ref2t of the design's netlist, so
+   that an extracted ref2t, whose devices are renumbered, is read the same way.
+5. vref_vs_vrep_pct: VREF at the run .op against VREP in power-down (the transient's first point),
+   the value that the kick copies onto VREF; the release budget is 0.5%.
 Prints rel, the output voltages held, the OTA output's margins to its range [O3], and, only on a good
 run, the figures iout_a_ua, iout_b_ua (next stage, 0.8 V), iout_lo_ua and iout_hi_ua (both outputs at
-0.5, 0.8 and 1.2 V).
+0.5, 0.8 and 1.2 V), leak_share_pct and vref_vs_vrep_pct.
 """
+
+from pathlib import Path
 
 import nbsim
 from nbsim import figure, value, last_values
 
+
+
+def ref2t_devices(netlist: str) -> tuple[list, list]:
+    """Instance names of M2 (lvt, between VREF and VDDI) and the M1 units (pfet, VREF to VSS, well on
+    VREF) in the nb_ref2t subcircuit of a netlist."""
+    cards = []
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    inside, m2, m1 = False, [], []
+    for card in cards:
+        words = card.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = words[1].lower() == "nb_ref2t"
+        elif key == ".ends":
+            inside = False
+        elif inside and key.startswith("x"):
+            model = next((w.lower() for w in words if w.lower().startswith("sky130_fd_pr__")), "")
+            nodes = [w.lower() for w in words[1:5]]
+            channel = {nodes[0], nodes[2]}
+            if model == "sky130_fd_pr__pfet_01v8_lvt" and channel == {"vref", "vddi"}:
+                m2.append(key)
+            elif model == "sky130_fd_pr__pfet_01v8" and channel == {"vref", "vss"} and nodes[3] == "vref":
+                m1.append(key)
+    if not m2 or not m1:
+        raise nbsim.SimError(f"nb_ref2t in {netlist}: found {len(m2)} M2 and {len(m1)} M1 devices")
+    return m2, m1
+
+
+def drain_current(name: str, model: str) -> str:
+    return f"@m.xdut.xref.{name}.m{model}[id]"
+
+
 bench = nbsim.Bench("dc")
+m2_names, m1_names = ref2t_devices(bench.netlist)
+probes = ([drain_current(n, "sky130_fd_pr__pfet_01v8_lvt") for n in m2_names]
+          + [drain_current(n, "sky130_fd_pr__pfet_01v8") for n in m1_names])
 vdd = bench.vdd
 try:
     tran = bench.settle({"t_on": "5u"})
@@ -23,8 +72,11 @@ try:
     ia_tran = value(tran, "i(vma)")
     figure("rel_tran", rel_tran)
     smu = ("alterparam r_pair = 1e12\nalterparam r_smu = 1\nalterparam v_smu = 0.5\nreset\nop\n"
-           "write $RAW2\nalterparam v_smu = 1.2\nreset\nop\nwrite $RAW3")
-    run, lo, hi = bench.op({"en_dc": 1}, last_values(tran), analyses=smu)
+           "write $RAW2\nalterparam v_smu = 1.2\nreset\nop\nwrite $RAW3\n"
+           "alterparam r_pair = 1\nalterparam r_smu = 1e12\nalterparam v_smu = 0.8\nreset\n"
+           f"save all {' '.join(probes)}\nop\nwrite $RAW4")
+    run, lo, hi, balance = bench.op({"en_dc": 1}, last_values(tran), analyses=smu)
+    vrep_kicked = float(tran["v(xdut.xkick.vrep)"][0])
 except nbsim.SimError as exc:
     nbsim.fail(str(exc))
 
@@ -43,10 +95,16 @@ figure("v_smu_hi", value(hi, "v(iouta)"))
 figure("ota_margin_lo_v", og)
 figure("ota_margin_hi_v", tail - og)
 figure("loop_vs_tran_pct", loopdev)
+i_m2 = sum(abs(value(balance, f"i({p.lower()})")) for p in probes[:len(m2_names)])
+i_m1 = sum(abs(value(balance, f"i({p.lower()})")) for p in probes[len(m2_names):])
+figure("i_m2_pa", 1e12 * i_m2)
+figure("rel_balance", value(balance, "v(xdut.rel)"))
 
 released = rel_tran > 0.9 * vdd and all(r > 0.9 * vdd for r in rel.values())
 if not released:
     nbsim.fail("the release latch is not high in every run (see rel_*)")
+if value(balance, "v(xdut.rel)") < 0.9 * vdd or abs(value(balance, "i(vma)") - ia) > 1e-3 * abs(ia):
+    nbsim.fail("the .op with the 2T's device currents is not the run .op")
 if loopdev >= 2:
     nbsim.fail("the .op's current differs from the transient's by 2% or more")
 if abs(va - 0.8) >= 0.02 or abs(vb - 0.8) >= 0.02:
@@ -57,3 +115,5 @@ figure("iout_a_ua", currents[0])
 figure("iout_b_ua", currents[1])
 figure("iout_lo_ua", min(currents))
 figure("iout_hi_ua", max(currents))
+figure("leak_share_pct", 100 * (1 - i_m1 / i_m2))
+figure("vref_vs_vrep_pct", 100 * (value(run, "v(xdut.vref)") - vrep_kicked) / vrep_kicked)
