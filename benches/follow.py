@@ -54,10 +54,10 @@ def main():
     probed = bench.dir / "follow_probed_cells.spice"
     probed.write_text(probe_netlist(
         netlist.read_text(), "nb_kick",
-        edits=[("XLB2", 2, "SET", "VSS"), ("XLB4", 2, "SET", "VSS"),
-               ("XFB", 2, "SB", "SBP"),
-               ("XFB", 1, "BO", "BOD"), ("XFLB", 1, "BO", "BOD"),
-               ("XFX", 2, "H", "SBP"), ("XFX", 1, "BO", "BOD")],
+        edits=[("SET", (2,), "SET", "VSS"),                                 # XLB2, XLB4
+               ("SB", (1, 3), "BO", "BOD"), ("SB", (2,), "SB", "SBP"),      # XFB
+               ("FA", (1, 3), "BO", "BOD"),                                 # XFLB
+               ("H", (1, 3), "BO", "BOD"), ("H", (2,), "H", "SBP")],        # XFX
         extra=["* Probes of the follow bench (all dc 0): sense probe SB -> SBP, output probe BOD -> BO.",
                "VTF SBP SB dc 0 ac 0", "ITF VSS SBP dc 0 ac 0",
                "VTB BO BOD dc 0 ac 0", "ITB VSS BO dc 0 ac 0"],

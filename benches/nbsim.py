@@ -66,6 +66,7 @@ TRAN_NETS = tuple(dict.fromkeys(STATE_NETS + tuple(RELEASE_NETS.values()) + (
 # Step bound from each EN rise through the kick and the hold, which end within about 60 us at ss_cold.
 FINE_STEP = 10e-9
 HOLD_WINDOW = 100e-6
+RELEASE_LEAD = 20e-6
 # Long runs bound the step in those windows by breakpoints. After one, ngspice cuts the step to a
 # tenth of the last and at most doubles it per step: 15 ns apart holds it near 8 ns, at about four
 # and a half steps each, so a run takes the cheaper of the two ways.
@@ -204,6 +205,25 @@ class Bench:
         before: control lines ahead of the tran (an option). release: whether the latch may
         release (False for a bench that holds the kick)."""
         windows = fine_windows(edges, t_stop)
+        plot = self._transient(tag, params, t_stop, windows, t_max, t_step, harness, netlist, before,
+                               saves)
+        # A release that no EN rise explains (after a supply ramp, the kick lets go when the
+        # supply-rise detector's tail ends): the run is repeated with the step bounded from
+        # RELEASE_LEAD before it, so that its causes are read at a fine step too.
+        try:
+            rises = crossings(np.real(plot.scale), np.real(plot[RELEASE_NETS["rel"]]), self.vdd / 2,
+                              name="REL")
+        except (KeyError, ValueError) as exc:
+            raise SimError(f"release sequence: {exc}") from exc
+        late = [r for r in rises if not any(a <= r <= b for a, b in windows)]
+        if late and release:
+            windows = fine_windows(list(edges) + [max(0.0, r - RELEASE_LEAD) for r in late], t_stop)
+            plot = self._transient(tag + "_fine", params, t_stop, windows, t_max, t_step, harness,
+                                   netlist, before, saves)
+        self.releases = self.check_sequence(plot, windows, release)
+        return plot
+
+    def _transient(self, tag, params, t_stop, windows, t_max, t_step, harness, netlist, before, saves):
         fine = sum(b - a for a, b in windows)
         flat = t_stop / FINE_STEP
         broken = STEPS_PER_BREAK * fine / BREAK_SPACING + (t_stop - fine) / t_max
@@ -224,9 +244,7 @@ class Bench:
         circuit = self.circuit(params, netlist=netlist,
                                harness=(harness if harness is not None else harness_text()) + extra)
         _, plots = self.run(tag, circuit, control)
-        plot = plots[0]
-        self.releases = self.check_sequence(plot, windows, release)
-        return plot
+        return plots[0]
 
     def check_sequence(self, plot, windows, release: bool = True) -> list:
         """Every release in a transient had SET, T1 and ISOK high, and it and the end of its hold lie

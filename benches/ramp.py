@@ -1,18 +1,19 @@
-"""ramp: start-up from a 1 us supply ramp with EN high [second review, case 1].
+"""ramp: start-up from a supply ramp with EN high [second review, case 1; review R5].
 
-VDD (10 Ohm source), EN and the TRIM pins (1 kOhm each) ramp together from 0 in 1 us, as logic on the
-same supply would drive them, and the always-on replica starts from zero. The power-up aid pulls VREP
-above its settled value for about 10 us; VREP, and VREF copied from it by the kick, then fall to it
-with the 2T's own time constant (milliseconds at tt, about 0.5 s at ss_cold). So the run is lengthened
-up to 3 s until the settling of output A from the start of the ramp is decided, against nbsim's
-two-pass .op in run; ramp_final_vs_op_pct compares the transient's last point with that .op.
+VDD (10 Ohm source), EN and the TRIM pins (1 kOhm each) ramp together from 0, as logic on the same
+supply would drive them, in 1 us and, in a second transient, in 1 ms. The always-on replica starts from
+zero; the kick's supply-rise detector holds the latch in kick and pulls VREP above its settled value
+until about 1 to 2 ms after the ramp, then the kick lets go, and VREP and VREF fall to their settled
+values with the 2T's own time constant (milliseconds at tt, seconds at the cold corners). Each run is
+lengthened up to 3 s until the settling of output A from the start of the ramp is decided, against
+nbsim's two-pass .op in run. t_settle_us is the 1 us ramp's; ramp_final_vs_op_pct compares each
+transient's last point with the .op and prints the worse of the two ramps.
 """
 
 import nbsim
 from nbsim import figure, value
 
-T_RAMP = 1e-6
-RUNS = (300e-6, 3e-3, 30e-3, 300e-3, 3.0)
+RAMPS = {1e-6: (300e-6, 3e-3, 30e-3, 300e-3, 3.0), 1e-3: (3e-3, 30e-3, 300e-3, 3.0)}
 CODE = 8
 
 
@@ -20,18 +21,33 @@ def main():
     bench = nbsim.Bench("ramp")
     vdd = bench.vdd
     bits = nbsim.code_params(CODE)
-    ramp = {"Vsup": f"Vsup vsup 0 pwl(0 0 {T_RAMP:g} {{vdd}})",
-            "Ven": f"Ven enp 0 pwl(0 0 {T_RAMP:g} {{vdd}})"}
-    for k in range(4):
-        ramp[f"Vtr{k}"] = f"Vtr{k} tr{k} 0 pwl(0 0 {T_RAMP:g} {{{bits[f'b{k}']}*vdd}})"
-    harness = nbsim.harness_text(ramp)
+    finals = {}
+    for t_ramp, runs_allowed in RAMPS.items():
+        ramp = {"Vsup": f"Vsup vsup 0 pwl(0 0 {t_ramp:g} {{vdd}})",
+                "Ven": f"Ven enp 0 pwl(0 0 {t_ramp:g} {{vdd}})"}
+        for k in range(4):
+            ramp[f"Vtr{k}"] = f"Vtr{k} tr{k} 0 pwl(0 0 {t_ramp:g} {{{bits[f'b{k}']}*vdd}})"
+        harness = nbsim.harness_text(ramp)
+        label = f"{t_ramp * 1e6:g}us"
 
-    def transient(run):
-        return bench.transient(f"tran{run * 1e6:g}us", bits, run, [0.0], t_max=run / 2000,
-                               t_step=10e-9, harness=harness)
+        def transient(run, harness=harness, label=label):
+            return bench.transient(f"ramp{label}_tran{run * 1e6:g}us", bits, run, [0.0],
+                                   t_max=run / 2000, t_step=10e-9, harness=harness)
 
-    tran, op, settled, runs = nbsim.until_decided(bench, RUNS, transient, dict(bits, en_dc=1),
-                                                  lambda p: 0.0)
+        result = nbsim.until_decided(bench, runs_allowed, transient, dict(bits, en_dc=1),
+                                     lambda p: 0.0)
+        tran, op = result[0], result[1]
+        ia_op, ia_end = value(op, "i(vma)"), value(tran, "i(vma)")
+        finals[label] = 100 * (ia_end - ia_op) / abs(ia_op)
+        figure(f"ramp_final_{label}_pct", finals[label])
+        figure(f"run_{label}_us", 1e6 * result[2]["i(vma)"].run)
+        if not bench.releases or value(tran, "v(xdut.rel)") <= 0.9 * vdd:
+            nbsim.fail(f"the latch did not release after the {label} ramp")
+        figure(f"t_release_{label}_us", 1e6 * bench.releases[-1].time)
+        figure(f"released_by_timer_{label}", int(bench.releases[-1].by_timer))
+        if label == "1us":
+            first = result
+    tran, op, settled, runs = first
     s = settled["i(vma)"]
     rel_tran, rel_op = value(tran, "v(xdut.rel)"), value(op, "v(xdut.rel)")
     va, vb = value(op, "v(iouta)"), value(op, "v(ioutb)")
@@ -43,18 +59,14 @@ def main():
     figure("iout_op_ua", 1e6 * ia_op)
     figure("run_us", 1e6 * s.run)
     figure("runs", runs)
-    if bench.releases:
-        figure("t_release_us", 1e6 * bench.releases[-1].time)
-        figure("released_by_timer", int(bench.releases[-1].by_timer))
     if rel_op <= 0.9 * vdd:
         nbsim.fail("the .op in run left the latch in kick")
     if abs(va - 0.8) >= 0.02 or abs(vb - 0.8) >= 0.02:
         nbsim.fail("the next stage did not hold the outputs within 20 mV of 0.8 V")
     figure("iout_final_ua", 1e6 * ia_end)
-    figure("ramp_final_vs_op_pct", 100 * (ia_end - ia_op) / abs(ia_op))
-    if not (bench.releases and rel_tran > 0.9 * vdd and s.entered):
-        nbsim.fail("no t_settle_us: the latch did not release in the transient, or output A never "
-                   "entered the band")
+    figure("ramp_final_vs_op_pct", max(finals.values(), key=abs))
+    if not s.entered:
+        nbsim.fail("no t_settle_us: output A never entered the band")
     if not s.decided:
         print("output A outside the 1% band at the end of the run, or still moving away: "
               "t_settle_us is the run length (a lower bound)")
