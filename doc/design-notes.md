@@ -62,6 +62,42 @@ circuit unless a note says otherwise.
   0.08 mV. Dummy leakage devices on VREP changed nothing. Open; doubling the 2T's current halved its
   share.
 
+## Corners, supply steps and power-up
+
+- **VREF at 0.13 V instead of 0.435 V at sf, 0 C (nb_ref2t alone; the whole circuit's run .op gave
+  0.04 V).** M2 sources 34 fA there (the lvt pfet at its slowest), and every nfet that was off at
+  VGS = 0 with a terminal on VREF sank a few fA (the nfet at its fastest): each trim group's off stack,
+  the power-down hold, and the follower's switches XSO and XSS. Found by removing each load in turn and
+  by ammeters on every device at VREF and VREP in the power-down and run .op. Fix: the middle node of
+  every off stack is lifted while it is off, so the nfet on VREF's side sits at VGS = -VREF; in the kick,
+  weak pull-ups hold the follower's switch nodes at VDD outside the hold. nb_ref2t alone is now within
+  0.6 mV of the same 2T with ideal gate ties at tt, ss_cold, ff_hot, sf_cold, fs_hot and at the cold
+  and fast crossings (codes 0, 8 and 15). Two first tries failed: a pfet bootstrap on the XSR stacks,
+  off while its drain passes VREF with gate and well at VDDI, leaked 7 fA into VREF at ss, 0 C (an
+  nfet is used there); and the off units' gates tied to VDDI instead of VREF made their GIDL pull VREF
+  104 mV low at sf, 0 C, code 0.
+- **VREP in power-down 0.382 V at sf, 0 C.** The follower's sense node SB sat between XSZ (to VREP)
+  and XSS (to VREF, held at VSS in power-down); the two off switches sank 28 fA, 41% of the replica's
+  current. Fix: SB pulled to VDD outside the hold (0.4346 V, the ideal 2T's 0.435 V).
+- **The follower ran at 2.5 uA in run and 4 uA in power-down** (iq 5.3 uA at tt, pd 4039 nA at ff_hot)
+  once its output BO was pulled up: BO at VDD drove the buffer's pfets backwards, FTAIL rose and XFA and
+  the loads turned on. Fix: XSO is split by a second switch XSOB and the pull-up holds the node between.
+- **A 100 mV supply step in run left output A 2.3% off 100 us later at tt.** An .ac from VDD in the run
+  .op gave 11.7% of the step on VREF at 1 kHz: the V-to-I pair's body effect through its gate
+  capacitance about 4.5 points, the on trim switches' channels (gates at VDDI) 2.3, M2's drain junction
+  1.4 and its overlap 1.1. VREF then recovers with the 2T's own time constant (seconds at the cold
+  corners). Fix: the pair 2/16 instead of 8/16, trim switches 0.42/0.5 instead of 0.42/4 (the bootstraps
+  took away the reason for L = 4), M2 as two fingers on one drain, and 4 pF on VREF instead of 2 pF:
+  1.9% of the step at ss_cold, vstep 0.47% at tt (schematic). Two tries failed review or a row: 16 pF on
+  VREF alone (vstep -0.56% at ss_cold) slowed the follower's auto-zero past its phases and the main
+  2T's recovery after a supply ramp (ramp_final +3.3% at ss_cold); the pair's wells on TAIL halved the
+  coupling but took away the body effect's lift of the OTA's output range, so the OTA's gain fell to
+  28 dB and line sensitivity rose to 1.86 %/V at fs_hot, and with the full start current the OTA's
+  output stuck high there and the latch never released.
+- **Auto-zero short of settling with 4 pF on VREF.** With a 6 mV offset put in the follower's input in a
+  scratch copy, the release error at ss_cold was 0.81% (0.46% with 2 pF). Fix: T6 and T7 as long as T3
+  (21 x 21 um capacitors): 0.34%, start-up 24.7 us at ss_cold.
+
 ## Simulation
 
 - **.op of the whole circuit failed at ss, 1.6 V, 0 C with reltol = 1e-4.** The picoampere nodes jitter
