@@ -24,12 +24,13 @@ d = Drawing("nb_vtoi")
 # Mp (VR) and Mc (IIN) interdigitated ABBA; the input pair XMA (gate VR, drain NA) and XMB (gate
 # VREF, drain OG) as a cross-coupled quad. Fingers stay as wide as the schematic allows: narrower
 # ones fall in other model bins and moved the OTA's offset at ff, 70 C (design notes, Layout).
+# The pair's fingers are 1.005 wide, not 1: at W = 1 the lvt model takes the bin below.
 P_ROWS = [
     ("pfet", 3.5, 8, ["OG"] * 4, ["VR", "VDDI", "IIN", "VDDI", "VR"], ["VR", "VDDI", "IIN"]),
     ("pfet", 1.0, 8, ["VBP"], ["VDDI", "TAIL"], ["VDDI", "TAIL", "VREF"]),
     "TAP",
-    ("pfet_lvt", 4.0, 16, ["VR", "VREF"], ["NA", "TAIL", "OG"], ["NA", "TAIL", "OG"]),
-    ("pfet_lvt", 4.0, 16, ["VREF", "VR"], ["OG", "TAIL", "NA"], ["NA", "TAIL", "OG"]),
+    ("pfet_lvt", 1.005, 16, ["VR", "VREF"], ["NA", "TAIL", "OG"], ["NA", "TAIL", "OG"]),
+    ("pfet_lvt", 1.005, 16, ["VREF", "VR"], ["OG", "TAIL", "NA"], ["NA", "TAIL", "OG"]),
 ]
 # nfet load: XML1 (diode, NA) and XML2 (OG) sharing their VSS strip
 N_ROW = ("nfet", 0.5, 20, ["NA"] * 2, ["NA", "VSS", "OG"], ["NA", "OG"])
@@ -90,11 +91,10 @@ for row, track_y in rows:
 cap_w = 22.0
 cap_y0 = (top_tap_y0 + bottom_tap_y1) / 2 - cap_w / 2
 bottom_plate, top_plate = mim(d, XC - cap_w / 2, cap_y0, cap_w, cap_w)
-og_y = top_plate[3] - 1.0
+og_y = rows[0][0].bars[0][3]         # on Mp's gate strap, which reaches the OG spine in met2
 og_x = spines.x["OG"][0]
 d.box("met4", top_plate[2] - 0.5, og_y - 0.25, og_x + 0.25, og_y + 0.25)
-d.via(og_x, og_y, "met1", "met4")
-spines.join("OG", og_x, og_y)
+d.via(og_x, og_y, "met2", "met4")
 
 # ---- resistor string: ten segments of 51.7 um, RZ as two of 50 um, dummies ---------------------
 # Stripes top to bottom: RZb, RZa, dummy, R1 ... R10, dummy. External ends on the right.
