@@ -97,3 +97,10 @@ circuit unless a note says otherwise.
   did it: with the schematic's widths put back into the extracted netlist, it gave the schematic's
   figures). Fix: Mp and Mc as ABBA fingers of W = 3.5 um, the pair as a cross-coupled quad of W = 4 um
   (drift 2.4 mV); at each corner's own VREF the extracted block is within 0.17 mV of the schematic.
+- **A 1 um finger of the lvt pair took the model bin below.** With the input pair at 2/16, the
+  cross-coupled quad needs fingers of 1 um, and at W = 1 ngspice picks the pfet_01v8_lvt bin for
+  0.55 to 1 um. Fix: fingers of 1.005 um, in the 1 to 3 um bin of the 2 um schematic device (LVS sizes
+  0.5% apart). Even in one bin a 1.005 um finger carries 22% more current per micron than a 2 um one
+  (narrow-width effect, one-point .op at tt), which both halves of the pair share: the offset on the
+  extracted block is within 0.3 mV of the schematic's at every corner (vtoi bench,
+  `signoff sim signoff/nb_vtoi.toml vtoi` with and without --schematic).
