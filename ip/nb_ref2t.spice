@@ -69,14 +69,8 @@ XHA VREF ENIB HN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 XHB HN ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBH HN ENIB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* M1 array n-well (on VREF) to substrate; the MOS model has no well diode
-XDNW VSS VREF sky130_fd_pr__model__parasitic__diode_pd2nw area=440 perim=85
-
 * VREF capacitor, 4 pF: holds the share of a supply step that reaches VREF to about 2%, since VREF
 * recovers only with the 2T's own time constant; larger slows the auto-zero and the recovery after a
 * supply ramp
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-
-* estimated wire load on VREF, 20 fF
-XCW VREF VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=189
 .ends nb_ref2t

@@ -1,6 +1,7 @@
-"""nb_ref2t layout: M2 at the top in its own n-well under the VREF capacitor, the M1 unit array in
-common centroid in an n-well on VREF, the trim switches and inverters and the power-down hold at
-the foot. Writes build/gds/nb_ref2t.gds (or the path given), and with --png PATH a picture of it."""
+"""nb_ref2t layout: the M1 unit array in common centroid in an n-well on VREF under the VREF
+capacitor, the trim switches with their bootstraps and the power-down hold below it, and M2 beside
+them in its own n-well. Writes build/gds/nb_ref2t.gds (or the path given), and with --png PATH a
+picture of it."""
 
 import pathlib
 import sys
@@ -31,14 +32,15 @@ GATE = {"0": "VSS", "1": "G1", "2": "G2", "4": "G4", "8": "G8", "D": "VREF"}
 UNIT_W, UNIT_L, UNIT_PITCH = 3.0, 4.0, 5.0
 TAP_BANDS = (0, 3)          # bands with an n-tap across the array, symmetric about the centre row
 
-# Trim switches, one row a bit k: the inverter's nfet, then the two stacks on Gk (to VSS when TRIMk
-# is high, to VREF through TBk when it is low); the inverter's pfet beside the row in an n-well.
+# Trim bit k: (TRIMk, TBk, its group's gate net)
 TRIM = [("TRIM0", "TB0", "G1"), ("TRIM1", "TB1", "G2"), ("TRIM2", "TB2", "G4"),
         ("TRIM3", "TB3", "G8")]
-SWITCH_W, SWITCH_L, INV_L, INV_PW = 0.42, 4.0, 0.5, 1.0
+SWITCH_W, SWITCH_L, HOLD_L, INV_PW = 0.42, 0.5, 4.0, 1.0
 
-# M2: pfet_01v8_lvt 160/10 as two rows of four 20 um fingers; gate, source and well on VDDI
-M2_W, M2_L = 20.0, 10.0
+# M2: pfet_01v8_lvt 160/10 as two 80 um fingers on one drain (VREF); gate, sources and well on VDDI
+M2_W, M2_L = 80.0, 10.0
+
+CAP = 45.0                  # VREF capacitor, cap_mim_m3_1 45 x 45 um
 
 d = Drawing("nb_ref2t")
 XC = 0.0
@@ -58,49 +60,11 @@ def tie(ring_x, y):
     d.via(ring_x, y, "met1", "met2")
 
 
-# ---- M2 in its n-well (VDDI), two rows with an n-tap between them ------------------------------
-m2_half = row_length([M2_L] * 4) / 2
-m2_ring = (XC - m2_half - 1.11, XC + m2_half + 1.11)
-y = 0.0
-m2_top = y + 0.41
-y -= 0.9
-for k in range(2):
-    if k:
-        tap(d, "n", m2_ring[0] + 0.41, y - 0.41, m2_ring[1] - 0.41, y)
-        y -= 0.41 + 0.9
-    y1 = y - 0.5
-    y0 = y1 - M2_W
-    track_y = {"VDDI": y0 - 0.6, "VREF": y0 - 1.1}
-    row = mos_row(d, "pfet_lvt", XC - m2_half, y0, M2_W, M2_L, ["VDDI"] * 4,
-                  ["VDDI", "VREF", "VDDI", "VREF", "VDDI"], track_y)
-    spines.row(row, track_y)
-    for ring_x in (m2_ring[0] + 0.205, m2_ring[1] - 0.205):
-        tie(ring_x, track_y["VDDI"])
-    y = min(track_y.values()) - 0.16 - 0.9
-m2_bottom = y + 0.4 - 0.41
-tap_ring(d, "n", m2_ring[0], m2_bottom, m2_ring[1], m2_top)
-m2_well = (m2_ring[0] - 0.2, m2_bottom - 0.2, m2_ring[1] + 0.2, m2_top + 0.2)
-d.box("nwell", *m2_well)
-
-# VREF capacitor over M2: top plate VREF (met4), bottom plate VSS (met3)
-cap = 32.0
-cap_y0 = (m2_top + m2_bottom) / 2 - cap / 2
-bottom_plate, top_plate = mim(d, XC - cap / 2, cap_y0, cap, cap)
-vref_x, vss_x = spines.x["VREF"][0], spines.x["VSS"][0]
-vref_y = top_plate[3] - 1.0
-d.box("met4", top_plate[2] - 0.5, vref_y - 0.25, vref_x + 0.25, vref_y + 0.25)
-d.via(vref_x, vref_y, "met1", "met4")
-spines.join("VREF", vref_x, vref_y)
-vss_y = bottom_plate[1] + 0.5
-d.box("met3", bottom_plate[2] - 0.5, vss_y - 0.5, vss_x + 0.25, vss_y + 0.5)
-d.via(vss_x, vss_y, "met1", "met3")
-spines.join("VSS", vss_x, vss_y)
-
 # ---- M1 unit array in its n-well (VREF) ---------------------------------------------------------
 # Every band under a row has the same height, so the rows keep one pitch: tracks VREF and VSS for
 # the row above, then the gate nets of the row below (each gate rises to its track in met1).
 a_ring = (XC - ARRAY_HALF - 1.11, XC + ARRAY_HALF + 1.11)
-a_top = m2_well[1] - 1.6
+a_top = 0.0
 y = a_top - 0.41 - 0.9
 row_y0 = []
 for r in range(len(ARRAY)):
@@ -149,40 +113,107 @@ tap_ring(d, "n", a_ring[0], a_bottom, a_ring[1], a_top)
 a_well = (a_ring[0] - 0.2, a_bottom - 0.2, a_ring[1] + 0.2, a_top + 0.2)
 d.box("nwell", *a_well)
 
-# ---- trim switches and power-down hold ----------------------------------------------------------
-s_len = row_length([INV_L] + [SWITCH_L] * 4)
-n_x0 = XC - s_len / 2 + 2.0
-p_x0 = n_x0 - 2.4 - row_length([INV_L])
-col_tap = (p_x0 - 1.2, p_x0 - 0.79)           # n-tap column of the inverters' well (VDDI)
-s_ring = (n_x0 - 1.11, n_x0 + s_len + 1.11)   # substrate tap ring of the nfets (VSS)
+# ---- VREF capacitor over the array: top plate VREF (met4), bottom plate VSS (met3) ------------
+# Each plate reaches its spine on one of the array's tracks of that net, which a via stack joins.
+cap_y0 = (a_top + a_bottom) / 2 - CAP / 2
+bottom_plate, top_plate = mim(d, XC - CAP / 2, cap_y0, CAP, CAP)
+vref_x, vss_x = spines.x["VREF"][0], spines.x["VSS"][0]
+vref_y, vss_y = bands[1]["VREF"], bands[3]["VSS"]
+d.box("met4", top_plate[2] - 0.5, vref_y - 0.25, vref_x + 0.25, vref_y + 0.25)
+d.via(vref_x, vref_y, "met2", "met4")
+d.box("met3", bottom_plate[2] - 0.5, vss_y - 0.25, vss_x + 0.25, vss_y + 0.25)
+d.via(vss_x, vss_y, "met2", "met3")
+
+# ---- trim switches with their bootstraps, and the power-down hold -------------------------------
+# A bit's row, left to right: in an n-well (VDDI) the inverter's pfet [TB, VDDI] and the bootstrap
+# XBNk [VDDI, SNk]; on the substrate XBRk [VDDI, SRk], then one diffusion for the inverter's nfet and
+# both stacks [TBk, VSS, SNk, Gk, SRk, VREF]. Every gate but the TBk pair is TRIMk, so the TRIMk bars
+# reach their spine on the left and the TBk bar its spine on the right.
+p_len = row_length([SWITCH_L])
+pb_x0 = XC - 7.0
+pa_x0 = pb_x0 - 0.5 - p_len
+col_tap = (pa_x0 - 1.2, pa_x0 - 0.79)         # n-tap column of the pfets' well (VDDI)
+nb_x0 = pb_x0 + p_len + 3.0
+na_x0 = nb_x0 + p_len + 0.5
+n_x1 = na_x0 + max(row_length([SWITCH_L] * 5), row_length([HOLD_L] * 2))
+s_ring = (nb_x0 - 1.11, n_x1 + 1.11)          # substrate tap ring of the nfets (VSS)
 s_top = a_well[1] - 1.6
 y = s_top - 0.41 - 0.9
+
+
+def bar_straps(*rows):
+    for row in rows:
+        for net, bx0, bx1, by in row.bars:
+            spines.strap(net, bx0, bx1, by)
+
+
+def tracks(track_y, strips):
+    """A met2 track for each net: to its spines, or between its strips for a local net."""
+    for net, ty in track_y.items():
+        xs = [x for x, n in strips if n == net]
+        if net in spines.x:
+            spines.track(net, ty, xs)
+        else:
+            d.hwire("met2", min(xs) - 0.13, max(xs) + 0.13, ty)
+
+
 for k, (trim, tb, g) in enumerate(TRIM):
     y1 = y - 0.5
-    ybase = y1 - INV_PW
-    track_y = {net: ybase - 0.6 - k * TRACK for k, net in enumerate(["VDDI", tb, "VSS", g, "VREF"])}
-    inv_p = mos_row(d, "pfet", p_x0, y1 - INV_PW, INV_PW, INV_L, [trim], ["VDDI", tb], track_y)
-    stack = mos_row(d, "nfet", n_x0, y1 - SWITCH_W, SWITCH_W, [INV_L] + [SWITCH_L] * 4,
-                    [trim, trim, trim, tb, tb], [tb, "VSS", f"SN{k}", g, f"SR{k}", "VREF"], track_y)
-    spines.track("VDDI", track_y["VDDI"], [p_x0])
+    nets = ["VDDI", tb, f"SN{k}", "VSS", g, f"SR{k}", "VREF"]
+    track_y = {net: y1 - INV_PW - 0.6 - i * TRACK for i, net in enumerate(nets)}
+    inv_p = mos_row(d, "pfet", pa_x0, y1 - INV_PW, INV_PW, SWITCH_L, [trim], [tb, "VDDI"], track_y)
+    boot_n = mos_row(d, "pfet", pb_x0, y1 - SWITCH_W, SWITCH_W, SWITCH_L, [trim],
+                     ["VDDI", f"SN{k}"], track_y)
+    boot_r = mos_row(d, "nfet", nb_x0, y1 - SWITCH_W, SWITCH_W, SWITCH_L, [trim],
+                     ["VDDI", f"SR{k}"], track_y)
+    stack = mos_row(d, "nfet", na_x0, y1 - SWITCH_W, SWITCH_W, SWITCH_L, [trim] * 3 + [tb] * 2,
+                    [tb, "VSS", f"SN{k}", g, f"SR{k}", "VREF"], track_y)
+    rows = (inv_p, boot_n, boot_r, stack)
+    # implants across the gaps between neighbouring diffusions, narrower than their spacing
+    d.box("psdm", pa_x0, y1 - SWITCH_W - 0.125, pb_x0 + p_len, y1 + 0.125)
+    d.box("nsdm", nb_x0, y1 - SWITCH_W - 0.125, na_x0 + row_length([SWITCH_L] * 5), y1 + 0.125)
+    tracks(track_y, [s for row in rows for s in row.strips])
     tie((col_tap[0] + col_tap[1]) / 2, track_y["VDDI"])
-    spines.track(tb, track_y[tb], [p_x0])
-    for net in ("VSS", g, "VREF"):
-        spines.track(net, track_y[net], [n_x0])
     tie(s_ring[1] - 0.205, track_y["VSS"])
-    for net, bx0, bx1, by in inv_p.bars + stack.bars:
-        spines.strap(net, bx0, bx1, by)
+    bar_straps(*rows)
     y = min(track_y.values()) - 0.16 - 0.9
+
+# hold: XHA [VREF, HN] and XHB [HN, VSS] in one diffusion, XBH [VDDI, HN] in the well
 y1 = y - 0.5
-track_y = {"VREF": y1 - SWITCH_W - 0.6, "VSS": y1 - SWITCH_W - 1.1}
-hold = mos_row(d, "nfet", n_x0, y1 - SWITCH_W, SWITCH_W, SWITCH_L, ["ENIB", "ENIB"],
+track_y = {net: y1 - INV_PW - 0.6 - i * TRACK for i, net in enumerate(["VDDI", "HN", "VSS", "VREF"])}
+boot_h = mos_row(d, "pfet", pb_x0, y1 - SWITCH_W, SWITCH_W, SWITCH_L, ["ENIB"], ["VDDI", "HN"],
+                 track_y)
+hold = mos_row(d, "nfet", na_x0, y1 - SWITCH_W, SWITCH_W, HOLD_L, ["ENIB", "ENIB"],
                ["VREF", "HN", "VSS"], track_y)
-spines.row(hold, track_y)
+tracks(track_y, boot_h.strips + hold.strips)
+tie((col_tap[0] + col_tap[1]) / 2, track_y["VDDI"])
 tie(s_ring[1] - 0.205, track_y["VSS"])
-s_bottom = track_y["VSS"] - 0.16 - 0.9
+bar_straps(boot_h, hold)
+s_bottom = min(track_y.values()) - 0.16 - 0.9
 tap_ring(d, "p", s_ring[0], s_bottom, s_ring[1], s_top)
-tap(d, "n", col_tap[0], s_bottom + 2.0, col_tap[1], s_top - 0.5)
-d.box("nwell", col_tap[0] - 0.2, s_bottom + 1.8, p_x0 + row_length([INV_L]) + 0.5, s_top - 0.3)
+tap(d, "n", col_tap[0], s_bottom + 0.5, col_tap[1], s_top - 0.5)
+d.box("nwell", col_tap[0] - 0.2, s_bottom + 0.3, pb_x0 + p_len + 0.6, s_top - 0.3)
+
+# ---- M2 beside the array, in its n-well (VDDI) --------------------------------------------------
+# Its tracks run under the switches to the spines, so its foot lies below theirs.
+m2_len = row_length([M2_L] * 2)
+m2_ring = (max(spines.x["TB3"]) + 1.2, max(spines.x["TB3"]) + 1.2 + m2_len + 2.22)
+m2_x0 = m2_ring[0] + 1.11
+m2_track = {"VDDI": s_bottom - 1.0, "VREF": s_bottom - 1.5}
+m2_y0 = m2_track["VDDI"] + 0.6
+m2 = mos_row(d, "pfet_lvt", m2_x0, m2_y0, M2_W, M2_L, ["VDDI"] * 2, ["VDDI", "VREF", "VDDI"],
+             m2_track)
+m2_top = m2_y0 + M2_W + 0.5 + 0.9 + 0.41
+m2_bottom = m2_track["VREF"] - 0.16 - 0.9 - 0.41
+tap_ring(d, "n", m2_ring[0], m2_bottom, m2_ring[1], m2_top)
+d.box("nwell", m2_ring[0] - 0.2, m2_bottom - 0.2, m2_ring[1] + 0.2, m2_top + 0.2)
+for net, bx0, bx1, by in m2.bars:                  # gate up to the ring
+    d.box("met1", bx0 + 0.02, by, bx1 - 0.02, m2_top - 0.2)
+ring_sides = [m2_ring[0] + 0.205, m2_ring[1] - 0.205]
+spines.track("VDDI", m2_track["VDDI"], [x for x, n in m2.strips if n == "VDDI"] + ring_sides)
+for x in ring_sides:
+    tie(x, m2_track["VDDI"])
+spines.track("VREF", m2_track["VREF"], [x for x, n in m2.strips if n == "VREF"])
 
 # ---- spines and ports ---------------------------------------------------------------------------
 spines.draw()
@@ -192,6 +223,9 @@ for net in ("VDDI", "VSS", "VREF", "ENIB", "TRIM0", "TRIM1", "TRIM2", "TRIM3"):
 OUT.parent.mkdir(parents=True, exist_ok=True)
 d.write(OUT)
 bb = d.area_box()
-print(f"nb_ref2t: {bb.width():.2f} x {bb.height():.2f} um, {OUT}")
+well_w, well_h = a_well[2] - a_well[0], a_well[3] - a_well[1]
+print(f"nb_ref2t: {bb.width():.2f} x {bb.height():.2f} um, {OUT}; M1 array n-well "
+      f"{well_w:.2f} x {well_h:.2f} um: area {well_w * well_h:.1f} um2, perimeter "
+      f"{2 * (well_w + well_h):.2f} um")
 if PNG:
     picture(OUT, PNG)
