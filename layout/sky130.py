@@ -27,6 +27,7 @@ ORDER = ["li", "met1", "met2", "met3", "met4"]
 SD = 0.29          # source/drain strip between gates: licon plus 0.06 to each gate
 GATE_HEAD = 0.485  # poly beyond the diffusion on the contacted side
 ENDCAP = 0.13      # poly beyond the diffusion on the other side
+HEAD_MIN = 0.37    # narrowest gate head that holds a licon and an mcon
 RES_PITCH = 0.83   # res_high_po 0.35 stripes: 0.48 apart
 RES_HEAD = 2.08    # res_high_po poly beyond the body at each end (2 um contact and its 0.08)
 
@@ -145,13 +146,20 @@ def mos_row(d, kind, x0, y0, w, l, gates, strips, tracks):
     # gates, contacted on the head above the row
     gate_list = []
     hy0, hy1 = y1 + 0.235, y1 + 0.405
+    heads = []
     for edge, length, net in zip(edges, lengths, gates):
         gx0 = edge + SD
         gx1 = gx0 + length
         d.box("poly", gx0, y0 - ENDCAP, gx1, y1 + GATE_HEAD)
-        d.cuts("licon", gx0 + 0.1, hy0, gx1 - 0.1, hy1)
-        d.box("li", gx0 + 0.02, hy0, gx1 - 0.02, hy1)
+        px0, px1 = gx0, gx1
+        if length < HEAD_MIN:
+            # a short gate (single finger only) gets a head wide enough for its contact
+            px0, px1 = (gx0 + gx1 - HEAD_MIN) / 2, (gx0 + gx1 + HEAD_MIN) / 2
+            d.box("poly", px0, y1 + 0.155, px1, y1 + GATE_HEAD)
+        d.cuts("licon", px0 + 0.1, hy0, px1 - 0.1, hy1)
+        d.box("li", px0 + 0.02, hy0, px1 - 0.02, hy1)
         gate_list.append((gx0, gx1, net))
+        heads.append((px0, px1))
     d.box("npc", x0, y1 + 0.135, x1, y1 + 0.505)
 
     bars = []
@@ -160,10 +168,11 @@ def mos_row(d, kind, x0, y0, w, l, gates, strips, tracks):
         j = i
         while j + 1 < nf and gates[j + 1] == gates[i]:
             j += 1
-        bx0, bx1 = gate_list[i][0], gate_list[j][1]
-        for gx0, gx1, _ in gate_list[i:j + 1]:
-            d.cuts("mcon", gx0 + 0.1, hy0, gx1 - 0.1, hy1)
-        d.box("met1", bx0 + 0.02, hy0 - 0.03, bx1 - 0.02, hy1 + 0.03)
+        bx0, bx1 = heads[i][0], heads[j][1]
+        for px0, px1 in heads[i:j + 1]:
+            d.cuts("mcon", px0 + 0.1, hy0, px1 - 0.1, hy1)
+        grow = 0.05 if bx1 - bx0 < HEAD_MIN + 0.01 else 0.03    # met1 area on a short head
+        d.box("met1", bx0 + 0.02, hy0 - grow, bx1 - 0.02, hy1 + grow)
         bars.append((gates[i], bx0, bx1, (hy0 + hy1) / 2))
         i = j + 1
     return Row(x0, x1, y0, y1, strip_list, gate_list, bars)
