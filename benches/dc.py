@@ -11,8 +11,8 @@
    current that does not reach the M1 array (every other device on VREF, and M1's n-well, takes it).
    M2 and the M1 units are found by their terminals and model in nb_ref2t of the design's netlist, so
    that an extracted ref2t, whose devices are renumbered, is read the same way.
-5. vref_vs_vrep_pct: VREF at the run .op against VREP in power-down (the transient's first point),
-   the value that the kick copies onto VREF; the release budget is 0.5%.
+5. vref_vs_vrep_pct: VREF at the run .op against VREP at the power-down .op, the value that the kick
+   copies onto VREF; the release budget is 0.5%. Both are taken at a tighter abstol (FINE_ABSTOL).
 Prints rel, the output voltages held, the OTA output's margins to its range [O3], and, only on a good
 run, the figures iout_a_ua, iout_b_ua (next stage, 0.8 V), iout_lo_ua and iout_hi_ua (both outputs at
 0.5, 0.8 and 1.2 V), leak_share_pct and vref_vs_vrep_pct.
@@ -61,6 +61,12 @@ def drain_current(name: str, model: str) -> str:
     return f"@m.xdut.xref.{name}.m{model}[id]"
 
 
+# The 2T carries 34 fA at sf, 0 C: at the deck's abstol of 1e-16 A, each of the tens of devices on
+# VREF (the drawn array's dummies among them) may leave 0.1 fA of error, a few percent of it. The
+# balance and the power-down VREP are refined from converged points at this tolerance; a transient
+# does not converge at it.
+FINE_ABSTOL = 1e-18
+
 bench = nbsim.Bench("dc")
 m2_names, m1_names = ref2t_devices(bench.netlist)
 probes = ([drain_current(n, "sky130_fd_pr__pfet_01v8_lvt") for n in m2_names]
@@ -74,9 +80,12 @@ try:
     smu = ("alterparam r_pair = 1e12\nalterparam r_smu = 1\nalterparam v_smu = 0.5\nreset\nop\n"
            "write $RAW2\nalterparam v_smu = 1.2\nreset\nop\nwrite $RAW3\n"
            "alterparam r_pair = 1\nalterparam r_smu = 1e12\nalterparam v_smu = 0.8\nreset\n"
-           f"save all {' '.join(probes)}\nop\nwrite $RAW4")
+           f"save all {' '.join(probes)}\noption abstol={FINE_ABSTOL:g}\nop\nwrite $RAW4")
     run, lo, hi, balance = bench.op({"en_dc": 1}, last_values(tran), analyses=smu)
-    vrep_kicked = float(tran["v(xdut.xkick.vrep)"][0])
+    pd_control = f"option abstol={FINE_ABSTOL:g}\noptran 1 1 1 0 0 0\nop\nwrite $RAW"
+    _, (pd,) = bench.run("op_pd", bench.circuit({"t_on": "5u"}), pd_control,
+                         nodesets={n: float(tran[n][0]) for n in nbsim.STATE_NETS})
+    vrep_kicked = value(pd, "v(xdut.xkick.vrep)")
 except nbsim.SimError as exc:
     nbsim.fail(str(exc))
 
@@ -97,6 +106,7 @@ figure("ota_margin_hi_v", tail - og)
 figure("loop_vs_tran_pct", loopdev)
 i_m2 = sum(abs(value(balance, f"i({p.lower()})")) for p in probes[:len(m2_names)])
 i_m1 = sum(abs(value(balance, f"i({p.lower()})")) for p in probes[len(m2_names):])
+figure("i_m1_vs_m2_pct", 100 * (i_m1 / i_m2 - 1))
 figure("i_m2_pa", 1e12 * i_m2)
 figure("rel_balance", value(balance, "v(xdut.rel)"))
 
@@ -115,5 +125,5 @@ figure("iout_a_ua", currents[0])
 figure("iout_b_ua", currents[1])
 figure("iout_lo_ua", min(currents))
 figure("iout_hi_ua", max(currents))
-figure("leak_share_pct", 100 * (1 - i_m1 / i_m2))
-figure("vref_vs_vrep_pct", 100 * (value(run, "v(xdut.vref)") - vrep_kicked) / vrep_kicked)
+figure("leak_share_pct", 100 * abs(1 - i_m1 / i_m2))
+figure("vref_vs_vrep_pct", 100 * (value(balance, "v(xdut.vref)") - vrep_kicked) / vrep_kicked)

@@ -19,7 +19,9 @@ TRACK = 0.5   # met2 track pitch under a row
 SPINE = 0.6   # met1 spine pitch beside the block
 
 # M1 units (pfet_01v8 3/4, source and well on VREF, drain on VSS), one per label: 0 is XU0 (gate on
-# VSS), 1 the trim group G1, 2 G2, 4 G4, 8 G8, D a dummy (every terminal on VREF, so LVS drops it).
+# VSS), 1 the trim group G1, 2 G2, 4 G4, 8 G8, D a dummy: its gate alone, on VREF. A dummy with
+# diffusion puts one more device on VREF, and 29 such devices moved the simulated VREF by 4 mV at sf,
+# 0 C (where M2 carries 34 fA) while each carried under 0.01 fA.
 # Groups 2, 4 and 8 are point-symmetric about unit 0; unit 1 sits beside it, opposite a dummy.
 ARRAY = [
     "DDDDDDDDD",
@@ -91,7 +93,7 @@ for r, labels in enumerate(ARRAY):
         x0 = XC - ARRAY_HALF + c * UNIT_PITCH + (UNIT_PITCH - row_length([UNIT_L])) / 2
         strips = ["VREF", "VREF"] if label == "D" else ["VREF", "VSS"]
         unit = mos_row(d, "pfet", x0, row_y0[r], UNIT_W, UNIT_L, [GATE[label]], strips,
-                       {net: track_y[net] for net in strips})
+                       {net: track_y[net] for net in strips}, diffusion=label != "D")
         gx = (unit.gates[0][0] + unit.gates[0][1]) / 2
         bar_y = unit.bars[0][3]
         target = gate_y[GATE[label]] if gate_y else a_top - 0.205

@@ -105,14 +105,15 @@ class Row:
         self.bars = bars       # gate bars: [(net, x0, x1, y centre)] in met1
 
 
-def mos_row(d, kind, x0, y0, w, l, gates, strips, tracks):
+def mos_row(d, kind, x0, y0, w, l, gates, strips, tracks, diffusion=True):
     """Fingers of width w from x0; diffusion from y0 to y0 + w; l is one length or one per finger.
 
     kind: nfet, pfet or pfet_lvt. gates: the gate net of each finger; strips: the net of each of
     the nf + 1 source/drain strips. Gates are contacted above the row, joined in met1 over each run
     of neighbouring fingers of one net. Each strip goes down in met1 to its net's met2 track at
     tracks[net] (a y below the row), with a via1 there; the caller draws the tracks. A strip whose
-    net has no track (inside a series stack) gets no contact.
+    net has no track (inside a series stack) gets no contact. diffusion=False draws the gates alone
+    (poly dummies, which extract as no device).
     """
     nf = len(gates)
     assert len(strips) == nf + 1
@@ -122,18 +123,19 @@ def mos_row(d, kind, x0, y0, w, l, gates, strips, tracks):
         edges.append(edges[-1] + SD + length)
     x1 = edges[-1] + SD
     y1 = y0 + w
-    d.box("diff", x0, y0, x1, y1)
-    implant = "nsdm" if kind == "nfet" else "psdm"
-    d.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    if kind == "pfet_lvt":
-        d.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    if diffusion:
+        d.box("diff", x0, y0, x1, y1)
+        implant = "nsdm" if kind == "nfet" else "psdm"
+        d.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        if kind == "pfet_lvt":
+            d.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
 
     # source and drain strips
     strip_list = []
     for edge, net in zip(edges, strips):
         sx = edge + SD / 2
         strip_list.append((sx, net))
-        if net not in tracks:
+        if net not in tracks or not diffusion:
             continue
         licons = d.cuts("licon", sx - 0.085, y0 + 0.04, sx + 0.085, y1 - 0.04)
         d.box("li", sx - 0.085, licons[1] - 0.08, sx + 0.085, licons[3] + 0.08)
