@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/narrowbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc startup ramp line iq pd loop follow trimstep trim
+BENCHES := dc startup ramp line iq pd loop follow trimstep trim powerup
 
 .PHONY: all typical test pytest signoff nokick trimsweep
 

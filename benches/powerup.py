@@ -1,7 +1,7 @@
 """powerup: the release latch through a supply ramp with EN high [review R5].
 
-VDD (10 Ohm source) ramps from 0 over 1 ms, and in a second run over 10 ms; EN and the TRIM pins rise
-with it through their 1 kOhm. nb_kick's supply-rise detector (RAMP) must hold the latch in kick
+VDD (10 Ohm source) ramps from 0 over 1 ms, and in a second run over 10 ms; EN and the TRIM pins
+rise with it through their 1 kOhm. nb_kick's supply-rise detector (RAMP) must hold the latch in kick
 through the ramp, and the latch must then release on its own conditions. Each ramp is simulated
 twice. The first run (coarse step) finds when RAMP falls. The judged run is the same transient with
 a guard source whose breakpoints bound the time step to GUARD_S from WINDOW_BEFORE_S before RAMP
@@ -9,8 +9,8 @@ falls until WINDOW_AFTER_S after, through the release; it stops there, before VR
 (the ramp bench's).
 
 Checks on the judged run: at VDD's 90% crossing REL is low and KICK high; RAMP falls inside the
-window; at the first point of REL's rise (REL above half VDD) SET, T1 and ISOK are above half VDDI and
-the step into that point is within the guard; REL stays high to the end. kick_ok is 1 only when
+window; at the first point of REL's rise (REL above half VDD) SET, T1 and ISOK are above half VDDI
+and the step into that point is within the guard; REL stays high to the end. kick_ok is 1 only when
 both ramps pass. Also printed per ramp: the release time from the start of the ramp and from RAMP's
 fall, the hold after the ramp's end, and whether T2 rather than the comparator (DONE) released.
 A failed simulation prints no figure and exits non-zero.
@@ -39,7 +39,7 @@ SAVE = ("v(vdd)", "v(xdut.vddi)", "v(xdut.xkick.rampb)") + KICK_NETS
 
 
 def ramp_harness(t_ramp: float, guard: str = "") -> str:
-    """The bench harness with VDD, EN and TRIM ramping from 0 over t_ramp, plus an optional guard."""
+    """The bench harness with VDD, EN and TRIM ramping from 0 over t_ramp, and the guard if any."""
     text = nbsim.harness_text()
     edits = {"Vsup vsup 0 {vdd}": f"Vsup vsup 0 pwl(0 0 {t_ramp:g} {{vdd}})"}
     for k in range(4):
@@ -63,8 +63,8 @@ def guard_source(t_start: float, t_stop: float) -> str:
     points = [f"{t_start + k * GUARD_S:.12g} {1e-3 * (k % 2):g}" for k in range(n + 1)]
     rows = [" ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
     return ("* time-step guard of the powerup bench (drives nothing of the circuit)\n"
-            "Vguard guard 0 pwl(" + rows[0] + "\n" + "".join(f"+ {r}\n" for r in rows[1:]) + "+ )\n"
-            "Rguard guard 0 1k\n")
+            "Vguard guard 0 pwl(" + rows[0] + "\n" + "".join(f"+ {r}\n" for r in rows[1:])
+            + "+ )\nRguard guard 0 1k\n")
 
 
 def crossing(t, v, level, start=0, rising=True):
@@ -78,8 +78,8 @@ def crossing(t, v, level, start=0, rising=True):
 def simulate(bench, tag, t_ramp, t_stop, tmax, stops, guard=""):
     """One transient; `stops` are ngspice control lines between the save and the write."""
     circuit = bench.circuit(harness=ramp_harness(t_ramp, guard))
-    control = (f"save {' '.join(SAVE)}\n" + stops.format(tran=f"tran {t_ramp / 1000:g} {t_stop:.9g} 0 {tmax:g}")
-               + "\nwrite $RAW")
+    tran = f"tran {t_ramp / 1000:g} {t_stop:.9g} 0 {tmax:g}"
+    control = f"save {' '.join(SAVE)}\n" + stops.format(tran=tran) + "\nwrite $RAW"
     _, plots = bench.run(tag, circuit, control)
     plot = plots[0]
     t = np.real(plot.scale)
@@ -100,7 +100,8 @@ def check_ramp(bench, tag, t_ramp, vdd):
         return False, fig, [f"{tag}: RAMP still high {1e3 * TAIL_MAX_S:g} ms after the ramp"]
     t_fall = float(t[-1])
     if t_fall < t_ramp:
-        return False, fig, [f"{tag}: RAMP fell at {1e6 * t_fall:.4g} us, before the end of the ramp"]
+        return False, fig, [f"{tag}: RAMP fell at {1e6 * t_fall:.4g} us, "
+                            "before the end of the ramp"]
 
     w0, w1 = max(t_fall - WINDOW_BEFORE_S, t_ramp), t_fall + WINDOW_AFTER_S
     # The judged run pauses at REL's rise and then runs AFTER_RELEASE_S more.
@@ -124,7 +125,8 @@ def check_ramp(bench, tag, t_ramp, vdd):
     fig[f"kick_at_vdd90_{tag}"] = kick[k90] / vi[k90]
     fig[f"ramp_at_vdd90_{tag}"] = ramp[k90] / vd[k90]
     if not (rel[k90] < 0.1 * vd[k90] and kick[k90] > 0.9 * vi[k90]):
-        reasons.append(f"{tag}: not in kick when VDD passed 90% (REL {rel[k90]:.3g} V, KICK {kick[k90]:.3g} V)")
+        reasons.append(f"{tag}: not in kick when VDD passed 90% "
+                       f"(REL {rel[k90]:.3g} V, KICK {kick[k90]:.3g} V)")
 
     k_end = int(np.searchsorted(t, t_ramp))
     k_fall = crossing(t, ramp - 0.5 * vd, 0.0, start=k_end, rising=False)
@@ -150,11 +152,14 @@ def check_ramp(bench, tag, t_ramp, vdd):
     fig[f"rel_by_t2_{tag}"] = float(state["t2"] > 0.5 and not done)
     fig[f"step_at_rel_{tag}_ns"] = 1e9 * step
     if not (w0 <= t[k_rel] <= w1 and step <= 1.001 * GUARD_S):
-        reasons.append(f"{tag}: release outside the guarded window or with a step of {1e9 * step:.3g} ns")
+        reasons.append(f"{tag}: release outside the guarded window "
+                       f"or with a step of {1e9 * step:.3g} ns")
     if not all(state[n] > 0.5 for n in ("set", "t1", "isok")):
         reasons.append(f"{tag}: released without SET, T1 and ISOK all high "
-                       f"(SET {state['set']:.2f}, T1 {state['t1']:.2f}, ISOK {state['isok']:.2f} of VDDI)")
-    if crossing(t, rel - 0.5 * vd, 0.0, start=k_rel, rising=False) is not None or rel[-1] < 0.9 * vd[-1]:
+                       f"(SET {state['set']:.2f}, T1 {state['t1']:.2f}, "
+                       f"ISOK {state['isok']:.2f} of VDDI)")
+    fell = crossing(t, rel - 0.5 * vd, 0.0, start=k_rel, rising=False)
+    if fell is not None or rel[-1] < 0.9 * vd[-1]:
         reasons.append(f"{tag}: REL fell again after the release")
     return not reasons, fig, reasons
 

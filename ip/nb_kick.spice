@@ -107,7 +107,7 @@ XDI4 RAMPB RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 XPU1 PUM RAMP VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPU2 VREP RAMP PUM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
-* ---- release latch on VDD: REL = NOR(RELB, ENIB), RELB = NOR(REL, SET) or RAMP ------------------
+* ---- release latch on VDD: REL = NOR(RELB, ENIB), RELB = NOR(REL, SET) + RAMP + not T1 -----
 * L = 0.5 for leakage (powered in power-down)
 XLA1 REL_X RELB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLA2 REL ENIB REL_X VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -117,9 +117,11 @@ XLB1 RELB_X REL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XLB2 RELB SET RELB_X VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLB3 RELB REL RELB_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLB4 RELB SET RELB_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* RAMP holds RELB high, whatever SET
-XLB5 RELB_N RAMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* RAMP, and T1 low, hold RELB high whatever SET: the latch is bistable only from T1 to release
+XLB5 RELB_N RAMPB RELB_M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLB6 RELB RAMPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLB7 RELB_M T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLB8 RELB T1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Gate capacitors 2/2 on REL and RELB: weight on the latch while it is bistable in kick
 XLCA VSS REL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLCB VDD RELB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
