@@ -15,7 +15,7 @@ PYTHON  ?= python3
 JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 CONFIG  := signoff/narrowbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc startup ramp line iq pd loop follow trimstep trim vstep
+BENCHES := dc startup ramp line iq pd loop follow trimstep trim vstep powerup
 TYPICAL := build/typical
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/nb_*.py))
 
