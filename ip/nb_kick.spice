@@ -87,8 +87,6 @@ XRDNW VSS VREP sky130_fd_pr__model__parasitic__diode_pd2nw area=880 perim=130
 * VREP capacitor, MIM 4 pF (45 x 45 um): holds VREP against the follower input's charge at enable
 * and release (about 1.5 fC, 0.4 mV here, where the replica's own 0.4 pF would move 3.5 mV).
 XCREP VREP VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-* Estimated wire load on VREP: 20 fF (kit poly-over-field-oxide parasitic, 0.106 fF/um2).
-XCW1 VREP VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=189
 *
 * ---- supply-rise detector on VDD: RAMP high while VDD rises, then for 0.5 to 2 ms ---------------
 * RAMP forces the latch into kick, empties T1 and T2 and runs the VREP aid, on any rise faster than
