@@ -76,7 +76,7 @@ try:
            "alterparam r_pair = 1\nalterparam r_smu = 1e12\nalterparam v_smu = 0.8\nreset\n"
            f"save all {' '.join(probes)}\nop\nwrite $RAW4")
     run, lo, hi, balance = bench.op({"en_dc": 1}, last_values(tran), analyses=smu)
-    vrep_kicked = float(tran["v(xdut.xkick.vrep)"][0])
+    vrep_kicked = float(tran["v(xdut.vrep)"][0])
 except nbsim.SimError as exc:
     nbsim.fail(str(exc))
 

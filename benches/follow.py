@@ -85,7 +85,7 @@ def main():
     rel_tran, ia_tran = value(tran, "v(xdut.rel)"), value(tran, "i(vma)")
     rel_op, ia_op = value(op, "v(xdut.rel)"), value(op, "i(vma)")
     kick_op, vddi = value(op, "v(xdut.xkick.kick)"), value(op, "v(xdut.vddi)")
-    vref, vrep = value(op, "v(xdut.vref)"), value(op, "v(xdut.xkick.vrep)")
+    vref, vrep = value(op, "v(xdut.vref)"), value(op, "v(xdut.vrep)")
     loopdev = 100 * abs(ia_op - ia_tran) / abs(ia_op)
     print(f"rel_tran = {rel_tran:.4g}")
     print(f"rel_op = {rel_op:.4g}")

@@ -41,7 +41,7 @@ def main():
     s = settled["i(vma)"]
     t0 = nbsim.last_rise(tran, "v(en)", vdd)
     t = tran.scale.real
-    vrep = tran["v(xdut.xkick.vrep)"].real
+    vrep = tran["v(xdut.vrep)"].real
     rel_tran, rel_op = value(tran, "v(xdut.rel)"), value(op, "v(xdut.rel)")
     va, vb = value(op, "v(iouta)"), value(op, "v(ioutb)")
     ia = value(op, "i(vma)")

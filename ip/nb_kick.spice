@@ -8,7 +8,7 @@
 * The follower, its bias and the timers draw from VDD, not VDDI: their 7 uA stopping at the end
 * of the hold would step VDDI through the header.
 * Junction geometry: one finger, 0.29 um of diffusion each side: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
-.subckt nb_kick VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL
+.subckt nb_kick VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL VREP
 *
 * ---- replica 2T on VDD: 2 x the main 2T, unit for unit ------------------------------------------
 * Two M2 copies (160/10 lvt each) and 32 M1 units (3/4 each), two per main unit, in the main
@@ -81,9 +81,6 @@ XRTI2N RTB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 XRTI2P RTB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRTI3N RTB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRTI3P RTB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Replica array n-well (on VREP) to substrate, estimated 880 um2 and 130 um of perimeter (twice
-* the main array's well, in one block).
-XRDNW VSS VREP sky130_fd_pr__model__parasitic__diode_pd2nw area=880 perim=130
 * VREP capacitor, MIM 4 pF (45 x 45 um): holds VREP against the follower input's charge at enable
 * and release (about 1.5 fC, 0.4 mV here, where the replica's own 0.4 pF would move 3.5 mV).
 XCREP VREP VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45

@@ -196,7 +196,7 @@ CAPS = [("XDC", 50, "RAMPS", "VDD"), ("XCREP", 45, "VREP", "VSS"), ("XT2C", 35, 
         ("XT6C", 21, "C6N", "VSS"), ("XT7C", 21, "C7N", "VSS")]
 
 PORTS = ["VDD", "VDDI", "VSS", "VREF", "ENI", "ENIB", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VBP",
-         "ISNS", "REL"]
+         "ISNS", "REL", "VREP"]
 LEFT = {"VDD", "VSS"} | {c[2] for c in CAPS}     # nets whose spine is left of the rows
 
 
@@ -357,7 +357,8 @@ for r, labels in enumerate(REP_ARRAY):
         tap_y = row_y0[r] - 0.6 - 4 * TRACK - 0.16 - 0.3
         tap(d, "n", a_ring[0] + 0.41, tap_y - 0.41, a_ring[1] - 0.41, tap_y, met1=False)
 tap_ring(d, "n", a_ring[0], a_bottom, a_ring[1], a_top)
-d.box("nwell", a_ring[0] - 0.2, a_bottom - 0.2, a_ring[1] + 0.2, a_top + 0.2)
+a_well = (a_ring[0] - 0.2, a_bottom - 0.2, a_ring[1] + 0.2, a_top + 0.2)
+d.box("nwell", *a_well)
 y = a_bottom - 0.2 - 1.6
 
 # ---- replica switches, then the rows --------------------------------------------------------------
@@ -423,6 +424,9 @@ for net in PORTS:
 OUT.parent.mkdir(parents=True, exist_ok=True)
 d.write(OUT)
 bb = d.area_box()
-print(f"nb_kick: {bb.width():.2f} x {bb.height():.2f} um, {OUT}")
+well_w, well_h = a_well[2] - a_well[0], a_well[3] - a_well[1]
+print(f"nb_kick: {bb.width():.2f} x {bb.height():.2f} um, {OUT}; replica array n-well "
+      f"{well_w:.2f} x {well_h:.2f} um: area {well_w * well_h:.1f} um2, perimeter "
+      f"{2 * (well_w + well_h):.2f} um")
 if PNG:
     picture(OUT, PNG)
