@@ -18,8 +18,9 @@ if "--png" in args:
     PNG = args.pop(args.index("--png") + 1)
     args.remove("--png")
 OUT = pathlib.Path(args[0] if args else "build/gds/nb_kick.gds")
-TRACK = 0.5   # met2 track pitch
-SPINE = 0.6   # met1 spine pitch
+TRACK = 0.46  # met2 track pitch: via pads 0.32 high, 0.14 apart
+SPINE = 0.4   # met1 spine pitch: via pads 0.26 wide, 0.14 apart
+ARRAY_TRACK = 0.5
 GAP = 0.6     # between diffusions in a row
 LVT_GAP = 1.2
 
@@ -233,7 +234,7 @@ d = Drawing("nb_kick")
 spines = Spines(d)
 # Left: the bottom plates' nets nearest the rows, so that a capacitor's two straps can share a y
 spines.side(["VSS", "VDD"], -2.5, -SPINE)
-spines.side([n for n in spine_nets if n in LEFT - {"VSS", "VDD"}], -4.3, -SPINE)
+spines.side([n for n in spine_nets if n in LEFT - {"VSS", "VDD"}], -3.7, -SPINE)
 spines.side([n for n in spine_nets if n not in LEFT], ROW_W + 2.5, SPINE)
 track_ys = []          # every met2 track's y, to keep the capacitors' via stacks clear of them
 
@@ -321,8 +322,8 @@ row_y0 = []
 for r in range(len(REP_ARRAY)):
     y1 = y - 0.5
     row_y0.append(y1 - UNIT_W)
-    y = row_y0[-1] - 0.6 - 4 * TRACK - 0.16 - 0.3 - 0.41 - 0.35
-a_bottom = row_y0[-1] - 0.6 - TRACK - 0.16 - 0.5 - 0.41
+    y = row_y0[-1] - 0.6 - 4 * ARRAY_TRACK - 0.16 - 0.3 - 0.41 - 0.35
+a_bottom = row_y0[-1] - 0.6 - ARRAY_TRACK - 0.16 - 0.5 - 0.41
 
 
 def band_tracks(r):
@@ -330,7 +331,7 @@ def band_tracks(r):
     nets = ["VREP", "VSS"]
     if r + 1 < len(REP_ARRAY):
         nets += sorted({REP_GATE[c] for c in REP_ARRAY[r + 1]} - {"VREP", "VSS"})
-    return {net: row_y0[r] - 0.6 - k * TRACK for k, net in enumerate(nets)}
+    return {net: row_y0[r] - 0.6 - k * ARRAY_TRACK for k, net in enumerate(nets)}
 
 
 array_bands = [band_tracks(r) for r in range(len(REP_ARRAY))]
@@ -354,7 +355,7 @@ for r, labels in enumerate(REP_ARRAY):
             d.via(a_ring[0] + 0.205, ty, "met1", "met2")
     if r in REP_TAP_BANDS:
         # li alone, so that the gates' met1 can cross it
-        tap_y = row_y0[r] - 0.6 - 4 * TRACK - 0.16 - 0.3
+        tap_y = row_y0[r] - 0.6 - 4 * ARRAY_TRACK - 0.16 - 0.3
         tap(d, "n", a_ring[0] + 0.41, tap_y - 0.41, a_ring[1] - 0.41, tap_y, met1=False)
 tap_ring(d, "n", a_ring[0], a_bottom, a_ring[1], a_top)
 a_well = (a_ring[0] - 0.2, a_bottom - 0.2, a_ring[1] + 0.2, a_top + 0.2)
