@@ -12,7 +12,8 @@ no DC value), so it falls back to gmin stepping, which drops the nodesets and ca
 metastable point (seen at ff, 1.98 V, 70 C: REL = RELB = 0.83 V). So an operating point here takes two
 .op runs, both with ngspice's op-to-transient fallback off (a failed .op fails):
   1. nodesets at the loop's, kick's and latch's main nets (STATE_NETS) from a settled state (a
-     transient's last point); ngspice may need gmin stepping here;
+     transient's last point); ngspice may need gmin stepping here, and up to OP_ITERATIONS direct
+     Newton iterations (with the kick extracted, more than ngspice's 100 at tt);
   2. nodesets at every net from the first .op, except the latch's own nets, which keep the settled
      state's values. This one converges by direct Newton iteration from a point that is a DC solution
      everywhere but in the latch.
@@ -63,6 +64,8 @@ RELEASE_NETS = {"rel": "v(xdut.rel)", "set": "v(xdut.xkick.set)", "t1": "v(xdut.
 # Saved in every transient: the .op's seeds, the release, the bench's pins and currents.
 TRAN_NETS = tuple(dict.fromkeys(STATE_NETS + tuple(RELEASE_NETS.values()) + (
     "v(en)", "v(vsup)", "v(iouta)", "v(ioutb)", "i(vma)", "i(vmb)", "i(vsup)")))
+# Direct Newton iterations of an .op (itl1) before ngspice turns to gmin stepping.
+OP_ITERATIONS = 1000
 # Step bound from each EN rise through the kick and the hold, which end within about 60 us at ss_cold.
 FINE_STEP = 10e-9
 HOLD_WINDOW = 100e-6
@@ -287,7 +290,7 @@ class Bench:
         Returns the second .op's plot, then the plots that `analyses` wrote ($RAW2 ..), which run
         after it in the same deck (with the op-to-transient fallback still off)."""
         circuit = self.circuit(params)
-        ctl = "optran 1 1 1 0 0 0\nop\nwrite $RAW"
+        ctl = f"optran 1 1 1 0 0 0\noption itl1={OP_ITERATIONS}\nop\nwrite $RAW"
         seeds = {n: state[n] for n in STATE_NETS if n in state}
         _, plots = self.run(tag + "1", circuit, ctl, nodesets=seeds)
         first = last_values(plots[0])
