@@ -85,7 +85,7 @@ try:
     pd_control = f"option abstol={FINE_ABSTOL:g}\noptran 1 1 1 0 0 0\nop\nwrite $RAW"
     _, (pd,) = bench.run("op_pd", bench.circuit({"t_on": "5u"}), pd_control,
                          nodesets={n: float(tran[n][0]) for n in nbsim.STATE_NETS})
-    vrep_kicked = value(pd, "v(xdut.xkick.vrep)")
+    vrep_kicked = value(pd, "v(xdut.vrep)")
 except nbsim.SimError as exc:
     nbsim.fail(str(exc))
 
