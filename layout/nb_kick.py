@@ -86,7 +86,7 @@ ROWS = [
     # latch, supply-rise inverters, hold enable, kick bias switch, hold sequence gates
     ("VDD", [
         (P, 1, 0.5, ["RELB", "ENIB"], ["VDD", "REL_X", "REL"]),
-        (P, 1, 0.5, ["REL", "SET", "RAMPB"], ["VDD", "RELB_X", "RELB", "VDD"]),
+        (P, 1, 0.5, ["REL", "SET", "RAMPB", "T1"], ["VDD", "RELB_X", "RELB", "VDD", "RELB"]),
         (P, 1, 0.5, ["RAMPQ", "RAMP"], ["RAMP", "VDD", "RAMPB"]),
         (P, 0.84, 0.5, ["KICK2B", "ENI", "T7B"], ["KICK2", "VDD", "KICK2B", "VDD"]),
         (P, 1, 0.5, ["KICK2B"], ["KR", "VDD"]),
@@ -142,7 +142,7 @@ ROWS = [
     # latch, inverters, hold enable, hold sequence and timer resets
     ("VSS", [
         (N, 0.42, 0.5, ["RELB", "ENIB"], ["REL", "VSS", "REL"]),
-        (N, 0.42, 0.5, ["REL", "SET", "RAMPB"], ["RELB_N", "RELB", "RELB_N", "VSS"]),
+        (N, 0.42, 0.5, ["REL", "SET", "RAMPB", "T1"], ["RELB_N", "RELB", "RELB_N", "RELB_M", "VSS"]),
         (N, 0.42, 0.5, ["RAMPQ", "RAMP"], ["RAMP", "VSS", "RAMPB"]),
         (N, 0.42, 0.5, ["ENI", "T7B", "KICK2B"], ["KICK2B", "H_X", "VSS", "KICK2"]),
         (N, 0.42, 0.5, ["KICK2B", "T6"], ["HG", "VSS", "HG"]),
@@ -174,8 +174,8 @@ ROWS = [
 ]
 
 # Replica M1 units (pfet_01v8 3/4, source and well on VREP, drain on VSS): 0 has its gate on VSS,
-# 1, 2, 4 and 8 are the groups RG1 to RG8, D a dummy. Every group is point-symmetric about the
-# centre, with dummies around.
+# 1, 2, 4 and 8 are the groups RG1 to RG8, D a dummy (its gate alone, as in nb_ref2t). Every group
+# is point-symmetric about the centre, with dummies around.
 REP_ARRAY = [
     "DDDDDDDDDD",
     "D84844848D",
@@ -342,7 +342,7 @@ for r, labels in enumerate(REP_ARRAY):
         x0 = XC - a_half + c * UNIT_PITCH + (UNIT_PITCH - row_length(UNIT_L)) / 2
         strips = ["VREP", "VREP"] if label == "D" else ["VREP", "VSS"]
         unit = mos_row(d, "pfet", x0, row_y0[r], UNIT_W, UNIT_L, [REP_GATE[label]], strips,
-                       {net: track_y[net] for net in strips})
+                       {net: track_y[net] for net in strips}, diffusion=label != "D")
         gx = (unit.gates[0][0] + unit.gates[0][1]) / 2
         target = gate_y[REP_GATE[label]] if gate_y else a_top - 0.205
         d.vwire("met1", gx, unit.bars[0][3], target + 0.16)
