@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""trim_report: the trim sweep at every corner, recorded in docs/results/trim-codes.md.
+"""trim_report: the trim sweep at every corner, recorded in doc/results/trim-codes.md.
 
 Runs `signoff sim signoff/narrowbias.toml trim --corner C` for each corner of the locked limits
 (all 16 codes over 0 to 70 C on the transistor schematic; benches/trim.py), then the startup bench
@@ -12,7 +12,7 @@ signoff/narrowbias.limits.toml.
 Exit status: 1 if a bench failed at any corner (the file still records it), else 0; a row miss
 is recorded, not an error of this script.
 
-Usage, from the project root: python3 benches/trim_report.py [--out docs/results/trim-codes.md] [--reuse]
+Usage, from the project root: python3 benches/trim_report.py [--out doc/results/trim-codes.md] [--reuse]
 """
 
 import argparse
@@ -212,7 +212,7 @@ def write_report(out, corners, results, row, stretch, startups=None, circuit=Non
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default=str(ROOT / "docs" / "results" / "trim-codes.md"))
+    ap.add_argument("--out", default=str(ROOT / "doc" / "results" / "trim-codes.md"))
     ap.add_argument("--reuse", action="store_true",
                     help="write the record from the runs already in build/trimsweep, simulating nothing")
     args = ap.parse_args(argv)
