@@ -13,7 +13,8 @@ transient's last point with the .op and prints the worse of the two ramps.
 import nbsim
 from nbsim import figure, value
 
-RAMPS = {1e-6: (300e-6, 3e-3, 30e-3, 300e-3, 3.0), 1e-3: (3e-3, 30e-3, 300e-3, 3.0)}
+# the first run covers the supply-rise detector's tail (up to 2 ms) and the release after it
+RAMPS = {1e-6: (3e-3, 30e-3, 300e-3, 3.0), 1e-3: (4e-3, 30e-3, 300e-3, 3.0)}
 CODE = 8
 
 
