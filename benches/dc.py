@@ -82,7 +82,7 @@ try:
            "alterparam r_pair = 1\nalterparam r_smu = 1e12\nalterparam v_smu = 0.8\nreset\n"
            f"save all {' '.join(probes)}\noption abstol={FINE_ABSTOL:g}\nop\nwrite $RAW4")
     run, lo, hi, balance = bench.op({"en_dc": 1}, last_values(tran), analyses=smu)
-    pd_control = f"option abstol={FINE_ABSTOL:g}\noptran 1 1 1 0 0 0\nop\nwrite $RAW"
+    pd_control = f"{nbsim.OP_OPTIONS}\noption abstol={FINE_ABSTOL:g}\nop\nwrite $RAW"
     _, (pd,) = bench.run("op_pd", bench.circuit({"t_on": "5u"}), pd_control,
                          nodesets={n: float(tran[n][0]) for n in nbsim.STATE_NETS})
     vrep_kicked = value(pd, "v(xdut.vrep)")

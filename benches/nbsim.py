@@ -64,8 +64,13 @@ RELEASE_NETS = {"rel": "v(xdut.rel)", "set": "v(xdut.xkick.set)", "t1": "v(xdut.
 # Saved in every transient: the .op's seeds, the release, the bench's pins and currents.
 TRAN_NETS = tuple(dict.fromkeys(STATE_NETS + tuple(RELEASE_NETS.values()) + (
     "v(en)", "v(vsup)", "v(iouta)", "v(ioutb)", "i(vma)", "i(vmb)", "i(vsup)")))
-# Direct Newton iterations of an .op (itl1) before ngspice turns to gmin stepping.
-OP_ITERATIONS = 1000
+# Direct Newton iterations of an .op (itl1) before ngspice turns to gmin stepping, and its gmin steps.
+# The extracted kick's power-down .op at tt, 0 C needed both (1000 iterations alone failed).
+OP_ITERATIONS = 5000
+GMIN_STEPS = 50
+# A transient's first .op may not fall back to a transient from zero: that ramp of every source is a
+# supply rise to the kick's detector, which then holds the kick for milliseconds.
+OP_OPTIONS = f"optran 1 1 1 0 0 0\noption itl1={OP_ITERATIONS} gminsteps={GMIN_STEPS}"
 # Step bound from each EN rise through the kick and the hold, which end within about 60 us at ss_cold.
 FINE_STEP = 10e-9
 HOLD_WINDOW = 100e-6
@@ -242,7 +247,7 @@ class Bench:
                 extra += (f"Vbreak{k} break{k} 0 pulse(0 1 {a:.12g} {s:g} {s:g} {s:g} {4 * s:g} {count})\n"
                           f"Rbreak{k} break{k} 0 1meg\n")
         nets = " ".join(dict.fromkeys(TRAN_NETS + tuple(saves)))
-        control = (before + "\n" if before else "") + (
+        control = OP_OPTIONS + "\n" + (before + "\n" if before else "") + (
             f"save {nets}\ntran {t_step:g} {t_stop:.12g} 0 {tmax:g}\nwrite $RAW")
         circuit = self.circuit(params, netlist=netlist,
                                harness=(harness if harness is not None else harness_text()) + extra)
@@ -290,7 +295,7 @@ class Bench:
         Returns the second .op's plot, then the plots that `analyses` wrote ($RAW2 ..), which run
         after it in the same deck (with the op-to-transient fallback still off)."""
         circuit = self.circuit(params)
-        ctl = f"optran 1 1 1 0 0 0\noption itl1={OP_ITERATIONS}\nop\nwrite $RAW"
+        ctl = f"{OP_OPTIONS}\nop\nwrite $RAW"
         seeds = {n: state[n] for n in STATE_NETS if n in state}
         _, plots = self.run(tag + "1", circuit, ctl, nodesets=seeds)
         first = last_values(plots[0])
