@@ -140,3 +140,16 @@ circuit unless a note says otherwise.
   (narrow-width effect, one-point .op at tt), which both halves of the pair share: the offset on the
   extracted block is within 0.3 mV of the schematic's at every corner (vtoi bench,
   `signoff sim signoff/nb_vtoi.toml vtoi` with and without --schematic).
+- **The extracted nb_kick alone found no operating point in power-down at 1.6 V, 0 C.** At ss_cold
+  and sf_cold, with gmin at the whole circuit's 1e-17, direct Newton iteration and both steppings
+  failed although the node voltages had settled within vntol. In power-down the hold timers'
+  pull-up stacks and the T2 chain rest on leakage alone. The schematic converged only through gmin
+  stepping, and the extracted block's junction geometry (shared strips, split fingers) was enough to
+  tip it. Fix: its configuration (signoff/nb_kick.toml) runs at gmin = 1e-16, which moves VREP by
+  under 2 mV (1.9 mV at sf_cold on the schematic); schematic and extracted then agree within 0.5 mV
+  at every corner.
+- **With nb_kick extracted, the whole circuit's first .op in run failed at tt.** In the dc bench the
+  direct Newton iteration from the transient's seeds did not converge in ngspice's 100 iterations,
+  and gmin and source stepping failed after it. It converged directly with more iterations. Fix:
+  nbsim's .op allows 1000 (itl1), which changes nothing where 100 sufficed. At ss_cold and sf_cold
+  this is not enough: the .op in run still fails there with the kick extracted (signoff/pending).
