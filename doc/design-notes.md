@@ -201,3 +201,16 @@ note says otherwise.
   figure is taken on the second kick, which released properly in all 30). The same samples with a
   10 ns or 50 ns maximum step released at 11.9 to 13.3 us on T1. The powerup bench bounds the step to
   20 ns from 10 us before RAMP falls through the release and checks SET, T1 and ISOK there.
+- **The extracted nb_kick alone found no operating point in power-down at 1.6 V, 0 C.** At ss_cold
+  and sf_cold, with gmin at the whole circuit's 1e-17, direct Newton iteration and both steppings
+  failed although the node voltages had settled within vntol. In power-down the hold timers'
+  pull-up stacks and the T2 chain rest on leakage alone. The schematic converged only through gmin
+  stepping, and the extracted block's junction geometry (shared strips, split fingers) was enough to
+  tip it. Fix: its configuration (signoff/nb_kick.toml) runs at gmin = 1e-16, which moves VREP by
+  under 2 mV (1.9 mV at sf_cold on the schematic); schematic and extracted then agree within 0.5 mV
+  at every corner.
+- **With nb_kick extracted, the whole circuit's first .op in run failed at tt.** In the dc bench the
+  direct Newton iteration from the transient's seeds did not converge in ngspice's 100 iterations,
+  and gmin and source stepping failed after it. It converged directly with more iterations. Fix:
+  nbsim's .op allows 1000 (itl1), which changes nothing where 100 sufficed. At ss_cold and sf_cold
+  this is not enough: the .op in run still fails there with the kick extracted (signoff/pending).
