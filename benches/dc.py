@@ -77,9 +77,11 @@ try:
     rel_tran = value(tran, "v(xdut.rel)")
     ia_tran = value(tran, "i(vma)")
     figure("rel_tran", rel_tran)
-    smu = ("alterparam r_pair = 1e12\nalterparam r_smu = 1\nalterparam v_smu = 0.5\nreset\nop\n"
-           "write $RAW2\nalterparam v_smu = 1.2\nreset\nop\nwrite $RAW3\n"
-           "alterparam r_pair = 1\nalterparam r_smu = 1e12\nalterparam v_smu = 0.8\nreset\n"
+    # alter, not alterparam and reset: each .op starts from the one before (a reset .op at 0.5 V did
+    # not converge at ss_cold with the kick extracted)
+    smu = ("alter rpa = 1e12\nalter rpb = 1e12\nalter rsma = 1\nalter rsmb = 1\nalter vsmu dc = 0.5\n"
+           "op\nwrite $RAW2\nalter vsmu dc = 1.2\nop\nwrite $RAW3\n"
+           "alter vsmu dc = 0.8\nalter rsma = 1e12\nalter rsmb = 1e12\nalter rpa = 1\nalter rpb = 1\n"
            f"save all {' '.join(probes)}\noption abstol={FINE_ABSTOL:g}\nop\nwrite $RAW4")
     run, lo, hi, balance = bench.op({"en_dc": 1}, last_values(tran), analyses=smu)
     pd_control = f"{nbsim.OP_OPTIONS}\noption abstol={FINE_ABSTOL:g}\nop\nwrite $RAW"

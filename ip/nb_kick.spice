@@ -232,9 +232,9 @@ XII2 ISOK ISNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * ---- timers T1 and T2: pfet units of KP into MIM capacitors --------------------------------------
 * Emptied by ENIB and RAMP; held at VDD in run (XT1H1/XT1H2 and twins, minimum: no DC current), so
 * no timer node rests at an inverter threshold and SET stays high.
-* T1: two units in series (0.1 uA) into 0.88 pF, about 8 us
-XT1I C1N KP T1S VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT1J T1S KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* T1: 1/4 (about 0.1 uA) into 0.88 pF, about 8 us; one device, since the node between two in series
+* rests on leakage in run, and the extracted kick's .op did not converge at the cold corners
+XT1I C1N KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1C C1N VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XT1H1 T1H ENIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT1H2 C1N KICK T1H VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -244,11 +244,8 @@ XT1A T1B C1N VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XT1B T1B C1N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT1D T1 T1B VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT1E T1 T1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* T2: four units in series (0.05 uA) into 2.45 pF, about 45 us
-XT2I C2N KP T2S1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2J T2S1 KP T2S2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2K T2S2 KP T2S3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2L T2S3 KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* T2: 1/8 (about 0.05 uA) into 2.45 pF, about 45 us; one device, as T1
+XT2I C2N KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2C C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XT2H1 T2H ENIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2H2 C2N KICK T2H VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -62,8 +62,8 @@ ROWS = [
         (P, 1, 2, ["KP"] * 2, ["FDET", "VDD", "FDET"]),
         (P, 1, 2, ["KP"] * 3, ["FDET2", "VDD", "FDET2", "VDD"]),
         (P, 1, 2, ["KP"], ["ISNS", "VDD"]),
-        (P, 1, 2, ["KP"] * 2, ["C1N", "T1S", "VDD"]),
-        (P, 1, 2, ["KP"] * 4, ["C2N", "T2S1", "T2S2", "T2S3", "VDD"]),
+        (P, 1, 4, ["KP"], ["C1N", "VDD"]),
+        (P, 1, 8, ["KP"], ["C2N", "VDD"]),
         (P, 0.42, 0.5, ["KICK2"], ["KP", "VDD"]),
     ]),
     # follower pair in common centroid (XFA: VREP, XFB: SB, XFX: H), the output pull-ups, XLCB
