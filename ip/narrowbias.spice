@@ -1,11 +1,8 @@
-* narrowbias: 1 uA, two-output, temperature-flat current reference with enable kick (top level).
+* narrowbias: 1 uA, two-output, temperature-flat current reference with enable kick (top level)
 * Only wires the leaf blocks; every device but the two 2T arrays' well diodes is in them.
-* Ports: VDD VSS EN TRIM0..TRIM3 (1.8 V CMOS; default code 8 = TRIM3 high) IOUTA IOUTB (1 uA sinks,
-* each from a node held at 0.5 to 1.2 V).
-* Port contract: TRIM must be steady for 2 s before EN rises (a code change in power-down moves the
-* always-on replica, which recovers slowly at ss, 0 C: trimstep bench); after power-up with EN high
-* the current settles in about 1 s at ss, 0 C (ramp bench). EN may pulse low at any time; each rise
-* kicks again.
+* Port contract: TRIM steady for 2 s before EN rises (the always-on replica recovers slowly from a
+* code change at the cold corners). After a supply ramp the kick holds until 1 to 2 ms after the
+* supply stops rising, also when EN rises in that time. EN may pulse low at any time; each rise kicks.
 .subckt narrowbias VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUTA IOUTB
 XPG   VDD VSS EN VDDI ENI ENIB nb_pgate
 XREF  VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 nb_ref2t

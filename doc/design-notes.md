@@ -124,6 +124,23 @@ circuit unless a note says otherwise.
   Cause: the kit's models need `set ngbehavior=hsa` and `set ng_nomodcheck` before the netlist is read.
   Fix: the command benches write them into a `.spiceinit` in their run folder.
 
+- **Dummies on VREF moved the simulated VREF.** With nb_ref2t extracted, VREF at sf, 0 C read 5 mV
+  above the schematic's, and the 2T's balance showed more current into the M1 array than M2 gives.
+  The 29 dummies of the array, every terminal on VREF, did it: removed from the extracted netlist,
+  VREF agreed with the schematic; 29 such devices added to the schematic moved it by 4 mV, although
+  each carried under 0.01 fA and tighter abstol, reltol or gmin changed nothing. Fix (layout): the
+  dummies are gates alone, with no diffusion, so they extract as no device (nb_ref2t and the replica).
+- **A transient's first .op fell back to a transient from zero at tt, 0 C** (trim bench, kick
+  extracted). ngspice then ramps every source from zero, which the supply-rise detector reads as a
+  power-up: RAMP held the kick for milliseconds and no code released in the 150 us transient. Fix:
+  every .op in the benches, a transient's first one too, runs without the fallback (a failed one
+  fails) and with 5000 direct iterations and 50 gmin steps, which that .op needed.
+- **The extracted kick's .op in run did not converge at ss_cold and sf_cold.** Newton oscillated on
+  the nodes between the series pfets of T1 and T2, which rest on leakage alone in run. Fix (circuit):
+  T1 and T2 charge through one device each (1/4 and 1/8 instead of two and four 1/2 units in series).
+  The dc bench's compliance points then failed after a reset at ss_cold; they are now moved by alter
+  from the run .op, so each .op starts from the one before.
+
 ## Layout
 
 - **The drawn nb_vtoi moved the OTA's offset at ff.** The first cut split Mp and Mc into fingers of
