@@ -1,21 +1,9 @@
-"""dc: settled output currents at the default code (8), from the power-down state.
+"""dc: settled output currents at code 8, and the 2T's current balance (command bench).
 
-1. A transient from power-down (EN rises at 5 us through 1 kOhm with a 10 ns edge) to 150 us, through
-   the kick, with each output on its next stage at 0.8 V. The latch must have released (REL high),
-   and nbsim's transient fails a release without its causes.
-2. The operating point in run (EN held high), by nbsim's two-pass .op with ngspice's op-to-transient
-   fallback off, from the transient's last point [design review L4]. The latch must be released in it
-   and its output current within 2% of the transient's last value.
-3. The same circuit with each output held at 0.5 and at 1.2 V by a bench source (1 Ohm).
-4. The 2T's current balance in the run .op [review R1]: leak_share_pct, the share of M2's drain
-   current that does not reach the M1 array (every other device on VREF, and M1's n-well, takes it).
-   M2 and the M1 units are found by their terminals and model in nb_ref2t of the design's netlist, so
-   that an extracted ref2t, whose devices are renumbered, is read the same way.
-5. vref_vs_vrep_pct: VREF at the run .op against VREP at the power-down .op, the value that the kick
-   copies onto VREF; the release budget is 0.5%. Both are taken at a tighter abstol (FINE_ABSTOL).
-Prints rel, the output voltages held, the OTA output's margins to its range [O3], and, only on a good
-run, the figures iout_a_ua, iout_b_ua (next stage, 0.8 V), iout_lo_ua and iout_hi_ua (both outputs at
-0.5, 0.8 and 1.2 V), leak_share_pct and vref_vs_vrep_pct.
+A transient from power-down through the kick gives the settled state, nbsim's two-pass .op in run
+the currents at 0.8 V on the next stage and at 0.5 and 1.2 V on a bench source. M2 and the M1 units
+are found in nb_ref2t by their terminals and model, so that an extracted ref2t is read the same way;
+at sf, 0 C M2 carries 34 fA, so the balance and the power-down VREP are refined at a tighter abstol.
 """
 
 from pathlib import Path

@@ -1,38 +1,10 @@
 #!/usr/bin/env python3
-"""follow: stability of the kick's follower loop in nb_kick (command bench).
+"""follow: phase margin of the kick's follower loop (command bench).
 
-The follower is a five-transistor buffer (XFA/XFB lvt pair, XFT tail, XFLA/XFLB nfet load) whose
-output BO reaches VREF through the switch XSO and whose sense input SB reads VREF through XSS: the
-loop is BO -> XSO -> VREF (2 pF MIM, the main 2T, M1's n-well, the V-to-I OTA's input) -> XSS ->
-SB -> XFB's gate -> BO. It acts only during the kick, so the bench holds the circuit in kick.
-
-Holding the kick (probed copy only): the latch's SET input (the gates of XLB2 and XLB4) is tied to
-VSS in place of the net SET, so release never comes; EN rising still resets the latch into kick, as
-it does in the design. The .op then has the follower, its bias, the start current and the timers as
-they are during a long kick: the follower drives the real VREF load.
-
-Two single-point breaks, each a valid loop gain of the same closed loop; the figure is the worse:
-  sense probe (VTF, ITF): at XFB's gate (SB to the new net SBP). Breaks the follower's loop; XSS's
-    channel and junctions stay on SB, on the driver side.
-  output probe (VTB, ITB): between the buffer's output devices (XFB, XFX and XFLB drains, new net
-    BOD) and BO. XSO and its junctions stay on BO, on the load side.
-XFX, the auto-zero's nulling input, sits during the kick with its gate on H, which XSH ties to VREF:
-a second sense input in parallel with XFB. The copy moves its gate to SBP and its drain to BOD with
-XFB's, so that both probes break every path of the loop (in kick SB and H both sit on VREF).
-Neither breaks the V-to-I loop (closed, in kick, with the start current on); it loads VREF through
-XMB's gate capacitance and is part of the plant. The comparator copies (XFD1N, XFD2N) read FA and
-do not feed back.
-
-Steps (decks and operating point by benches/nbsim.py): the probed copy of $SIGNOFF_NETLIST is
-written into $SIGNOFF_DIR (the copy says what changed at its top; all probe sources are dc 0); a
-transient on it from power-down (EN rises at 5 us, as in the dc bench) to 100 us; nbsim's two-pass
-.op with EN high from the transient's last point, optran off; the latch must hold kick (REL low in
-the transient and the .op, KICK high in the .op), VREF must sit within 5 mV of VREP (the follower
-in regulation) and the .op's output current must agree with the transient's within 2%; four .ac
-runs in the same deck, then the .op again, which must repeat the first.
-Prints follow_pm_deg (the smaller of the two probes' margins), follow_pm_sense_deg,
-follow_pm_out_deg, follow_ugf_hz (sense probe), follow_ugf_out_hz, follow_a0_db, gain margins.
-Any failed simulation or check prints "bench check failed" and no figure, and exits non-zero.
+The follower drives VREF only during the kick, so a probed copy of the netlist holds the circuit in
+kick (the latch's SET input tied to VSS) and breaks the loop at the sense input and at the buffer's
+output with Tian probes; the figure is the worse of the two margins. XFX, the auto-zero's nulling
+input, sits on VREF during the kick, so it moves with XFB and both probes break every path.
 """
 
 import pathlib

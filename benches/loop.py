@@ -1,49 +1,11 @@
 #!/usr/bin/env python3
-"""loop: stability of the V-to-I feedback loop of nb_vtoi (command bench).
+"""loop: phase margin of the V-to-I feedback loop (command bench).
 
-The loop: OTA output OG -> gate line of Mp (and of Mc, its twin) -> Mp's drain VR (into R) -> OTA
-input (XMA's gate) -> OG. It is measured with Tian probes (Middlebrook's double injection: a series
-voltage source and a shunt current source, one .ac each) in the settled run state (EN high, latch
-released).
-
-Two single-point breaks; each is a valid loop gain of the same closed loop, and the figure is the
-worse of the two:
-  gate probe (VTP, ITP): between OG and the gate line of Mp and Mc (the new net OGP). It breaks every
-    loop that leaves OG through a gate: the main loop (Mp -> VR -> OTA), the self-bias loop
-    (Mc -> IIN -> mirror -> VBP -> OTA tail) and the supply loop (Mc's current -> VDDI through the
-    header -> Mp's source). CC, RZ and the wire load stay on OG, on the probe's driver side, so the
-    local loop OG -> CC -> VR -> OTA -> OG is closed, in the plant.
-  output probe (VTO, ITO): between the OTA's output devices (XMB and XML2 drains, new net OGD) and OG.
-    Every loop through the OTA passes here, the CC loop too; the plant left has no loop at all.
-Why not Mp's gate alone: Mc shares Mp's gate. With Mp's gate alone broken, the path OG -> Mc ->
-supply current -> VDDI (header on-resistance) -> Mp's source -> VR -> OTA -> OG stays closed around
-the plant and is a positive loop of gain about 50 at DC (tt): the plant then has a right-half-plane
-pole and T(0) is negative (measured -55 at tt: 34.9 dB at 180 deg), so a phase margin read from it
-would need an encirclement count. (With the header made 100 times wider in a diagnostic copy, that
-probe gave 54.7 dB at 0 deg.) Breaking the whole gate line removes that path from the plant.
-
-The OTA's own gain (ota_a0_db) comes from a third .ac with a series source VTA at XMA's gate (VR to
-the new net VRA): by superposition with the gate probe's voltage run, chosen so that the gate line of
-Mp and Mc stays still, the OTA sees its input change with its tail current, VR and VDDI held, its
-output loaded only by CC and the wire (the gates draw no current at low frequency); the ratio of OG
-to v(VRA) - v(VREF) at the lowest frequency is its open-loop gain at the run operating point.
-
-Steps, once per corner and sample (decks and operating point by benches/nbsim.py):
-  1. the design's netlist ($SIGNOFF_NETLIST) is copied into $SIGNOFF_DIR with the probes inserted
-     (all sources dc 0, so the operating point is the design's); the copy says so at its top;
-  2. a transient on that copy from power-down through the kick (EN rises at 5 us, as in the dc
-     bench) to 150 us;
-  3. nbsim's two-pass .op in run from the transient's last point, with ngspice's op-to-transient
-     fallback off (a failed .op fails); the latch must be released (REL high) in the transient and
-     in the .op, and the .op's output current within 2% of the transient's last value;
-  4. in the same deck, five .ac runs (each probe's voltage, then current injection, then VTA; the
-     sources' ac magnitudes set by alter, no reset), then the .op again, which must repeat the first;
-  5. T = (Tv Ti - 1) / (Tv + Ti + 2) for each probe (middlebrook()), margins from T (margins()).
-Prints, with the checks' values, pm_deg (the smaller of the two probes' phase margins),
-pm_gate_deg, pm_otaout_deg, ugf_hz and ugf_otaout_hz, gm_db and gm_otaout_db (gain margins), a0_db
-and a0_otaout_db (|T| at 0.01 Hz; equal, since at DC both breaks hold every loop) and ota_a0_db.
-Bode data go to loop_gain.csv in the run folder. Any failed simulation or check prints "bench check
-failed" and no figure, and exits non-zero.
+Tian probes in a probed copy of the netlist break the loop in the settled run state at two points:
+the gate line of Mp and Mc (OG to OGP) and the OTA's output (OGD to OG); the figure is the worse
+margin. Mp's gate alone is no break point: Mc shares it, and the path through Mc's current, the
+header and Mp's source stays closed as a positive loop of gain about 50 (tt), which leaves the plant
+with a right-half-plane pole. A series source at XMA's gate gives the OTA's own gain (ota_a0_db).
 """
 
 import pathlib

@@ -1,32 +1,11 @@
 #!/usr/bin/env python3
-"""trim: the TC trim search. All 16 codes of TRIM3..TRIM0, each swept over 0 to 70 C, whole circuit.
+"""trim: the TC trim search: all 16 codes, each swept over 0 to 70 C (command bench).
 
-Command bench: signoff runs it from the project root once per corner, with SIGNOFF_DIR,
-SIGNOFF_HEADER (process, res/cap corner, options, {vdd}) and SIGNOFF_NETLIST set. Each output is on
-its next stage at 0.8 V (benches/nb_harness.inc). For each code, decks written by nbsim:
-  1. a transient from power-down through the kick (EN rising at 5 us, as the dc bench) to 150 us at
-     0 C, the first temperature of the sweep; the latch must have released (REL high);
-  2. nbsim's two-pass operating point in run at 0 C (EN held high, optran off so that a failed .op
-     fails) from the transient's last point [L4]; in the second pass's deck, .dc temp 0 70 1.
-     REL must be high in the .op and at every sweep point, both outputs within 20 mV of 0.8 V, and
-     the 0 C point within 2% of the transient's output current (its mean over the last 20 us);
-  3. for the default code (8) only: an .op at each of 0, 35 and 70 C, the temperature set by the temp
-     option (as .temp), nodeset at every net from the sweep's point there (a start for Newton only),
-     compared with the sweep on output A and on a bench res_high_po (0.35/50 at 1 V, apart from the
-     circuit). This shows that .dc temp moves every device's temperature, res_high_po's TC among
-     them; more than 0.1% apart fails the bench.
-Up to 2 ngspice runs at once (the decks of different codes).
-
-Figures (stdout, name = number): tc_best_ppm (box-method TC of output A over 0..70 C at the best
-code; equal TCs go to the code nearest 8), best_code, tc_code_0_ppm .. tc_code_15_ppm,
-iout_best_27c_ua (the untrimmed magnitude at the chosen code, 27 C: the trim corrects TC only),
-rel_min (lowest REL over every run), loop_vs_tran_pct (worst code), dc_temp_vs_fixed_pct and
-r_tc_ppm (the bench resistor's box TC from the sweep). Per-code detail goes to stderr and to
-trim_sweep.csv in the run folder. Any failed analysis or check: "bench check failed", no figures,
-exit 1.
-
-Outside signoff, set SIGNOFF_DIR (absolute), SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD by hand;
---codes runs a subset (then no figures).
+Each code gets a transient through the kick at 0 C, nbsim's two-pass .op in run and a .dc temp sweep
+from it; the figure is the box-method TC of output A at the best code. .dc temp is checked once
+against fixed-temperature runs at code 8, and a bench res_high_po shows that the sweep moves the
+resistor's TC too. Outside signoff, set SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD
+by hand; --codes runs a subset and prints no figures.
 """
 
 import argparse
