@@ -2,8 +2,8 @@
 
 A transient from power-down at the corner's supply (EN rising at 5 us, 150 us; nbsim bounds its step
 through the kick and checks the release) gives the settled state;
-then nbsim's two-pass .op in run (op-to-transient fallback off) at each supply in SUPPLIES, from that
-state. The latch must be released at every point, the outputs held within 20 mV of 0.8 V, and the .op
+then nbsim's two-pass .op in run (op-to-transient fallback off) at the corner's supply from that
+state, and at each supply in SUPPLIES from the nearest supply's .op. The latch must be released at every point, the outputs held within 20 mV of 0.8 V, and the .op
 at the corner's own supply within 2% of the transient's current [design review L4].
 Prints each point's current, the latch's lowest level, and ls_pct_per_v (box method: the span of the
 current over its mean and over the supply span, in %/V).
@@ -20,11 +20,14 @@ try:
     tran = bench.settle({"t_on": "5u"})
     state = last_values(tran)
     ia_tran = value(tran, "i(vma)")
-    points = {}
-    for vdd in SUPPLIES:
-        (run,) = bench.op({"en_dc": 1, "vdd": vdd}, state, tag=f"op{vdd:g}")
-        points[vdd] = run
     (own,) = bench.op({"en_dc": 1}, state, tag="op_corner")
+    # Each supply's .op is seeded from the nearest one already found, walking out from the corner's
+    # own supply: seeded from the 1.6 V transient, the 1.98 V .op failed at sf, 0 C (kick extracted).
+    points, found = {}, {bench.vdd: own}
+    for vdd in sorted(SUPPLIES, key=lambda v: abs(v - bench.vdd)):
+        near = min(found, key=lambda v: abs(v - vdd))
+        (run,) = bench.op({"en_dc": 1, "vdd": vdd}, last_values(found[near]), tag=f"op{vdd:g}")
+        points[vdd] = found[vdd] = run
 except nbsim.SimError as exc:
     nbsim.fail(str(exc))
 

@@ -54,6 +54,10 @@ STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vddi)", "v(xdut.vbp)", "v(
               "v(xdut.xmir.ni)", "v(ta)", "v(tb)") + LATCH_NETS
 # Bench nets driven by a source whose value a bench parameter sets (EN through its 1 kOhm): never
 # nodeset.
+# Seeds of a transient's first .op in power-down (supply up, EN low): VREF and VDDI held at VSS, the
+# always-on replica near its settled VREP. Without them the extracted kick's power-down .op failed at
+# ff, 1.98 V, 0 C, code 2 (trim bench), where direct Newton, gmin and source stepping all gave up.
+POWERDOWN_SEEDS = {"v(xdut.vref)": 0.0, "v(xdut.vddi)": 0.0, "v(xdut.vrep)": 0.45}
 DRIVEN_NETS = {"v(en)", "v(enp)", "v(en2)", "v(tr0)", "v(tr1)", "v(tr2)", "v(tr3)", "v(vsup)", "v(smu)",
                "v(vddl)", "v(gsa)", "v(gsb)"}
 # The release latch and its causes, by the names meas.sequence.release_events() takes.
@@ -206,15 +210,17 @@ class Bench:
 
     def transient(self, tag: str, params: dict, t_stop: float, edges, t_max: float = 1e-7,
                   t_step: float = 1e-7, harness: str | None = None, netlist: str | None = None,
-                  before: str = "", saves=(), release: bool = True):
+                  before: str = "", saves=(), release: bool = True, powerdown: bool = True):
         """A transient from 0 to t_stop with its step bounded through the kick after each EN rise
         (edges, in seconds) and at most t_max elsewhere; its plot, after check_sequence().
 
         before: control lines ahead of the tran (an option). release: whether the latch may
-        release (False for a bench that holds the kick)."""
+        release (False for a bench that holds the kick). powerdown: the run starts in power-down
+        with the supply up, and its first .op is seeded so (False for a supply ramp from zero)."""
         windows = fine_windows(edges, t_stop)
+        seeds = POWERDOWN_SEEDS if powerdown else None
         plot = self._transient(tag, params, t_stop, windows, t_max, t_step, harness, netlist, before,
-                               saves)
+                               saves, seeds)
         # A release that no EN rise explains (after a supply ramp, the kick lets go when the
         # supply-rise detector's tail ends): the run is repeated with the step bounded from
         # RELEASE_LEAD before it, so that its causes are read at a fine step too.
@@ -227,11 +233,12 @@ class Bench:
         if late and release:
             windows = fine_windows(list(edges) + [max(0.0, r - RELEASE_LEAD) for r in late], t_stop)
             plot = self._transient(tag + "_fine", params, t_stop, windows, t_max, t_step, harness,
-                                   netlist, before, saves)
+                                   netlist, before, saves, seeds)
         self.releases = self.check_sequence(plot, windows, release)
         return plot
 
-    def _transient(self, tag, params, t_stop, windows, t_max, t_step, harness, netlist, before, saves):
+    def _transient(self, tag, params, t_stop, windows, t_max, t_step, harness, netlist, before, saves,
+                   seeds=None):
         fine = sum(b - a for a, b in windows)
         flat = t_stop / FINE_STEP
         broken = STEPS_PER_BREAK * fine / BREAK_SPACING + (t_stop - fine) / t_max
@@ -251,7 +258,7 @@ class Bench:
             f"save {nets}\ntran {t_step:g} {t_stop:.12g} 0 {tmax:g}\nwrite $RAW")
         circuit = self.circuit(params, netlist=netlist,
                                harness=(harness if harness is not None else harness_text()) + extra)
-        _, plots = self.run(tag, circuit, control)
+        _, plots = self.run(tag, circuit, control, nodesets=seeds)
         return plots[0]
 
     def check_sequence(self, plot, windows, release: bool = True) -> list:

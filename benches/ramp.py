@@ -33,7 +33,8 @@ def main():
 
         def transient(run, harness=harness, label=label):
             return bench.transient(f"ramp{label}_tran{run * 1e6:g}us", bits, run, [0.0],
-                                   t_max=run / 2000, t_step=10e-9, harness=harness)
+                                   t_max=run / 2000, t_step=10e-9, harness=harness,
+                                   powerdown=False)
 
         result = nbsim.until_decided(bench, runs_allowed, transient, dict(bits, en_dc=1),
                                      lambda p: 0.0)

@@ -62,7 +62,7 @@ def one_plot(plots, k, kind, where):
 def settled_state(bench, params, nodesets, control, tag):
     """Run one deck of the two-pass scheme at T_MIN; return its plots."""
     circuit = bench.circuit(params, harness=nbsim.harness_text() + BENCH_R)
-    ctl = f"option temp = {T_MIN:g}\noptran 1 1 1 0 0 0\n" + control
+    ctl = f"option temp = {T_MIN:g}\n{nbsim.OP_OPTIONS}\n" + control
     _, plots = bench.run(tag, circuit, ctl, nodesets=nodesets)
     return plots
 
@@ -130,7 +130,7 @@ def run_code(code):
                      and n != "v(en)"}
             circuit = bench.circuit(run, harness=harness)
             _, plots = bench.run(f"c{code}_fixed{tf:g}", circuit,
-                                 f"option temp = {tf:g}\noptran 1 1 1 0 0 0\nop\nwrite $RAW",
+                                 f"option temp = {tf:g}\n{nbsim.OP_OPTIONS}\nop\nwrite $RAW",
                                  nodesets=seeds)
             p = one_plot(plots, 0, "op", where)
             r = nbsim.value(p, "v(xdut.rel)")
