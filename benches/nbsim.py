@@ -289,7 +289,7 @@ class Bench:
                                "the end of its bounded-step window")
         return events
 
-    def settle(self, params: dict, t_stop: str = "150u", t_step: str = "0.1u") -> object:
+    def settle(self, params: dict, t_stop: str = "110u", t_step: str = "0.1u") -> object:
         """A transient from power-down (EN rises at t_on, and at t_on2 if in the run); its plot."""
         stop = spice_number(t_stop)
         edges = [spice_number(params.get(k, d)) for k, d in (("t_on", "5u"), ("t_on2", "2"))]

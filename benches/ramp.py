@@ -31,10 +31,17 @@ def main():
         harness = nbsim.harness_text(ramp)
         label = f"{t_ramp * 1e6:g}us"
 
-        def transient(run, harness=harness, label=label):
-            return bench.transient(f"ramp{label}_tran{run * 1e6:g}us", bits, run, [0.0],
+        # No bounded-step window at the ramp's start: the supply-rise detector holds the kick for
+        # 0.5 to 2 ms, and a release anywhere is rerun with the step bounded around it (nbsim). Each
+        # longer run starts with a window where the run before released.
+        hints = []
+
+        def transient(run, harness=harness, label=label, hints=hints):
+            plot = bench.transient(f"ramp{label}_tran{run * 1e6:g}us", bits, run, hints,
                                    t_max=run / 2000, t_step=10e-9, harness=harness,
                                    powerdown=False)
+            hints[:] = [max(0.0, ev.time - nbsim.RELEASE_LEAD) for ev in bench.releases]
+            return plot
 
         result = nbsim.until_decided(bench, runs_allowed, transient, dict(bits, en_dc=1),
                                      lambda p: 0.0)

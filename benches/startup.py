@@ -13,8 +13,9 @@ import nbsim
 from nbsim import figure, value
 
 T_ON, T_OFF, T_ON2 = 5e-6, 35e-6, 37e-6
-# Run lengths after the last edge; the long ones serve `make nokick` and a design that misses.
-RUNS = (300e-6, 1.5e-3, 4e-3, 40e-3, 400e-3, 3.0)
+# Run lengths after the last edge; the long ones serve `make nokick` and a design that misses. The
+# first ends with the bounded-step window (nbsim.HOLD_WINDOW), all of it at the fine step.
+RUNS = (100e-6, 300e-6, 1.5e-3, 4e-3, 40e-3, 400e-3, 3.0)
 OUTPUTS = {"i(vma)": "t_settle_us", "i(vmb)": "t_settle_b_us"}
 
 
