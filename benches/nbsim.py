@@ -78,12 +78,21 @@ OP_OPTIONS = f"optran 1 1 1 0 0 0\noption itl1={OP_ITERATIONS} gminsteps={GMIN_S
 # Step bound from each EN rise through the kick and the hold, which end within about 60 us at ss_cold.
 FINE_STEP = 10e-9
 HOLD_WINDOW = 100e-6
-RELEASE_LEAD = 20e-6
-# Long runs bound the step in those windows by breakpoints. After one, ngspice cuts the step to a
-# tenth of the last and at most doubles it per step: 15 ns apart holds it near 8 ns, at about four
-# and a half steps each, so a run takes the cheaper of the two ways.
-BREAK_SPACING = 15e-9
-STEPS_PER_BREAK = 4.5
+# Around a release that no EN rise explains: from RELEASE_LEAD before it to RELEASE_TAIL after, which
+# holds its hold (in the startup bench the hold ended 6 us after the release at fs_hot, 9 us at tt and
+# 17 us at ss_cold).
+RELEASE_LEAD = 5e-6
+RELEASE_TAIL = 40e-6
+# Long runs bound the step in those windows by a guard (guard_sources): two sines in quadrature on
+# their own capacitors, apart from the circuit, whose truncation error holds ngspice's step near
+# K / f. Measured with the project's options (gear, reltol 1e-3): on the guard alone from 5 to
+# 10.5 MHz, longest step 0.096 / f and mean 0.080 / f; in the powerup bench's judged run at tt
+# (5.25 MHz), longest 0.114 / f and mean 0.077 / f. f = GUARD_F_STEP / bound keeps the longest step
+# 12% inside the bound there, at a mean of 0.59 of it; breakpoints instead (a pulse) gave a mean of
+# 0.35 of the longest step, since ngspice cuts the step to a tenth after each. A sine's delay is no
+# breakpoint, so a pulse marks each window's start. A run takes the cheaper way, flat or guarded.
+GUARD_F_STEP = 0.13
+GUARD_MEAN = 0.59
 # The kit's models need these before the netlist is read (compatibility mode, and no model-parameter
 # check, which stops ff pfet_01v8 bins with a negative Pclm); one thread a run.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -144,9 +153,34 @@ def spice_number(text) -> float:
     return float(m.group(1)) * scales.get(m.group(2), 1.0)
 
 
-def fine_windows(edges, t_stop: float) -> list[tuple[float, float]]:
-    """Spans of bounded step: HOLD_WINDOW from each EN rise before t_stop, overlaps merged."""
-    spans = sorted((e, min(e + HOLD_WINDOW, t_stop)) for e in edges if 0 <= e < t_stop)
+def guard_sources(windows, bound: float) -> str:
+    """Bench cards that hold the time step within bound inside each (start, end) window: per window
+    a pulse whose edge is a breakpoint at the start, and two sines in quadrature, each through 1 Ohm
+    into 1 nF, started there and cancelled by a second source in series from the first whole period
+    past the window's end. They drive nothing of the circuit."""
+    f = GUARD_F_STEP / bound
+    cards = ["* time-step guard (GUARD_F_STEP): drives nothing of the circuit"]
+    for k, (a, b) in enumerate(windows):
+        end = a + math.ceil((b - a) * f) / f
+        cards += [f"Vgm{k} gm{k} 0 pulse(0 1 {a:.12g} 1n 1n 1 2)", f"Rgm{k} gm{k} 0 1meg"]
+        for arm, phase in (("s", 0), ("c", 90)):
+            n = f"g{arm}{k}"
+            cards += [f"V{n}a {n}0 0 sin(0 1 {f:.9g} {a:.12g} 0 {phase})",
+                      f"V{n}b {n}1 {n}0 sin(0 -1 {f:.9g} {end:.12g} 0 {phase})",
+                      f"R{n} {n}1 {n}2 1", f"C{n} {n}2 0 1n"]
+    return "\n".join(cards) + "\n"
+
+
+def release_span(t_rel: float) -> tuple[float, float]:
+    """The bounded-step span around a release that no EN rise explains."""
+    return max(0.0, t_rel - RELEASE_LEAD), t_rel + RELEASE_TAIL
+
+
+def fine_windows(edges, t_stop: float, extra=()) -> list[tuple[float, float]]:
+    """Spans of bounded step: HOLD_WINDOW from each EN rise, and the spans in extra, each cut at
+    t_stop, overlaps merged."""
+    spans = [(e, e + HOLD_WINDOW) for e in edges] + [tuple(x) for x in extra]
+    spans = sorted((a, min(b, t_stop)) for a, b in spans if 0 <= a < t_stop)
     merged: list[tuple[float, float]] = []
     for a, b in spans:
         if merged and a <= merged[-1][1]:
@@ -210,20 +244,22 @@ class Bench:
 
     def transient(self, tag: str, params: dict, t_stop: float, edges, t_max: float = 1e-7,
                   t_step: float = 1e-7, harness: str | None = None, netlist: str | None = None,
-                  before: str = "", saves=(), release: bool = True, powerdown: bool = True):
+                  before: str = "", saves=(), release: bool = True, powerdown: bool = True,
+                  spans=()):
         """A transient from 0 to t_stop with its step bounded through the kick after each EN rise
         (edges, in seconds) and at most t_max elsewhere; its plot, after check_sequence().
 
         before: control lines ahead of the tran (an option). release: whether the latch may
         release (False for a bench that holds the kick). powerdown: the run starts in power-down
-        with the supply up, and its first .op is seeded so (False for a supply ramp from zero)."""
-        windows = fine_windows(edges, t_stop)
+        with the supply up, and its first .op is seeded so (False for a supply ramp from zero).
+        spans: further (start, end) spans of bounded step, where a release is expected."""
+        windows = fine_windows(edges, t_stop, spans)
         seeds = POWERDOWN_SEEDS if powerdown else None
         plot = self._transient(tag, params, t_stop, windows, t_max, t_step, harness, netlist, before,
                                saves, seeds)
         # A release that no EN rise explains (after a supply ramp, the kick lets go when the
-        # supply-rise detector's tail ends): the run is repeated with the step bounded from
-        # RELEASE_LEAD before it, so that its causes are read at a fine step too.
+        # supply-rise detector's tail ends): the run is repeated with the step bounded around it
+        # (release_span), so that its causes are read at a fine step too.
         try:
             rises = crossings(np.real(plot.scale), np.real(plot[RELEASE_NETS["rel"]]), self.vdd / 2,
                               name="REL")
@@ -231,7 +267,7 @@ class Bench:
             raise SimError(f"release sequence: {exc}") from exc
         late = [r for r in rises if not any(a <= r <= b for a, b in windows)]
         if late and release:
-            windows = fine_windows(list(edges) + [max(0.0, r - RELEASE_LEAD) for r in late], t_stop)
+            windows = fine_windows(edges, t_stop, list(spans) + [release_span(r) for r in late])
             plot = self._transient(tag + "_fine", params, t_stop, windows, t_max, t_step, harness,
                                    netlist, before, saves, seeds)
         self.releases = self.check_sequence(plot, windows, release)
@@ -241,18 +277,13 @@ class Bench:
                    seeds=None):
         fine = sum(b - a for a, b in windows)
         flat = t_stop / FINE_STEP
-        broken = STEPS_PER_BREAK * fine / BREAK_SPACING + (t_stop - fine) / t_max
+        guarded = fine / (GUARD_MEAN * FINE_STEP) + (t_stop - fine) / t_max
         extra = ""
         tmax = t_max
-        if windows and flat <= broken:
+        if windows and flat <= guarded:
             tmax = min(t_max, FINE_STEP)
         elif windows:
-            s = BREAK_SPACING
-            extra = "* breakpoints that bound the time step through each kick and hold\n"
-            for k, (a, b) in enumerate(windows):
-                count = math.ceil((b - a) / (4 * s))
-                extra += (f"Vbreak{k} break{k} 0 pulse(0 1 {a:.12g} {s:g} {s:g} {s:g} {4 * s:g} {count})\n"
-                          f"Rbreak{k} break{k} 0 1meg\n")
+            extra = guard_sources(windows, FINE_STEP)
         nets = " ".join(dict.fromkeys(TRAN_NETS + tuple(saves)))
         control = OP_OPTIONS + "\n" + (before + "\n" if before else "") + (
             f"save {nets}\ntran {t_step:g} {t_stop:.12g} 0 {tmax:g}\nwrite $RAW")

@@ -4,7 +4,7 @@ VDD (10 Ohm source) ramps from 0 over 1 ms, and in a second run over 10 ms; EN a
 rise with it through their 1 kOhm. nb_kick's supply-rise detector (RAMP) must hold the latch in kick
 through the ramp, and the latch must then release on its own conditions. Each ramp is simulated
 twice. The first run (coarse step) finds when RAMP falls. The judged run is the same transient with
-a guard source whose breakpoints bound the time step to GUARD_S from WINDOW_BEFORE_S before RAMP
+a guard (nbsim.guard_sources) that bounds the time step to GUARD_S from WINDOW_BEFORE_S before RAMP
 falls until WINDOW_AFTER_S after, through the release; it stops there, before VREP's long settling
 (the ramp bench's).
 
@@ -25,12 +25,14 @@ RAMPS = (("1ms", 1e-3), ("10ms", 10e-3))
 # RAMP must fall within this time after the ramp's end (detector tail about 1 to 2 ms).
 TAIL_MAX_S = 6e-3
 GUARD_S = 20e-9
-WINDOW_BEFORE_S = 10e-6
+# The coarse and judged runs take the same steps up to the window, so RAMP falls at the same time.
+WINDOW_BEFORE_S = 3e-6
 WINDOW_AFTER_S = 150e-6
 # The judged run ends this long after REL's rise, past the start current's stop (KICK low).
 AFTER_RELEASE_S = 10e-6
-# Coarse step: a thousandth of the ramp, at most 5 us.
-COARSE_MAX_S = 5e-6
+# Coarse step: COARSE_PER_RAMP steps a ramp, at most COARSE_MAX_S.
+COARSE_PER_RAMP = 400
+COARSE_MAX_S = 10e-6
 
 KICK_NETS = ("v(xdut.rel)", "v(xdut.xkick.kick)", "v(xdut.xkick.ramp)", "v(xdut.xkick.set)",
              "v(xdut.xkick.t1)", "v(xdut.xkick.t2)", "v(xdut.xkick.isok)", "v(xdut.xkick.fdetb)",
@@ -57,16 +59,6 @@ def ramp_harness(t_ramp: float, guard: str = "") -> str:
     return "\n".join(lines) + "\n" + guard
 
 
-def guard_source(t_start: float, t_stop: float) -> str:
-    """A source on its own resistor, zigzagging every GUARD_S: its breakpoints bound the step."""
-    n = int(np.ceil((t_stop - t_start) / GUARD_S))
-    points = [f"{t_start + k * GUARD_S:.12g} {1e-3 * (k % 2):g}" for k in range(n + 1)]
-    rows = [" ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
-    return ("* time-step guard of the powerup bench (drives nothing of the circuit)\n"
-            "Vguard guard 0 pwl(" + rows[0] + "\n" + "".join(f"+ {r}\n" for r in rows[1:])
-            + "+ )\nRguard guard 0 1k\n")
-
-
 def crossing(t, v, level, start=0, rising=True):
     """Index of the first point at or after `start` where v has crossed `level` (None if none)."""
     above = v >= level if rising else v < level
@@ -89,7 +81,7 @@ def simulate(bench, tag, t_ramp, t_stop, tmax, stops, guard=""):
 
 def check_ramp(bench, tag, t_ramp, vdd):
     """Both runs of one ramp; returns (passed, figures, reasons)."""
-    tmax = min(t_ramp / 1000, COARSE_MAX_S)
+    tmax = min(t_ramp / COARSE_PER_RAMP, COARSE_MAX_S)
     reasons = []
     fig = {}
 
@@ -114,7 +106,8 @@ def check_ramp(bench, tag, t_ramp, vdd):
              "  stop when time > $until_s\n"
              "  resume\n"
              "end")
-    t, v = simulate(bench, f"judged_{tag}", t_ramp, w1, tmax, stops, guard_source(w0, w1))
+    guard = nbsim.guard_sources([(w0, w1)], GUARD_S)
+    t, v = simulate(bench, f"judged_{tag}", t_ramp, w1, tmax, stops, guard)
     vd, vi = v["v(vdd)"], v["v(xdut.vddi)"]
     rel, kick, ramp = v["v(xdut.rel)"], v["v(xdut.xkick.kick)"], v["v(xdut.xkick.ramp)"]
 

@@ -37,10 +37,10 @@ def main():
         hints = []
 
         def transient(run, harness=harness, label=label, hints=hints):
-            plot = bench.transient(f"ramp{label}_tran{run * 1e6:g}us", bits, run, hints,
+            plot = bench.transient(f"ramp{label}_tran{run * 1e6:g}us", bits, run, [],
                                    t_max=run / 2000, t_step=10e-9, harness=harness,
-                                   powerdown=False)
-            hints[:] = [max(0.0, ev.time - nbsim.RELEASE_LEAD) for ev in bench.releases]
+                                   powerdown=False, spans=hints)
+            hints[:] = [nbsim.release_span(ev.time) for ev in bench.releases]
             return plot
 
         result = nbsim.until_decided(bench, runs_allowed, transient, dict(bits, en_dc=1),
