@@ -141,6 +141,24 @@ circuit unless a note says otherwise.
   The dc bench's compliance points then failed after a reset at ss_cold; they are now moved by alter
   from the run .op, so each .op starts from the one before.
 
+- **With the core extracted, .op decks at 0 C failed at tt, ss and ff** (CI run on commit a9fb7b8:
+  the trim bench lost 7, 12 and 3 of 16 codes; line at sf_cold lost 1.98 V). The trim bench's decks
+  ran without the project's iteration limits (100 direct iterations); with them, the tt deck
+  converged directly. The power-down .op at the start of trim's transient at ff, 1.98 V, 0 C, code 2,
+  failed with every stepping, and converged from VREF and VDDI at 0 V and VREP at 0.45 V. line's
+  1.98 V .op, seeded from the 1.6 V transient at sf_cold, failed. Fix (benches): trim uses the project's
+  .op options; a transient from power-down seeds its first .op so; line walks the supplies out from
+  the corner's own, each .op seeded from the nearest one found.
+- **CI took about 80 minutes** (fresh clone of commit a9fb7b8, 8 cores, with `make crossings` beside
+  it). At about 3 ms a time step for the whole circuit, the bounded step (10 ns for 100 us after each
+  EN rise) set the cost: 34000 steps a start-up sample, whose last 200 us were still at 10 ns. Fixes:
+  the startup bench's first run ends with its window (decided at tt in one run, 16.60 us against
+  16.60 us); dc, line and trim transients shortened; a release that no EN rise explains gets a 45 us
+  window instead of 120 us; long runs bound the step in their windows with a sine guard instead of
+  breakpoints. The first guard, calibrated on the guard alone, let the step reach 10.9 ns inside
+  trimstep's window (the sequence check failed the bench); recalibrated in the powerup bench's run,
+  where the longest step was 17.4 ns against a 20 ns bound.
+
 ## Layout
 
 - **The drawn nb_vtoi moved the OTA's offset at ff.** The first cut split Mp and Mc into fingers of
@@ -187,6 +205,13 @@ note says otherwise.
   released 2 of 30 tt samples 1.4 us after the measured EN edge with SET, T1 and ISOK low, a
   numerical flip that a 10 ns step does not show. With them back, no sample flipped in either kick.
   They stay as weight on the latch nodes while it is bistable in kick.
+
+- **A release with SET gone at REL's rise (sf_cold, mismatch sample 4 of the startup row, CI run on
+  commit a9fb7b8).** DONE set SET, RELB fell, and KICK (then AND(ENI, RELB)) stopped the start current
+  as soon as RELB passed its gate's threshold; the follower's current then left the comparator's
+  window, DONE and SET fell within 3 ns, with REL at 0.1 V. The latch still flipped by its own
+  regeneration, but REL crossed half VDD with SET low, and the bench failed it. Fix: KICK =
+  NOR(REL, ENIB), so that the start current stops only once REL has risen.
 
 ### Moved from the netlist's comments
 
