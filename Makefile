@@ -43,8 +43,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, whatever the one before gave; the target fails if any did
 signoff: layout
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; done; \
+	exit $$status
 
 layout: $(LAYOUTS)
 
