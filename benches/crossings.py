@@ -70,7 +70,7 @@ def main(argv=None) -> int:
         "but not judged here.",
         "",
         f"Runs: `make crossings` (benches/crossings.py), one `signoff sim {CROSSINGS} BENCH --corner C",
-        f"--samples 0` for each crossing and bench, on the transistor schematic of {circuit}.",
+        f"--samples 0` for each crossing and bench, with {records.VIEW}; {circuit}.",
         "",
         "| crossing | conditions | " + " | ".join(BENCHES) + " |",
         "|---|---|" + "---|" * len(BENCHES),

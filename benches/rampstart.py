@@ -26,7 +26,7 @@ def write(corners, runs, circuit) -> list:
         "a time marked as a lower bound was not decided within 3 s.",
         "",
         f"Runs: `make rampstart` (benches/rampstart.py), one `signoff sim {records.CONFIG} ramp",
-        f"--corner C --samples 0` for each corner, on the transistor schematic of {circuit}.",
+        f"--corner C --samples 0` for each corner, with {records.VIEW}; {circuit}.",
         "",
         "| corner | conditions | t_settle_us | final current, .op (uA) | end of run (uA) "
         "| end of run against .op (%) | run (us) | release after the ramp (us) | released by |",

@@ -45,10 +45,16 @@ def circuit_commit() -> str:
             raise SystemExit(f"git {' '.join(args)} failed: {proc.stderr.strip()}")
         return proc.stdout.strip()
     commit = git("log", "-1", "--format=%h", "--", "ip")
+    drawn = git("log", "-1", "--format=%h", "--", "layout")
     head = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--", "ip")
-    text = f"ip/ at commit {commit} (work tree at {head})"
-    return text + (", with uncommitted changes in ip/" if dirty else "")
+    dirty = git("status", "--porcelain", "--", "ip", "layout")
+    text = f"ip/ at commit {commit}, layout/ at commit {drawn} (work tree at {head})"
+    return text + (", with uncommitted changes in ip/ or layout/" if dirty else "")
+
+
+# What signoff simulates for signoff/narrowbias.toml: its [[cell]] layout keys name the drawn blocks.
+VIEW = ("nb_ref2t, nb_vtoi and nb_kick extracted from their layouts, nb_pgate and nb_mirror as "
+        "schematics")
 
 
 def parse_log(text: str) -> tuple[dict, list]:
