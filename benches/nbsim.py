@@ -52,12 +52,27 @@ STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vddi)", "v(xdut.vbp)", "v(
               "v(xdut.isns)", "v(xdut.xkick.kick)", "v(xdut.xkick.kickb)", "v(xdut.xvi.vr)",
               "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.na)", "v(xdut.xmir.vcas)",
               "v(xdut.xmir.ni)", "v(ta)", "v(tb)") + LATCH_NETS
+
+
+def powerdown_seeds(vdd: float) -> dict:
+    """Seeds of a transient's first .op in power-down (supply up, EN low): VDDI, VREF and the loop
+    at VSS, the latch in kick (REL low, RELB high), the kick's gated nodes low, the replica near its
+    settled VREP and the next stage at 0.8 V. With the kick extracted, the power-down .op failed at
+    ff, 1.98 V, 0 C (trim bench, codes 0, 2, 3, 10, 13 and 15) and at sf, 1.6 V, 0 C (codes 4, 7
+    and 9), where direct Newton, gmin and source stepping all gave up; with these seeds each converged
+    by direct Newton iteration."""
+    low = ("v(xdut.vref)", "v(xdut.vddi)", "v(xdut.vbp)", "v(xdut.iin)", "v(xdut.rel)",
+           "v(xdut.xkick.set)", "v(xdut.xkick.t1)", "v(xdut.xkick.t2)", "v(xdut.xkick.isok)",
+           "v(xdut.xkick.kick)", "v(xdut.xkick.kickb)", "v(xdut.xkick.kick2)",
+           "v(xdut.xkick.fdetb)", "v(xdut.xmir.ni)", "v(xdut.xmir.vcas)", "v(xdut.xvi.na)",
+           "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.vr)")
+    high = ("v(xdut.xkick.relb)", "v(xdut.xkick.relb_x)", "v(xdut.xkick.rel_x)")
+    seeds = {n: 0.0 for n in low} | {n: vdd for n in high}
+    return seeds | {"v(xdut.vrep)": 0.45, "v(ta)": 0.8, "v(tb)": 0.8}
+
+
 # Bench nets driven by a source whose value a bench parameter sets (EN through its 1 kOhm): never
 # nodeset.
-# Seeds of a transient's first .op in power-down (supply up, EN low): VREF and VDDI held at VSS, the
-# always-on replica near its settled VREP. Without them the extracted kick's power-down .op failed at
-# ff, 1.98 V, 0 C, code 2 (trim bench), where direct Newton, gmin and source stepping all gave up.
-POWERDOWN_SEEDS = {"v(xdut.vref)": 0.0, "v(xdut.vddi)": 0.0, "v(xdut.vrep)": 0.45}
 DRIVEN_NETS = {"v(en)", "v(enp)", "v(en2)", "v(tr0)", "v(tr1)", "v(tr2)", "v(tr3)", "v(vsup)", "v(smu)",
                "v(vddl)", "v(gsa)", "v(gsb)"}
 # The release latch and its causes, by the names meas.sequence.release_events() takes.
@@ -254,7 +269,7 @@ class Bench:
         with the supply up, and its first .op is seeded so (False for a supply ramp from zero).
         spans: further (start, end) spans of bounded step, where a release is expected."""
         windows = fine_windows(edges, t_stop, spans)
-        seeds = POWERDOWN_SEEDS if powerdown else None
+        seeds = powerdown_seeds(self.vdd) if powerdown else None
         plot = self._transient(tag, params, t_stop, windows, t_max, t_step, harness, netlist, before,
                                saves, seeds)
         # A release that no EN rise explains (after a supply ramp, the kick lets go when the
