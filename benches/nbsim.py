@@ -53,6 +53,11 @@ STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vddi)", "v(xdut.vbp)", "v(
               "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.na)", "v(xdut.xmir.vcas)",
               "v(xdut.xmir.ni)", "v(ta)", "v(tb)") + LATCH_NETS
 
+# Where the seeded power-down .op still fails (extracted kick at ff, 1.98 V and sf, 1.6 V, 0 C, some
+# trim codes), the .op at this gmin converged, and the transient's .op at the project's gmin then
+# converged by direct Newton iteration from every net of it.
+SEED_GMIN = 1e-15
+
 
 def powerdown_seeds(vdd: float) -> dict:
     """Seeds of a transient's first .op in power-down (supply up, EN low): VDDI, VREF and the loop
@@ -98,16 +103,16 @@ HOLD_WINDOW = 100e-6
 # 17 us at ss_cold).
 RELEASE_LEAD = 5e-6
 RELEASE_TAIL = 40e-6
-# Long runs bound the step in those windows by a guard (guard_sources): two sines in quadrature on
-# their own capacitors, apart from the circuit, whose truncation error holds ngspice's step near
-# K / f. Measured with the project's options (gear, reltol 1e-3): on the guard alone from 5 to
-# 10.5 MHz, longest step 0.096 / f and mean 0.080 / f; in the powerup bench's judged run at tt
-# (5.25 MHz), longest 0.114 / f and mean 0.077 / f. f = GUARD_F_STEP / bound keeps the longest step
-# 12% inside the bound there, at a mean of 0.59 of it; breakpoints instead (a pulse) gave a mean of
-# 0.35 of the longest step, since ngspice cuts the step to a tenth after each. A sine's delay is no
-# breakpoint, so a pulse marks each window's start. A run takes the cheaper way, flat or guarded.
+# Long runs bound the step in those windows by a guard (guard_sources): a sine and a cosine on their
+# own capacitors, apart from the circuit, whose truncation error holds ngspice's step near K / f.
+# Measured with the project's options (gear, reltol 1e-3, abstol 1e-16): on the guard alone at
+# 13 MHz, longest step 0.114 / f and mean 0.081 / f; in the powerup bench's judged run at tt
+# (6.5 MHz), longest 0.117 / f and mean 0.078 / f. f = GUARD_F_STEP / bound keeps the longest step
+# 10% inside the bound there, at a mean of 0.6 of it; breakpoints instead (a pulse) gave a mean of
+# 0.35 of the longest step, since ngspice cuts the step to a tenth after each. A run takes the
+# cheaper way, flat or guarded.
 GUARD_F_STEP = 0.13
-GUARD_MEAN = 0.59
+GUARD_MEAN = 0.6
 # The kit's models need these before the netlist is read (compatibility mode, and no model-parameter
 # check, which stops ff pfet_01v8 bins with a negative Pclm); one thread a run.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -168,21 +173,24 @@ def spice_number(text) -> float:
     return float(m.group(1)) * scales.get(m.group(2), 1.0)
 
 
-def guard_sources(windows, bound: float) -> str:
+def guard_sources(windows, bound: float, prefix: str = "") -> str:
     """Bench cards that hold the time step within bound inside each (start, end) window: per window
-    a pulse whose edge is a breakpoint at the start, and two sines in quadrature, each through 1 Ohm
-    into 1 nF, started there and cancelled by a second source in series from the first whole period
-    past the window's end. They drive nothing of the circuit."""
+    a pulse whose edges are breakpoints at its start and end, and a sine and a cosine, each through
+    1 Ohm into 1 nF, that run a whole number of periods inside it and are exactly 0 outside (two
+    sources in series that cancelled each other left a residue whose current, against abstol,
+    held the step short after the window). They drive nothing of the circuit."""
     f = GUARD_F_STEP / bound
     cards = ["* time-step guard (GUARD_F_STEP): drives nothing of the circuit"]
     for k, (a, b) in enumerate(windows):
+        n = f"{prefix}{k}"
         end = a + math.ceil((b - a) * f) / f
-        cards += [f"Vgm{k} gm{k} 0 pulse(0 1 {a:.12g} 1n 1n 1 2)", f"Rgm{k} gm{k} 0 1meg"]
-        for arm, phase in (("s", 0), ("c", 90)):
-            n = f"g{arm}{k}"
-            cards += [f"V{n}a {n}0 0 sin(0 1 {f:.9g} {a:.12g} 0 {phase})",
-                      f"V{n}b {n}1 {n}0 sin(0 -1 {f:.9g} {end:.12g} 0 {phase})",
-                      f"R{n} {n}1 {n}2 1", f"C{n} {n}2 0 1n"]
+        inside = f"(time >= {a:.12g} && time <= {end:.12g})"
+        phase = f"2*pi*{f:.9g}*(time-{a:.12g})"
+        cards += [f"Vgm{n} gm{n} 0 pulse(0 1 {a:.12g} 1n 1n {end - a:.12g} 2)", f"Rgm{n} gm{n} 0 1meg",
+                  f"Bgs{n} gs{n}0 0 V = {inside} ? sin({phase}) : 0",
+                  f"Rgs{n} gs{n}0 gs{n}1 1", f"Cgs{n} gs{n}1 0 1n",
+                  f"Bgc{n} gc{n}0 0 V = {inside} ? cos({phase}) - 1 : 0",
+                  f"Rgc{n} gc{n}0 gc{n}1 1", f"Cgc{n} gc{n}1 0 1n"]
     return "\n".join(cards) + "\n"
 
 
@@ -260,18 +268,27 @@ class Bench:
     def transient(self, tag: str, params: dict, t_stop: float, edges, t_max: float = 1e-7,
                   t_step: float = 1e-7, harness: str | None = None, netlist: str | None = None,
                   before: str = "", saves=(), release: bool = True, powerdown: bool = True,
-                  spans=()):
+                  spans=(), guards=()):
         """A transient from 0 to t_stop with its step bounded through the kick after each EN rise
         (edges, in seconds) and at most t_max elsewhere; its plot, after check_sequence().
 
         before: control lines ahead of the tran (an option). release: whether the latch may
         release (False for a bench that holds the kick). powerdown: the run starts in power-down
         with the supply up, and its first .op is seeded so (False for a supply ramp from zero).
-        spans: further (start, end) spans of bounded step, where a release is expected."""
+        spans: further (start, end) spans of bounded step, where a release is expected. guards:
+        (start, end, bound) spans whose step is held within bound, apart from the checks."""
         windows = fine_windows(edges, t_stop, spans)
         seeds = powerdown_seeds(self.vdd) if powerdown else None
-        plot = self._transient(tag, params, t_stop, windows, t_max, t_step, harness, netlist, before,
-                               saves, seeds)
+        try:
+            plot = self._transient(tag, params, t_stop, windows, t_max, t_step, harness, netlist,
+                                   before, saves, seeds, guards)
+        except SimError:
+            if not powerdown:
+                raise
+            # The first .op failed: seed every net from the power-down .op at SEED_GMIN.
+            seeds = self.powerdown_state(tag, params, harness, netlist, before)
+            plot = self._transient(tag + "_seeded", params, t_stop, windows, t_max, t_step, harness,
+                                   netlist, before, saves, seeds, guards)
         # A release that no EN rise explains (after a supply ramp, the kick lets go when the
         # supply-rise detector's tail ends): the run is repeated with the step bounded around it
         # (release_span), so that its causes are read at a fine step too.
@@ -284,12 +301,21 @@ class Bench:
         if late and release:
             windows = fine_windows(edges, t_stop, list(spans) + [release_span(r) for r in late])
             plot = self._transient(tag + "_fine", params, t_stop, windows, t_max, t_step, harness,
-                                   netlist, before, saves, seeds)
+                                   netlist, before, saves, seeds, guards)
         self.releases = self.check_sequence(plot, windows, release)
         return plot
 
+    def powerdown_state(self, tag, params, harness, netlist, before) -> dict:
+        """Every net of the power-down .op at gmin = SEED_GMIN, itself seeded by powerdown_seeds()."""
+        circuit = self.circuit(params, netlist=netlist,
+                               harness=harness if harness is not None else harness_text())
+        control = (OP_OPTIONS + "\n" + (before + "\n" if before else "")
+                   + f"option gmin={SEED_GMIN:g}\nop\nwrite $RAW")
+        _, plots = self.run(tag + "_pdop", circuit, control, nodesets=powerdown_seeds(self.vdd))
+        return last_values(plots[0])
+
     def _transient(self, tag, params, t_stop, windows, t_max, t_step, harness, netlist, before, saves,
-                   seeds=None):
+                   seeds=None, guards=()):
         fine = sum(b - a for a, b in windows)
         flat = t_stop / FINE_STEP
         guarded = fine / (GUARD_MEAN * FINE_STEP) + (t_stop - fine) / t_max
@@ -299,6 +325,9 @@ class Bench:
             tmax = min(t_max, FINE_STEP)
         elif windows:
             extra = guard_sources(windows, FINE_STEP)
+        if tmax > FINE_STEP:
+            for k, (a, b, bound) in enumerate(guards):
+                extra += guard_sources([(a, b)], bound, prefix=f"x{k}_")
         nets = " ".join(dict.fromkeys(TRAN_NETS + tuple(saves)))
         control = OP_OPTIONS + "\n" + (before + "\n" if before else "") + (
             f"save {nets}\ntran {t_step:g} {t_stop:.12g} 0 {tmax:g}\nwrite $RAW")

@@ -32,15 +32,19 @@ def main():
         label = f"{t_ramp * 1e6:g}us"
 
         # No bounded-step window at the ramp's start: the supply-rise detector holds the kick for
-        # 0.5 to 2 ms, and a release anywhere is rerun with the step bounded around it (nbsim). Each
-        # longer run starts with a window where the run before released.
-        hints = []
+        # 0.5 to 2 ms, and a release anywhere is rerun with the step bounded around it (nbsim). A
+        # longer run takes the first run's step up to the first run's release and a window there:
+        # at its own coarser step, RAMP fell up to 150 us earlier (ss_cold), out of the window.
+        hints = {"spans": [], "guards": []}
 
         def transient(run, harness=harness, label=label, hints=hints):
             plot = bench.transient(f"ramp{label}_tran{run * 1e6:g}us", bits, run, [],
                                    t_max=run / 2000, t_step=10e-9, harness=harness,
-                                   powerdown=False, spans=hints)
-            hints[:] = [nbsim.release_span(ev.time) for ev in bench.releases]
+                                   powerdown=False, **hints)
+            if not hints["spans"]:
+                spans = [nbsim.release_span(ev.time) for ev in bench.releases]
+                hints["spans"] = spans
+                hints["guards"] = [(0.0, b, run / 2000) for _, b in spans[-1:]]
             return plot
 
         result = nbsim.until_decided(bench, runs_allowed, transient, dict(bits, en_dc=1),

@@ -1,8 +1,9 @@
 """Bench runs for the records in doc/results/: `signoff sim` of one bench at one corner, its figures
 read back from the run's own log (a failed run's log still holds the figures printed before the
-failure), two runs at a time.
+failure), RECORD_JOBS runs at a time (default 2).
 """
 
+import os
 import re
 import subprocess
 import sys
@@ -15,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/narrowbias.toml"
 LIMITS = ROOT / "signoff" / "narrowbias.limits.toml"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
-JOBS = 2  # ngspice runs at once (shared machine); each run below is one ngspice process
+# Runs at once (shared machine): RECORD_JOBS from the environment, else 2
+JOBS = int(os.environ.get("RECORD_JOBS", "2"))
 
 
 @dataclass

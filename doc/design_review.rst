@@ -111,8 +111,11 @@ they are used.
      - sf, 1.6 V, 0 C: the run .op had VREF at 0.042 V; nb_ref2t alone at 0.133 V against 0.435 V.
      - blocks
      - Off switches on VREF and VREP bootstrapped to VGS = -VREF; follower switch nodes pulled to VDD
-       outside the hold (doc/design-notes.md).
-     - Rows ``ref2t_leak`` and ``vref_release``; ``dc`` and ``startup`` at sf_cold.
+       outside the hold (doc/design-notes.md). VREF at the run .op is now 0.44% below VREP at sf_cold
+       (within the release budget), but 3.6 to 3.8% of M2's 33 fA still leaks past the M1 array there
+       (the array's n-well junction and the off switches): open, with its remedy, in signoff/pending.
+     - Rows ``ref2t_leak`` (missed at sf_cold, signoff/pending) and ``vref_release``; ``dc`` and
+       ``startup`` at sf_cold; CI run.
    * - R2
      - sf, 1.98 V, 70 C: start-up 2506 us; main VREF 10 mV below VREP.
      - blocks
@@ -128,8 +131,11 @@ they are used.
      - A 40 ns step flipped the latch at tt; no bench checked the release conditions.
      - must fix
      - Step bounded through the kick and hold; SET, T1 and ISOK checked at REL's rise in every
-       transient bench; a release no EN rise explains is rerun at the bounded step.
-     - Every transient bench (benches/nbsim.py, meas/sequence.py and its tests).
+       transient bench; a release no EN rise explains is rerun at the bounded step. The check then
+       found a race in the circuit (sf_cold, one mismatch sample: KICK, taken from RELB, stopped the
+       start current, and SET fell before REL had risen); KICK now comes from REL.
+     - Every transient bench (benches/nbsim.py, meas/sequence.py and its tests); row
+       ``startup_mismatch`` in the CI run.
    * - R5
      - Power-up with EN high on a slow ramp: the latch's state left to mismatch.
      - blocks

@@ -147,8 +147,12 @@ circuit unless a note says otherwise.
   converged directly. The power-down .op at the start of trim's transient at ff, 1.98 V, 0 C, code 2,
   failed with every stepping, and converged from VREF and VDDI at 0 V and VREP at 0.45 V. line's
   1.98 V .op, seeded from the 1.6 V transient at sf_cold, failed. Fix (benches): trim uses the project's
-  .op options; a transient from power-down seeds its first .op so; line walks the supplies out from
-  the corner's own, each .op seeded from the nearest one found.
+  .op options; a transient from power-down seeds its first .op at the power-down state of 25 nets,
+  and where that still fails (ff and sf at 0 C, kick extracted, three to six codes of 16 after the
+  change of KICK's gate), seeds every net from a power-down .op at gmin = 1e-15, after which the .op
+  at the project's gmin converges directly; line walks the supplies out from the corner's own, each
+  .op seeded from the nearest one found. With the kick's schematic the same power-down .op converged
+  unseeded; the extracted block differs at DC only in its split fingers and junction geometry.
 - **CI took about 80 minutes** (fresh clone of commit a9fb7b8, 8 cores, with `make crossings` beside
   it). At about 3 ms a time step for the whole circuit, the bounded step (10 ns for 100 us after each
   EN rise) set the cost: 34000 steps a start-up sample, whose last 200 us were still at 10 ns. Fixes:
