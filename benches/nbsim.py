@@ -20,8 +20,10 @@ metastable point (seen at ff, 1.98 V, 70 C: REL = RELB = 0.83 V). So an operatin
 The bench then checks the latch state and compares the current with the transient's.
 
 Transients through the kick [design review R4]. A 40 ns step once flipped the release latch at tt (REL
-rose 2 us after EN with SET, T1 and ISOK low); 10 ns did not. Bench.transient() bounds the step to
-FINE_STEP from each EN rise until HOLD_WINDOW later, and checks every release in the plot: at REL's
+rose 2 us after EN with SET, T1 and ISOK low); 10 ns did not. That latch was free from EN's rise; the
+latch is now forced in kick until T1 (about 10 us after EN) and while RAMP is high, and is free only
+from T1 to its release. Bench.transient() bounds the step to FINE_STEP (20 ns) from each EN rise until
+HOLD_WINDOW later, and checks every release in the plot: at REL's
 rising crossing SET, T1 and ISOK must all be high (meas.sequence.release_events), and the release and
 the end of its hold must fall inside a bounded window, whose longest step is measured.
 """
@@ -96,7 +98,7 @@ GMIN_STEPS = 50
 # supply rise to the kick's detector, which then holds the kick for milliseconds.
 OP_OPTIONS = f"optran 1 1 1 0 0 0\noption itl1={OP_ITERATIONS} gminsteps={GMIN_STEPS}"
 # Step bound from each EN rise through the kick and the hold, which end within about 60 us at ss_cold.
-FINE_STEP = 10e-9
+FINE_STEP = 20e-9
 HOLD_WINDOW = 100e-6
 # Around a release that no EN rise explains: from RELEASE_LEAD before it to RELEASE_TAIL after, which
 # holds its hold (in the startup bench the hold ended 6 us after the release at fs_hot, 9 us at tt and

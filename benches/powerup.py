@@ -25,8 +25,11 @@ RAMPS = (("1ms", 1e-3), ("10ms", 10e-3))
 # RAMP must fall within this time after the ramp's end (detector tail about 1 to 2 ms).
 TAIL_MAX_S = 6e-3
 GUARD_S = 20e-9
-# The coarse and judged runs take the same steps up to the window, so RAMP falls at the same time.
+# The window opens WINDOW_BEFORE_S, and at least WINDOW_BEFORE_STEPS coarse steps, before RAMP's fall
+# in the coarse run: with 3 us alone, RAMP fell before the window in the judged run of 6 of 60
+# mismatch samples of the 10 ms ramp (coarse step 10 us; CI run on commit 0f601a1).
 WINDOW_BEFORE_S = 3e-6
+WINDOW_BEFORE_STEPS = 4
 WINDOW_AFTER_S = 150e-6
 # The judged run ends this long after REL's rise, past the start current's stop (KICK low).
 AFTER_RELEASE_S = 10e-6
@@ -95,7 +98,8 @@ def check_ramp(bench, tag, t_ramp, vdd):
         return False, fig, [f"{tag}: RAMP fell at {1e6 * t_fall:.4g} us, "
                             "before the end of the ramp"]
 
-    w0, w1 = max(t_fall - WINDOW_BEFORE_S, t_ramp), t_fall + WINDOW_AFTER_S
+    before = max(WINDOW_BEFORE_S, WINDOW_BEFORE_STEPS * tmax)
+    w0, w1 = max(t_fall - before, t_ramp), t_fall + WINDOW_AFTER_S
     # The judged run pauses at REL's rise and then runs AFTER_RELEASE_S more.
     stops = (f"stop when v(xdut.rel) > {0.9 * vdd:g}\n{{tran}}\n"
              "let last = length(time) - 1\n"

@@ -14,8 +14,9 @@ from nbsim import figure, value
 
 T_ON, T_OFF, T_ON2 = 5e-6, 35e-6, 37e-6
 # Run lengths after the last edge; the long ones serve `make nokick` and a design that misses. The
-# first ends with the bounded-step window (nbsim.HOLD_WINDOW), all of it at the fine step.
-RUNS = (100e-6, 300e-6, 1.5e-3, 4e-3, 40e-3, 400e-3, 3.0)
+# first, all of it at the fine step, holds the release and the end of its hold (by 30 us after the edge
+# at ss_cold, the slowest, in every startup run of the CI run on commit 0f601a1).
+RUNS = (60e-6, 300e-6, 1.5e-3, 4e-3, 40e-3, 400e-3, 3.0)
 OUTPUTS = {"i(vma)": "t_settle_us", "i(vmb)": "t_settle_b_us"}
 
 
