@@ -161,7 +161,19 @@ circuit unless a note says otherwise.
   window instead of 120 us; long runs bound the step in their windows with a sine guard instead of
   breakpoints. The first guard, calibrated on the guard alone, let the step reach 10.9 ns inside
   trimstep's window (the sequence check failed the bench); recalibrated in the powerup bench's run,
-  where the longest step was 17.4 ns against a 20 ns bound.
+  where the longest step was 17.4 ns against a 20 ns bound. Two sines that cancelled each other
+  after the window left a residue whose current, against abstol = 1e-16 A, held the step short to
+  the end of the run (88064 points in a 3 ms ramp run); the guard is now a pair of B-sources that are
+  exactly zero outside their window. The ramp bench's longer runs released up to 150 us earlier than
+  the first (RAMP's fall, integrated at their coarser step), outside the first run's window, and each
+  was run twice; they now keep the first run's step up to its release. CI then took 33 minutes
+  (commit 0f601a1). Last, the bounded step went from 10 to 20 ns: the 40 ns flip of review R4 came
+  2 us after EN in a latch that was free from EN's rise, while the latch is now forced in kick until
+  T1 and every release is still checked (startup at ss_cold: 27.71 us against 27.72 us at 10 ns).
+- **RAMP fell before the powerup bench's guarded window** in 6 of 60 mismatch samples of the 10 ms ramp
+  (CI run on commit 0f601a1), once the window opened 3 us before the coarse run's fall and the coarse
+  step was 10 us: the judged run's fall came up to 6 us earlier. The window now opens at least four
+  coarse steps before it.
 
 ## Layout
 
