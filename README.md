@@ -5,86 +5,150 @@ wearable ECG chip on SKY130 (1.8 V devices, 1.6 to 1.98 V, 0 to 70 C). A 2T subt
 reference (a zero-VGS pfet_01v8_lvt over a 16-unit pfet_01v8 diode array with a 4-bit TC trim on pins)
 sets VREF; a five-transistor OTA and a pfet_01v8 source turn it into VREF / R through res_high_po; a
 low-voltage cascoded nfet_01v8 mirror sinks two 1 uA outputs. A 2T draws almost nothing but settles in
-milliseconds; the enable kick fixes that: an always-on replica of the 2T keeps VREP settled through
-power-down, and at enable a follower drives VREF to it while a start current runs the self-biased loop,
-until a current comparator, a loop-current check and a minimum time release it into an analog latch.
+milliseconds to seconds; the enable kick fixes that. An always-on replica of the 2T keeps VREP settled
+through power-down; at enable a follower drives VREF to VREP while a start current runs the
+self-biased loop, until a current comparator (the follower's output current inside its window), a
+loop-current check and a minimum time T1 release an analog latch (a backup timer T2 releases if the
+comparator never does). The follower then holds VREF, auto-zeroes its own offset on VREP and lets go.
+A supply-rise detector on VDD holds the latch in kick while the supply rises and for 0.5 to 2 ms
+after, and lifts VREP so that the replica, which starts from zero on power-up, approaches from above.
 
 ```
- VDD ──┬─────────────────────────────────────────────────────────────────────┐
-       ├─[nb_kick] always on: replica 2T (2 x wider, same trim) ── VREP       │
-       │           gated: follower VREP -> VREF ; comparator ; latch ; timer  │
- EN ──[nb_pgate]── VDDI (gated rail), ENI/ENIB                                │
-       ├─[nb_ref2t]  M2 pfet_01v8_lvt zero-VGS  VDDI..VREF                    │
-       │             M1 pfet_01v8 16 units       VREF..VSS   (TRIM3..TRIM0)   │
-       ├─[nb_vtoi]   5T OTA (lvt PMOS inputs): VREF vs VR -> gate of Mp       │
-       │             Mp: VDDI -> VR ; R res_high_po VR -> VSS ; Mc -> IIN      │
-       └─[nb_mirror] LV-cascode nfet_01v8: IIN -> IOUTA, IOUTB ; legs VBP,     │
-                     VCAS, ISNS (loop-current sense for the kick)            ─┘
+ VDD ──┬─────────────────────────────────────────────────────────────────────────┐
+       ├─[nb_kick]  always on: replica 2T (2 x the main 2T, same trim) ── VREP    │
+       │            supply-rise detector (RAMP) ; release latch (REL)            │
+       │            in kick: follower VREP -> VREF, comparator, start current,   │
+       │            timers T1 (minimum kick), T2 (backup), hold and auto-zero    │
+ EN ──[nb_pgate]── VDDI (gated rail), ENI/ENIB                                   │
+       ├─[nb_ref2t] M2 pfet_01v8_lvt zero-VGS  VDDI..VREF                        │
+       │            M1 pfet_01v8 16 units       VREF..VSS   (TRIM3..TRIM0)       │
+       ├─[nb_vtoi]  5T OTA (lvt PMOS inputs): VREF vs VR -> gate of Mp           │
+       │            Mp: VDDI -> VR ; R res_high_po VR -> VSS ; Mc -> IIN          │
+       └─[nb_mirror] LV-cascode nfet_01v8: IIN -> IOUTA, IOUTB ; legs VBP,        │
+                     VCAS, ISNS (loop-current sense for the kick)               ─┘
 ```
 
-Ports of `narrowbias` (ip/narrowbias.spice): `VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUTA IOUTB`. Each
-output sinks about 1 uA from a node held at 0.5 to 1.2 V. The default (untrimmed) code is 8; the
-best code is 9 at tt and ss_cold and 10 at ff_hot (docs/results/trim-codes.md).
+nb_ref2t, nb_vtoi and nb_kick are drawn (`layout/`, one klayout.db script a block); nb_pgate and
+nb_mirror are schematics only. Every bench of the whole circuit simulates the three drawn blocks as
+extracted from their layouts (parasitic capacitance included) and the other two as schematics.
 
-Port contract: TRIM must be steady for 2 s before EN rises, since a code change in power-down moves
-the always-on replica, which recovers slowly at ss, 0 C. The `trimstep` row (code 8 to 3 in
-power-down, EN 2 s later, start-up within 100 us) is met at every corner in the run below; a shorter
-set-up time has not been measured on this circuit. After power-up with EN high the current settles to
-1% in 1.0 s at ss_cold, 74.9 us at ff_hot (`ramp` bench, run below) and 7.4 ms at tt (`make`). EN may
-pulse low at any time: each rise kicks again.
+## Ports and use
+
+`narrowbias` (ip/narrowbias.spice): `VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUTA IOUTB`.
+
+| Pin | Dir | What it is |
+|---|---|---|
+| VDD | supply | 1.6 to 1.98 V; the replica, the detector, the latch and the EN buffers stay on it in power-down |
+| VSS | supply | ground |
+| EN | in | high: run; low: power-down (gated rail VDDI off, VREF held at VSS). Each rise kicks. |
+| TRIM3..TRIM0 | in | 4-bit TC trim, M1 width = code + 1 units; default (untrimmed) code 8. Static. |
+| IOUTA, IOUTB | out | each sinks about 1 uA from a node held at 0.5 to 1.2 V |
+
+Contract for the integrator:
+- TRIM must be steady for 2 s before EN rises: a code change in power-down moves the always-on
+  replica, which recovers with its own time constant (seconds at the cold, slow corners).
+- After a supply ramp the kick holds until about 0.5 to 2 ms after the supply stops rising (0.9 to
+  1.1 ms at tt in the powerup bench), also when EN rises in that time; the current is settled only
+  after that and after the replica's own approach, seconds at the cold corners (the supply-ramp rows
+  below).
+- EN may pulse low at any time; each rise kicks again. From EN rising, the current is within 1% of its
+  final value within the start-up row's figure below.
 
 ## Results
 
-All figures below are from the transistor schematic of the five blocks (no layout is drawn yet), made
-by `signoff run signoff/narrowbias.toml` as `make test` runs it in CI (`bash .ci/run` in a fresh clone
-of commit 4020286, 2026-12-25, 4 minutes on 8 cores; the later commits change documents only),
-at the three corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, res and cap
-high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), with 30 fixed-seed mismatch samples where a row
-asks for them. The table is signoff's `spec/table.md` of that run. Verdict: SIGNOFF OPEN, not signed
-off: every row is met but the Verilog-A model's agreement, whose model is not built yet
-(`signoff/pending`); the stretch row for start-up after a supply ramp misses (seconds at ss_cold).
+All figures below come from one run: `bash .ci/run` in a fresh clone of commit 58adf38 on
+2026-12-25 (28 minutes on 8 cores), whose `make test` runs `signoff run` on each configuration in
+`signoff/`. For the whole circuit (`signoff/narrowbias.toml`) every bench simulates nb_ref2t, nb_vtoi
+and nb_kick as extracted from their layouts (devices and parasitic capacitance, Magic) and nb_pgate and
+nb_mirror as schematics, at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss,
+1.6 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap low), sf_cold (sf, 1.6 V, 0 C,
+res and cap high) and fs_hot (fs, 1.98 V, 70 C, res and cap low), with 30 fixed-seed mismatch samples
+where a row asks for them. The table is signoff's `spec/table.md` of that run. Its Status column says
+"on the schematic" for every row, although three of the five blocks in the simulated netlists are
+extracted: signoff's own note in that run says that only nb_pgate and nb_mirror were simulated from
+their SPICE netlists. Later commits change documents, the records in `doc/results/` and the reasons in
+`signoff/pending` only.
+
+Verdict: SIGNOFF OPEN, not signed off. Every row is met at every corner except these, each in
+`signoff/pending` with its reason: at sf_cold the TC after trim (199.7 ppm/C, limit 150), the share of
+the 2T's current that leaks past the M1 array (3.84%, limit 1%), start-up after a TRIM change with the
+stated 2 s set-up time (4000 us or more) and the current at the end of the 3 s supply-ramp run (+5.92%,
+limit 1%); and the Verilog-A model's agreement, whose model is not built yet. At sf_cold the lvt M2 is
+at its slowest and sources 33 fA, against 24 pA at tt. Of the stretch rows, the TC after trim misses at
+sf_cold (199.7 against 60 ppm/C) and start-up after a supply ramp misses at every corner (from
+0.96 ms at ff_hot to seconds at the cold corners); start-up from EN meets its 30 us stretch.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output A settled current, default trim code, output at 0.8 V | at least 0.95, at most 1.05 | 1.0014 | uA | tt | 1.0014 | 1.0014 | met on the schematic |
-| lowest settled current of both outputs, each held at 0.5, 0.8 and 1.2 V | at least 0.5 | 0.78651 | uA | ss_cold | 0.78651 | 1.2888 | met on the schematic |
-| highest settled current of both outputs, each held at 0.5, 0.8 and 1.2 V | at most 1.5 | 1.2898 | uA | ff_hot | 0.7871 | 1.2898 | met on the schematic |
-| TC after trim, box method over 0 to 70 C, best of the 16 codes at this process corner | at most 150 | 44.08 | ppm/C | ss_cold | 9.363 | 44.08 | met on the schematic |
-| stretch: TC after trim | at most 60 | 44.08 | ppm/C | ss_cold | 9.363 | 44.08 | met on the schematic (stretch) |
-| from a 10 ns enable edge to within 1% of the final current | at most 100 | 20.047 | us | ss_cold | 8.4294 | 20.047 | met on the schematic |
-| stretch: start-up from the enable edge | at most 30 | 20.047 | us | ss_cold | 8.4294 | 20.047 | met on the schematic (stretch) |
-| shown at every corner: from a 1 us supply ramp with enable high to within 1% of the final current; the always-on replica starts from zero here | at most 100 | 1.0048e+06 | us | ss_cold | 73.872 | 1.0048e+06 | missed on the schematic (stretch) |
-| box-method line sensitivity over 1.6 to 1.98 V, outputs at 0.8 V | at most 1.5 | 1.3205 | %/V | ss_cold | 1.0717 | 1.3205 | met on the schematic |
-| output-current sigma/mu, untrimmed, fixed-seed mismatch | at most 0.025 | 0.015632 |  | tt, sigma/mean of 30 samples | 0.015632 | 0.015632 | met on the schematic |
-| quiescent supply current with outputs excluded, settled, taken from a transient | at most 6 | 2.7633 | uA | tt | 2.7633 | 2.7633 | met on the schematic |
-| power-down supply current | at most 20 | 6.8987 | nA | ff_hot | 6.8987 | 6.8987 | met on the schematic |
-| phase margin of the V-to-I feedback loop | at least 45 | 68.86 | deg | ff_hot | 68.86 | 71.39 | met on the schematic |
+| output A settled current, default trim code, output at 0.8 V | at least 0.95, at most 1.05 | 1.0086 | uA | tt | 1.0086 | 1.0086 | met on the schematic |
+| lowest settled current of both outputs, each held at 0.5, 0.8 and 1.2 V | at least 0.5 | 0.73403 | uA | sf_cold | 0.73403 | 1.4134 | met on the schematic |
+| highest settled current of both outputs, each held at 0.5, 0.8 and 1.2 V | at most 1.5 | 1.4147 | uA | fs_hot | 0.73493 | 1.4147 | met on the schematic |
+| TC after trim, box method over 0 to 70 C, best of the 16 codes at this process corner | at most 150 | 199.7 | ppm/C | sf_cold | 13.34 | 199.7 | missed on the schematic |
+| stretch: TC after trim | at most 60 | 199.7 | ppm/C | sf_cold | 13.34 | 199.7 | missed on the schematic (stretch) |
+| from a 10 ns enable edge to within 1% of the final current | at most 100 | 27.713 | us | ss_cold | 11.154 | 27.713 | met on the schematic |
+| stretch: start-up from the enable edge | at most 30 | 27.713 | us | ss_cold | 11.154 | 27.713 | met on the schematic (stretch) |
+| shown at every corner: from a 1 us supply ramp with enable high to within 1% of the final current; the always-on replica starts from zero here | at most 100 | 3e+06 | us | sf_cold | 960.05 | 3e+06 | missed on the schematic (stretch) |
+| box-method line sensitivity over 1.6 to 1.98 V, outputs at 0.8 V | at most 1.5 | 1.4045 | %/V | fs_hot | 1.1113 | 1.4045 | met on the schematic |
+| output-current sigma/mu, untrimmed, fixed-seed mismatch | at most 0.025 | 0.013786 |  | tt, sigma/mean of 30 samples | 0.013786 | 0.013786 | met on the schematic |
+| quiescent supply current with outputs excluded, settled, taken from a transient | at most 6 | 2.7738 | uA | tt | 2.7738 | 2.7738 | met on the schematic |
+| power-down supply current | at most 20 | 6.9974 | nA | ff_hot | 6.9974 | 6.9974 | met on the schematic |
+| phase margin of the V-to-I feedback loop | at least 45 | 80.31 | deg | tt | 80.31 | 81.47 | met on the schematic |
 | largest error of the Verilog-A model's settled current against the transistors over 0 to 70 C | at most 1 |  | % |  |  |  | not measured |
-| phase margin of the kick's follower loop, circuit held in kick driving VREF (second review, case 6) | at least 45 | 83.97 | deg | ff_hot | 83.97 | 86.69 | met on the schematic |
-| output A at the end of a decided supply-ramp transient (EN high) against the .op in run (second review, case 1) | at least -1, at most 1 | -0.12531 | % | ss_cold | -0.12531 | -0.0023266 | met on the schematic |
-| start-up to 1% after TRIM moves from code 8 to 3 in power-down and EN rises 2 s later, the set-up time stated (second review, case 4) | at most 100 | 12.252 | us | tt | 8.3866 | 12.252 | met on the schematic |
-| start-up from the enable edge under fixed-seed mismatch, every sample | at most 100 | 59.9 | us | ss_cold sample 25 | 9.227 | 59.9 | met on the schematic |
+| phase margin of the kick's follower loop, circuit held in kick driving VREF (second review, case 6) | at least 45 | 86.77 | deg | ff_hot | 86.77 | 87.86 | met on the schematic |
+| output A at the end of a decided supply-ramp transient (EN high) against the .op in run (second review, case 1) | at least -1, at most 1 | 5.9169 | % | sf_cold | 7.0969e-05 | 5.9169 | missed on the schematic |
+| start-up to 1% after TRIM moves from code 8 to 3 in power-down and EN rises 2 s later, the set-up time stated (second review, case 4) | at most 100 | 4000 | us | sf_cold | 11.194 | 4000 | missed on the schematic |
+| start-up from the enable edge under fixed-seed mismatch, every sample | at most 100 | 31.363 | us | ss_cold sample 28 | 15.865 | 31.363 | met on the schematic |
+| output A 100 us after a 100 mV supply step in run (down, then back up; 1 us edges through 10 Ohm), against its value before the step; the worse step, signed | at least -1, at most 1 | 0.77513 | % | sf_cold | 0.14056 | 0.77513 | met on the schematic |
+| share of M2's current that does not reach the M1 array, run .op (review R1) | at most 1 | 3.8407 | % | sf_cold | 0.053771 | 3.8407 | missed on the schematic |
+| VREF at the run .op against VREP in power-down, the value the kick copies: the release budget (review R1, R2) | at least -0.5, at most 0.5 | -0.43552 | % | sf_cold | -0.43552 | -0.0026598 | met on the schematic |
+| supply ramps of 1 ms and 10 ms with EN high: the latch in kick when VDD passes 90%, then released with SET, T1 and ISOK (review R5), every sample | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+
+The drawn blocks, each signed off by its own configuration in the same run (DRC, LVS, extraction;
+SIGNOFF PASS for each):
+
+| Block | Configuration | Area (CELL.area_um2) |
+|---|---|---|
+| nb_ref2t (main 2T, 16-unit M1 array in common centroid, trim switches) | signoff/nb_ref2t.toml | 6953.7 um2 |
+| nb_vtoi (OTA, Mp and Mc, res_high_po string) | signoff/nb_vtoi.toml | 2296.7 um2 |
+| nb_kick (replica 2T, follower, comparator, latch, timers, supply-rise detector) | signoff/nb_kick.toml | 33499 um2 |
+
+signoff/nb_ref2t.toml also applies the planted layout fault (tests/faults/, a trim unit strapped to
+the wrong group in a copy of the layout script), and its LVS caught it in that run.
+
+Pictures of the drawn blocks: `doc/nb_ref2t_layout.png`, `doc/nb_vtoi_layout.png`,
+`doc/nb_kick_layout.png`. Chosen trim codes in that run: 8 at tt, 6 at ss_cold, 9 at ff_hot, 0 at
+sf_cold and 12 at fs_hot (trim bench; `make trimsweep` records every code in
+`doc/results/trim-codes.md`).
 
 ## Commands
 
-    make          every bench of the whole circuit at typical (schematic), then the table
-    make test     CI: the measurement code's tests (pytest), then `signoff run` on each configuration
+    make            every bench of the whole circuit at tt, side by side (signoff sim), then the table
+    make test       CI: the measurement code's tests (pytest), then `signoff run` on each configuration
+    make layout     the drawn blocks' GDS from layout/*.py into build/gds/ (never committed)
+    make layout-png the drawn blocks' pictures in doc/ (committed)
+    make nokick     start-up without the kick's precharge at tt and ss_cold, beside the kicked one
+    make trimsweep  the trim search at every corner, and start-up at codes 0, 15 and the chosen code
+    make rampstart  power-on settling from a supply ramp, run to the end at every corner
+    make crossings  each block's shortest bench at the crossings of the specification's ranges
 
-`bash .ci/run` installs what the project uses and runs `make test`, then prints `signoff/pending`, the
-list of figures and parts not met yet. Other make targets: `nokick` (start-up without the kick's
-precharge at tt and ss_cold, recorded in docs/results/) and `trimsweep` (the 16 codes over 0 to 70 C at
-every corner, recorded in docs/results/).
+`bash .ci/run` installs what the project uses, runs `make test`, then prints `signoff/pending`, the
+list of figures and parts not met yet. The records of `nokick`, `trimsweep`, `rampstart` and
+`crossings` are in `doc/results/`, each naming the run that made it.
 
 The project needs two tools that it does not carry: **signoff**, the project's tested sign-off command
-(`signoff help`), and ngspice 45 with the SKY130 kit under `$PDK_ROOT`. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on
-the pending list.
+(`signoff help`), and ngspice 45 with the SKY130 kit under `$PDK_ROOT` (the layout checks also use
+Magic and Netgen through signoff). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list, and is not signed off.
 
 ## Layout of the repository
 
 - `ip/`: one block a file, hand-written SPICE subcircuits with the reason for each size beside it.
+- `layout/`: one klayout.db script per drawn block, and `sky130.py`, the shared device drawing.
 - `benches/`: ngspice decks and command benches (Python around ngspice) that print the figures.
-- `meas/`: measurement code (box-method TC and LS, settling time, worst-code pick, raw-file reader).
-- `tests/`: pytest for `meas/`; `tests/cases/` holds the decks the tests run.
-- `signoff/`: the sign-off configuration, its locked limits and the pending list.
-- `docs/`: design notes, the review table and recorded results.
+- `meas/`: measurement code (box-method TC and LS, settling time, release checks, raw-file reader).
+- `tests/`: pytest for `meas/`; `tests/cases/` holds the decks the tests run; `tests/faults/` the
+  planted faults (patches that a `[[fault]]` applies to a copy; each says so in its first lines).
+- `signoff/`: the sign-off configurations (the whole circuit and one per drawn block), the locked
+  limits and the pending list.
+- `doc/`: design notes (`design-notes.md`), the review table (`design_review.rst`), recorded results
+  (`results/`) and the pictures of the drawn blocks.
