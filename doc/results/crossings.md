@@ -8,25 +8,26 @@ is met; rows held at named corners only (iout_typ, iq, ipd, the mismatch rows) a
 but not judged here.
 
 Runs: `make crossings` (benches/crossings.py), one `signoff sim benches/crossings.toml BENCH --corner C
---samples 0` for each crossing and bench, on the transistor schematic of ip/ at commit 011fa24 (work tree at 420af53).
+--samples 0` for each crossing and bench, with nb_ref2t, nb_vtoi and nb_kick extracted from their layouts, nb_pgate and nb_mirror as schematics; ip/ at commit 69b3b24, layout/ at commit 69b3b24 (work tree at 108fd88).
 
 | crossing | conditions | dc | startup | loop | pd |
 |---|---|---|---|---|---|
-| ss_hot | ss, 1.6 V, 70 C, res/cap high | 0.7883 uA, met | 20.78 us, met | 73.63 deg, met | 0.1727 nA, met |
-| ff_1v6_0c | ff, 1.6 V, 0 C, res/cap low | 1.279 uA, met | 12.16 us, met | 67.49 deg, met | 0.0678 nA, met |
-| ff_1v6_70c | ff, 1.6 V, 70 C, res/cap low | 1.284 uA, met | 12.17 us, met | 69.64 deg, met | 6.725 nA, met |
-| sf_1v98_70c | sf, 1.98 V, 70 C, res/cap high | 0.7063 uA, met | 3122 us, MISSED | 74.49 deg, met | 0.1429 nA, met |
-| sf_1v6_70c | sf, 1.6 V, 70 C, res/cap high | 0.7011 uA, met | 4280 us, MISSED | 74.79 deg, met | 0.1162 nA, met |
-| fs_1v6_0c | fs, 1.6 V, 0 C, res/cap low | 1.387 uA, met | 13.69 us, met | 67.46 deg, met | 0.3363 nA, met |
-| fs_1v98_0c | fs, 1.98 V, 0 C, res/cap low | 1.392 uA, met | 9.295 us, met | 66.15 deg, met | 0.3694 nA, met |
-| ff_hot_rc_high | ff, 1.98 V, 70 C, res/cap high | 0.9669 uA, met | 12.72 us, met | 66.93 deg, met | 6.899 nA, met |
-| ss_cold_rc_low | ss, 1.6 V, 0 C, res/cap low | 1.05 uA, met | 14.4 us, met | 73.8 deg, met | 0.01587 nA, met |
-| tt_rc_high | tt, 1.8 V, 27 C, res/cap high | 0.88 uA, met | 15.12 us, met | 68.74 deg, met | 0.06949 nA, met |
-| tt_rc_low | tt, 1.8 V, 27 C, res/cap low | 1.174 uA, met | 10.43 us, met | 70.6 deg, met | 0.06935 nA, met |
+| ss_hot | ss, 1.6 V, 70 C, res/cap high | 0.7928 uA, MISSED | 28.08 us, met | 83.58 deg, met | 0.2183 nA, met |
+| ff_1v6_0c | ff, 1.6 V, 0 C, res/cap low | 1.286 uA, met | 16.79 us, met | 79.95 deg, met | 0.09786 nA, met |
+| ff_1v6_70c | ff, 1.6 V, 70 C, res/cap low | 1.289 uA, met | 16.64 us, met | 82.18 deg, met | 6.819 nA, met |
+| sf_1v98_70c | sf, 1.98 V, 70 C, res/cap high | 0.7153 uA, MISSED | 16.18 us, met | 83.29 deg, met | 0.2689 nA, met |
+| sf_1v6_70c | sf, 1.6 V, 70 C, res/cap high | 0.7111 uA, MISSED | 24.4 us, met | 83.6 deg, met | 0.2358 nA, met |
+| fs_1v6_0c | fs, 1.6 V, 0 C, res/cap low | 1.395 uA, met | 19.1 us, met | 80.75 deg, met | 0.3653 nA, met |
+| fs_1v98_0c | fs, 1.98 V, 0 C, res/cap low | 1.402 uA, met | 12.08 us, met | 78.78 deg, met | 0.3982 nA, met |
+| ff_hot_rc_high | ff, 1.98 V, 70 C, res/cap high | 0.9707 uA, met | 15.89 us, met | 77.41 deg, met | 6.997 nA, met |
+| ss_cold_rc_low | ss, 1.6 V, 0 C, res/cap low | 1.063 uA, met | 20.52 us, met | 81.78 deg, met | 0.04367 nA, met |
+| tt_rc_high | tt, 1.8 V, 27 C, res/cap high | 0.8863 uA, met | 19.41 us, met | 78.77 deg, met | 0.1031 nA, met |
+| tt_rc_low | tt, 1.8 V, 27 C, res/cap low | 1.183 uA, met | 13.92 us, met | 81.85 deg, met | 0.1032 nA, met |
 
 ## Failures and misses
 
-- sf_1v98_70c, startup: row startup: missed on the schematic: 3121.5 us
-- sf_1v98_70c, startup: stretch row startup_stretch: missed on the schematic (stretch): 3121.5 us
-- sf_1v6_70c, startup: row startup: missed on the schematic: 4280.44 us
-- sf_1v6_70c, startup: stretch row startup_stretch: missed on the schematic (stretch): 4280.44 us
+- ss_hot, dc: row ref2t_leak: missed on the schematic: 9.85163 %
+- sf_1v98_70c, dc: row ref2t_leak: missed on the schematic: 35.5854 %
+- sf_1v98_70c, dc: row vref_release: missed on the schematic: -0.857602 %
+- sf_1v6_70c, dc: row ref2t_leak: missed on the schematic: 36.3785 %
+- sf_1v6_70c, dc: row vref_release: missed on the schematic: -0.88879 %
