@@ -119,8 +119,11 @@ they are used.
    * - R2
      - sf, 1.98 V, 70 C: start-up 2506 us; main VREF 10 mV below VREP.
      - blocks
-     - As R1; main and replica carry the same loads per unit.
-     - ``make crossings`` (doc/results/crossings.md); row ``vref_release`` at every corner.
+     - As R1; main and replica carry the same loads per unit. Start-up there is now 16.2 us, but the
+       M1 array's n-well junction takes 36% of M2's current at 70 C and VREF sits 0.86% below VREP:
+       open in signoff/pending (row ``crossings``).
+     - ``make crossings`` (doc/results/crossings.md, extracted core); row ``vref_release`` at every
+       corner in the CI run.
    * - R3
      - 100 mV supply step in run: output 2.2 to 3.0% off 100 us later.
      - blocks
