@@ -22,7 +22,7 @@ def write(corners, runs, circuit) -> list:
         "",
         "VDD (10 Ohm source), EN and the TRIM pins (code 8) ramp from 0 in 1 us, and output A is",
         "timed from the start of the ramp to within 1% of its final current, the .op in run. The",
-        "bench lengthens its run (300 us, 3 ms, 30 ms, 300 ms, 3 s) until the settling is decided;",
+        "bench lengthens its run (3 ms, 30 ms, 300 ms, 3 s) until the settling is decided;",
         "a time marked as a lower bound was not decided within 3 s.",
         "",
         f"Runs: `make rampstart` (benches/rampstart.py), one `signoff sim {records.CONFIG} ramp",
@@ -42,11 +42,11 @@ def write(corners, runs, circuit) -> list:
             undecided = any("t_settle_us is the run length" in n for n in r.notes)
             settle = records.microseconds(f, "t_settle_us")
             settle = f"> {settle} (not decided)" if undecided else settle
-        timer = {0.0: "comparator", 1.0: "timer T2"}.get(f.get("released_by_timer"), "-")
+        timer = {0.0: "comparator", 1.0: "timer T2"}.get(f.get("released_by_timer_1us"), "-")
         lines.append(f"| {corner['name']} | {records.corner_text(corner)} | {settle} "
                      f"| {number(f, 'iout_op_ua', 5)} | {number(f, 'iout_final_ua', 5)} "
-                     f"| {number(f, 'ramp_final_vs_op_pct', 3)} "
-                     f"| {records.microseconds(f, 'run_us')} | {number(f, 't_release_us')} | {timer} |")
+                     f"| {number(f, 'ramp_final_1us_pct', 3)} "
+                     f"| {records.microseconds(f, 'run_us')} | {number(f, 't_release_1us_us')} | {timer} |")
     lines.append("")
     OUT.parent.mkdir(parents=True, exist_ok=True)
     OUT.write_text("\n".join(lines))

@@ -2,16 +2,16 @@
 
 VDD (10 Ohm source), EN and the TRIM pins (code 8) ramp from 0 in 1 us, and output A is
 timed from the start of the ramp to within 1% of its final current, the .op in run. The
-bench lengthens its run (300 us, 3 ms, 30 ms, 300 ms, 3 s) until the settling is decided;
+bench lengthens its run (3 ms, 30 ms, 300 ms, 3 s) until the settling is decided;
 a time marked as a lower bound was not decided within 3 s.
 
 Runs: `make rampstart` (benches/rampstart.py), one `signoff sim signoff/narrowbias.toml ramp
---corner C --samples 0` for each corner, on the transistor schematic of ip/ at commit 011fa24 (work tree at 0136984).
+--corner C --samples 0` for each corner, with nb_ref2t, nb_vtoi and nb_kick extracted from their layouts, nb_pgate and nb_mirror as schematics; ip/ at commit 69b3b24, layout/ at commit 69b3b24 (work tree at 108fd88).
 
 | corner | conditions | t_settle_us | final current, .op (uA) | end of run (uA) | end of run against .op (%) | run (us) | release after the ramp (us) | released by |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C, res/cap typical | 7411 | 1.0014 | 1.0012 | -0.0173 | 3e+04 (30 ms) | 7.686 | comparator |
-| ss_cold | ss, 1.6 V, 0 C, res/cap high | 1.005e+06 (1.01 s) | 0.78683 | 0.78585 | -0.124 | 3e+06 (3 s) | 10.61 | comparator |
-| ff_hot | ff, 1.98 V, 70 C, res/cap low | 73.9 | 1.2894 | 1.2894 | -0.00287 | 300 | 5.637 | comparator |
-| sf_cold | sf, 1.6 V, 0 C, res/cap high | no figure: bench check failed: no t_settle_us: the latch did not release in the transient, or output A never entered the band | 0.067863 | 0.70017 | 932 | 3e+06 (3 s) | 8.995 | comparator |
-| fs_hot | fs, 1.98 V, 70 C, res/cap low | 25.07 | 1.407 | 1.407 | -0.000184 | 300 | 6.364 | comparator |
+| tt | tt, 1.8 V, 27 C, res/cap typical | 1.549e+04 (15.5 ms) | 1.0086 | 1.0099 | 0.127 | 3e+04 (30 ms) | 1169 | comparator |
+| ss_cold | ss, 1.6 V, 0 C, res/cap high | 1.963e+06 (1.96 s) | 0.79681 | 0.79942 | 0.328 | 3e+06 (3 s) | 1986 | comparator |
+| ff_hot | ff, 1.98 V, 70 C, res/cap low | 960 | 1.2951 | 1.2951 | 0.00023 | 3000 | 842.9 | comparator |
+| sf_cold | sf, 1.6 V, 0 C, res/cap high | > 3e+06 (3 s) (not decided) | 0.73454 | 0.77774 | 5.88 | 3e+06 (3 s) | 1479 | comparator |
+| fs_hot | fs, 1.98 V, 70 C, res/cap low | 1182 | 1.4144 | 1.4144 | 7.1e-05 | 3000 | 1168 | comparator |
