@@ -229,6 +229,12 @@ note says otherwise.
   regeneration, but REL crossed half VDD with SET low, and the bench failed it. Fix: KICK =
   NOR(REL, ENIB), so that the start current stops only once REL has risen.
 
+- **Which samples the backup timer released** (issue's mismatch item). CI run on commit 58adf38:
+  in the startup row's 90 samples (30 each at tt, ss_cold and sf_cold) every release after the last
+  EN rise came from the comparator (DONE), none from T2; the slowest sample settled in 18.8 us at tt,
+  31.4 us at ss_cold and 27.2 us at sf_cold. In the powerup row's 60 samples (tt and ss_cold, 1 ms
+  and 10 ms ramps) every release came from the comparator as well.
+
 ### Moved from the netlist's comments
 
 - **VREP aid with pfets.** A 0.42/4 pfet pair (gates at VDD, junction in the VDD well) raised the
