@@ -66,9 +66,9 @@ res and cap high) and fs_hot (fs, 1.98 V, 70 C, res and cap low), with 30 fixed-
 where a row asks for them. The table is signoff's `spec/table.md` of that run. Its Status column says
 "on the schematic" for every row, although three of the five blocks in the simulated netlists are
 extracted: signoff's own note in that run says that only nb_pgate and nb_mirror were simulated from
-their SPICE netlists. Later commits change documents, the records in `doc/results/` (and the wording of one record's
-script, which CI does not run), and `signoff/pending`'s reasons and its list of parts (no row that
-signoff judges).
+their SPICE netlists. Later commits change documents, the records in `doc/results/` (and the
+wording of one record's script, which CI does not run), and `signoff/pending`'s reasons and its list
+of parts (no row that signoff judges).
 
 Verdict: SIGNOFF OPEN, not signed off. Every row is met at every corner except these, each in
 `signoff/pending` with its reason: at sf_cold the TC after trim (199.7 ppm/C, limit 150), the share of
