@@ -52,11 +52,11 @@ Rsmb smu OB {r_smu}
 * Nodesets for the .op in run, filled from a settled transient (alterparam ns_...): the loop and kick
 * nodes.
 .param ns_vref=0 ns_vrep=0.5 ns_vddi=0 ns_vbp=0 ns_iin=0 ns_isns=0 ns_rel=0 ns_relb=1.8 ns_kick=0
-.param ns_kickb=0 ns_vr=0 ns_og=0 ns_tail=0 ns_na=0 ns_vcas=0 ns_ni=0 ns_sb=0 ns_bo=0 ns_ftail=0 ns_fa=0
+.param ns_vr=0 ns_og=0 ns_tail=0 ns_na=0 ns_vcas=0 ns_ni=0 ns_sb=0 ns_bo=0 ns_ftail=0 ns_fa=0
 .param ns_ta=0.8 ns_tb=0.8
 .nodeset v(XDUT.VREF)={ns_vref} v(XDUT.VREP)={ns_vrep} v(XDUT.VDDI)={ns_vddi} v(XDUT.VBP)={ns_vbp}
 .nodeset v(XDUT.IIN)={ns_iin} v(XDUT.ISNS)={ns_isns} v(XDUT.REL)={ns_rel} v(XDUT.XKICK.RELB)={ns_relb}
-.nodeset v(XDUT.XKICK.KICK)={ns_kick} v(XDUT.XKICK.KICKB)={ns_kickb} v(XDUT.XVI.VR)={ns_vr}
+.nodeset v(XDUT.XKICK.KICK)={ns_kick} v(XDUT.XVI.VR)={ns_vr}
 .nodeset v(XDUT.XVI.OG)={ns_og} v(XDUT.XVI.TAIL)={ns_tail} v(XDUT.XVI.NA)={ns_na} v(XDUT.XMIR.VCAS)={ns_vcas}
 .nodeset v(XDUT.XMIR.NI)={ns_ni} v(XDUT.XKICK.SB)={ns_sb}
 .nodeset v(XDUT.XKICK.BO)={ns_bo} v(XDUT.XKICK.FTAIL)={ns_ftail} v(XDUT.XKICK.FA)={ns_fa}

@@ -51,7 +51,7 @@ LATCH_NETS = ("v(xdut.rel)", "v(xdut.xkick.relb)", "v(xdut.xkick.rel_x)", "v(xdu
 # Nets seeded in the first .op: the loop's and kick's analog state and the latch (as the harness'
 # nodesets). Seeding every net from a transient made the first .op fail outright at ss, 1.6 V, 0 C.
 STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vddi)", "v(xdut.vbp)", "v(xdut.iin)",
-              "v(xdut.isns)", "v(xdut.xkick.kick)", "v(xdut.xkick.kickb)", "v(xdut.xvi.vr)",
+              "v(xdut.isns)", "v(xdut.xkick.kick)", "v(xdut.xvi.vr)",
               "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.na)", "v(xdut.xmir.vcas)",
               "v(xdut.xmir.ni)", "v(ta)", "v(tb)") + LATCH_NETS
 
@@ -70,7 +70,7 @@ def powerdown_seeds(vdd: float) -> dict:
     by direct Newton iteration."""
     low = ("v(xdut.vref)", "v(xdut.vddi)", "v(xdut.vbp)", "v(xdut.iin)", "v(xdut.rel)",
            "v(xdut.xkick.set)", "v(xdut.xkick.t1)", "v(xdut.xkick.t2)", "v(xdut.xkick.isok)",
-           "v(xdut.xkick.kick)", "v(xdut.xkick.kickb)", "v(xdut.xkick.kick2)",
+           "v(xdut.xkick.kick)", "v(xdut.xkick.kick2)",
            "v(xdut.xkick.fdetb)", "v(xdut.xmir.ni)", "v(xdut.xmir.vcas)", "v(xdut.xvi.na)",
            "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.vr)")
     high = ("v(xdut.xkick.relb)", "v(xdut.xkick.relb_x)", "v(xdut.xkick.rel_x)")

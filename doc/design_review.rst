@@ -1,11 +1,13 @@
 Design review table
-==================
+===================
 
 Every finding of the reviews of NarrowBias, with the case that fails, its severity, the fix (or the
 reason there is none) and the run or row that covers it. The plan's review (O, L, B) and the second
 review of the plan (cases 1 to 6) read the plan only; the review of the first landed circuit (R1 to R6)
 ran its benches at corners outside the first three; the review of this round's changes (V1 to V6, K1)
-worked concrete cases through the change plans in scratch simulations before they were built.
+worked concrete cases through the change plans in scratch simulations before they were built. K2 to
+K4 come from a read-through of the kick-enable gate after its change from RELB to REL, by a reviewer
+with no part in it, who ran no simulation.
 
 Figures are from the transistor circuit. "CI run" is ``signoff run signoff/narrowbias.toml`` as
 ``.ci/run`` runs it, named in README.md with its commit; it simulates nb_ref2t, nb_vtoi and nb_kick
@@ -186,3 +188,59 @@ they are used.
      - must fix
      - The ramp bench runs 1 us and 1 ms ramps; ``ramp_final`` takes the worse.
      - Row ``ramp_final``.
+   * - K2
+     - Normal enable at sf_cold (1.6 V, 0 C), the case of the mismatch sample that failed before.
+       KICK now falls when REL reaches the trip point of the new gate, and the release check reads
+       SET, T1, ISOK and DONE when REL crosses half VDD. With ENIB low the gate is an inverter on REL
+       whose pull-up is XK1 and XK2 in series (0.84/0.15 each) against XK3 alone (0.42/0.15). That
+       puts its trip below that of a 2:1 inverter and, by our square-law estimate, below 0.8 V at
+       1.6 V. Between the trip and half VDD the start current has already stopped, so the check
+       passes only if REL covers that step faster than the path from the start current to SET,
+       which took about 3 ns in the failing sample. This is a margin on REL's slew, not the ordering
+       that the netlist comment and the design note state. The latch does not flip back, because
+       RELB has no pull-up while SET is high and XLB3 already conducts once REL has passed the trip.
+       The CI run on commit 58adf38 met the startup_mismatch row, so the margin held there.
+     - minor
+     - Size the gate so that its trip from REL lies above half VDD at every corner (for example XK3
+       at l = 0.5 um, with XK1 and XK2 widened). The start current then stops only after REL has
+       passed the level that the check reads, and a slower fall of KICK only adds to that. Confirm
+       the trip with a DC sweep of REL at sf_cold and fs_hot and rerun the startup_mismatch row.
+       Until then the netlist comment and the design note should say that the start current stops
+       once REL has passed the gate's threshold. Built: XK1 and XK2 2.52/0.15, XK3 0.42/4; a DC
+       sweep of REL on the gate alone put the trip at 0.81 V at sf_cold, 0.84 V at ss_cold, 1.10 V
+       at tt and 1.41 V at ff_hot and fs_hot (half VDD is 0.80, 0.80, 0.90 and 0.99 V). At sf_cold
+       the margin is small, since the series pfets are near their threshold there.
+     - Read-through of ip/nb_kick.spice at commit 69b3b24 (no simulation); the gate's DC sweep;
+       ``startup_mismatch`` in the final CI run (README.md)
+   * - K3
+     - Case 5, whatever used KICKB. Before the change KICKB was the NAND's output and drove the
+       inverter that made KICK. Now XK5 and XK6 make KICKB from KICK, and no device, port or check
+       reads it. The pair is a dead inverter in the netlist and in the drawn block, and the harness
+       still nodesets KICKB while the benches save and seed it.
+     - minor
+     - Remove XK5 and XK6 from the netlist and the layout script, and KICKB from the harness
+       nodesets, the saved state nets and the power-down seeds. KICK alone drives XSTK, XT1H2 and
+       XT2H2, so nothing else changes. Built as proposed.
+     - Read-through of ip/nb_kick.spice at commit 69b3b24 (no simulation)
+   * - K4
+     - Cases 1 to 5 worked through the new gate, apart from the points in K2 and K3 (normal enable at
+       tt, a 2 us EN-low pulse after a release, power-down, a 1 ms supply ramp with EN high, and the
+       timers, holds and follower). No fault was found.
+     - none
+     - At enable REL is low and ENIB falls, so KICK follows VDDI and the start current runs. While
+       REL is between 0.1 V and the trip, XK1 (gate at 0 V) and XK2 hold KICK up against XK3, and
+       XSTK, which only switches the 1.6 uA of XST1 and XST2, passes it until KICK nears its
+       threshold. With SET high RELB has no pull-up, so the latch has no half-way DC state, and T3,
+       T6, T7 and KICK2 follow RELB as before. When EN goes low, ENIB turns on XK4 and XLA4
+       together, so KICK is held at VSS while REL falls and VDDI discharges. XT1R, XT2R and XT3R
+       empty the timers, which resets T6 and T7 and brings KICK2 back with ENI. At the next rise REL
+       is low, and KICK follows VDDI as the header restores it. In power-down every terminal of the
+       gate is at 0 V except the gates of XK1 and XK4 at ENIB. K_X is tied to KICK, which XK4 holds
+       at VSS, through XK2 at zero bias with nothing opposing, so it rests at 0 V. No DC path runs
+       from VDD, only gate leakage, as with RELB on the old XK2. KICK itself, which was the output
+       of an inverter on a 0 V rail, is now held. On the ramp RAMP holds RELB high, XLA3 holds REL
+       low and KICK follows VDDI as before. In run KICK is low, so XT1H2 and XT2H2 hold C1N and C2N
+       at VDD as before. Outside the latch's transition REL is the complement of RELB with ENI
+       high, and both gates hold KICK low with ENIB high, so only the timing of KICK's fall at
+       release changes.
+     - Read-through of ip/nb_kick.spice at commit 69b3b24 (no simulation)

@@ -102,9 +102,8 @@ ROWS = [
     ]),
     # kick enable, release condition and timer inverters on VDDI
     ("VDDI", [
-        short(P, 0.84, "ENIB", "VDDI", "K_X"),
-        short(P, 0.84, "REL", "K_X", "KICK"),
-        short(P, 0.84, "KICK", "VDDI", "KICKB"),
+        short(P, 2.52, "ENIB", "VDDI", "K_X"),
+        short(P, 2.52, "REL", "K_X", "KICK"),
         short(P, 0.84, "FDET", "VDDI", "FDETB"),
         short(P, 0.84, "ISNS", "VDDI", "ISOK"),
         short(P, 0.84, "C1N", "VDDI", "T1B"),
@@ -122,9 +121,8 @@ ROWS = [
         (P, 0.42, 0.5, ["KICK"], ["T2H", "C2N"]),
     ]),
     ("VSS", [
-        short(N, 0.42, "REL", "KICK", "VSS"),
+        (N, 0.42, 4, ["REL"], ["KICK", "VSS"]),
         short(N, 0.42, "ENIB", "KICK", "VSS"),
-        short(N, 0.42, "KICK", "KICKB", "VSS"),
         short(N, 0.42, "FDET", "FDETB", "VSS"),
         short(N, 0.42, "ISNS", "ISOK", "VSS"),
         short(N, 0.42, "C1N", "T1B", "VSS"),

@@ -147,7 +147,7 @@ circuit unless a note says otherwise.
   converged directly. The power-down .op at the start of trim's transient at ff, 1.98 V, 0 C, code 2,
   failed with every stepping, and converged from VREF and VDDI at 0 V and VREP at 0.45 V. line's
   1.98 V .op, seeded from the 1.6 V transient at sf_cold, failed. Fix (benches): trim uses the project's
-  .op options; a transient from power-down seeds its first .op at the power-down state of 25 nets,
+  .op options; a transient from power-down seeds its first .op at the power-down state of its main nets,
   and where that still fails (ff and sf at 0 C, kick extracted, three to six codes of 16 after the
   change of KICK's gate), seeds every net from a power-down .op at gmin = 1e-15, after which the .op
   at the project's gmin converges directly; line walks the supplies out from the corner's own, each
@@ -227,7 +227,10 @@ note says otherwise.
   as soon as RELB passed its gate's threshold; the follower's current then left the comparator's
   window, DONE and SET fell within 3 ns, with REL at 0.1 V. The latch still flipped by its own
   regeneration, but REL crossed half VDD with SET low, and the bench failed it. Fix: KICK =
-  NOR(REL, ENIB), so that the start current stops only once REL has risen.
+  NOR(REL, ENIB), so that the start current stops only once REL has risen, sized so that it trips
+  above half VDD at every corner (review K2; 0.81 V at sf_cold, where the series pfets are near
+  their threshold and no sizing got much more); the inverter that made KICKB drove nothing after
+  the change and is gone (review K3).
 
 - **Which samples the backup timer released** (issue's mismatch item). CI run on commit 58adf38:
   in the startup row's 90 samples (30 each at tt, ss_cold and sf_cold) every release after the last
