@@ -56,8 +56,8 @@ Contract for the integrator:
 
 ## Results
 
-All figures below come from one run: `bash .ci/run` in a fresh clone of commit 58adf38 on
-2026-12-25 (28 minutes on 8 cores), whose `make test` runs `signoff run` on each configuration in
+All figures below come from one run: `bash .ci/run` in a fresh clone of commit 889c457 on
+2026-12-25 (29 minutes 32 seconds on 8 cores), whose `make test` runs `signoff run` on each configuration in
 `signoff/`. For the whole circuit (`signoff/narrowbias.toml`) every bench simulates nb_ref2t, nb_vtoi
 and nb_kick as extracted from their layouts (devices and parasitic capacitance, Magic) and nb_pgate and
 nb_mirror as schematics, at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss,
@@ -71,37 +71,37 @@ wording of one record's script, which CI does not run), and `signoff/pending`'s 
 of parts (no row that signoff judges).
 
 Verdict: SIGNOFF OPEN, not signed off. Every row is met at every corner except these, each in
-`signoff/pending` with its reason: at sf_cold the TC after trim (199.7 ppm/C, limit 150), the share of
-the 2T's current that leaks past the M1 array (3.84%, limit 1%), start-up after a TRIM change with the
+`signoff/pending` with its reason: at sf_cold the TC after trim (196.7 ppm/C, limit 150), the share of
+the 2T's current that leaks past the M1 array (3.85%, limit 1%), start-up after a TRIM change with the
 stated 2 s set-up time (4000 us or more) and the current at the end of the 3 s supply-ramp run (+5.92%,
 limit 1%); and the Verilog-A model's agreement, whose model is not built yet. At sf_cold the lvt M2 is
 at its slowest and sources 33 fA, against 24 pA at tt. Of the stretch rows, the TC after trim misses at
-sf_cold (199.7 against 60 ppm/C) and start-up after a supply ramp misses at every corner (from
+sf_cold (196.7 against 60 ppm/C) and start-up after a supply ramp misses at every corner (from
 0.96 ms at ff_hot to seconds at the cold corners); start-up from EN meets its 30 us stretch.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | output A settled current, default trim code, output at 0.8 V | at least 0.95, at most 1.05 | 1.0086 | uA | tt | 1.0086 | 1.0086 | met on the schematic |
-| lowest settled current of both outputs, each held at 0.5, 0.8 and 1.2 V | at least 0.5 | 0.73403 | uA | sf_cold | 0.73403 | 1.4134 | met on the schematic |
-| highest settled current of both outputs, each held at 0.5, 0.8 and 1.2 V | at most 1.5 | 1.4147 | uA | fs_hot | 0.73493 | 1.4147 | met on the schematic |
-| TC after trim, box method over 0 to 70 C, best of the 16 codes at this process corner | at most 150 | 199.7 | ppm/C | sf_cold | 13.34 | 199.7 | missed on the schematic |
-| stretch: TC after trim | at most 60 | 199.7 | ppm/C | sf_cold | 13.34 | 199.7 | missed on the schematic (stretch) |
-| from a 10 ns enable edge to within 1% of the final current | at most 100 | 27.713 | us | ss_cold | 11.154 | 27.713 | met on the schematic |
-| stretch: start-up from the enable edge | at most 30 | 27.713 | us | ss_cold | 11.154 | 27.713 | met on the schematic (stretch) |
-| shown at every corner: from a 1 us supply ramp with enable high to within 1% of the final current; the always-on replica starts from zero here | at most 100 | 3e+06 | us | sf_cold | 960.05 | 3e+06 | missed on the schematic (stretch) |
-| box-method line sensitivity over 1.6 to 1.98 V, outputs at 0.8 V | at most 1.5 | 1.4045 | %/V | fs_hot | 1.1113 | 1.4045 | met on the schematic |
-| output-current sigma/mu, untrimmed, fixed-seed mismatch | at most 0.025 | 0.013786 |  | tt, sigma/mean of 30 samples | 0.013786 | 0.013786 | met on the schematic |
-| quiescent supply current with outputs excluded, settled, taken from a transient | at most 6 | 2.7738 | uA | tt | 2.7738 | 2.7738 | met on the schematic |
-| power-down supply current | at most 20 | 6.9974 | nA | ff_hot | 6.9974 | 6.9974 | met on the schematic |
+| lowest settled current of both outputs, each held at 0.5, 0.8 and 1.2 V | at least 0.5 | 0.73408 | uA | sf_cold | 0.73408 | 1.4134 | met on the schematic |
+| highest settled current of both outputs, each held at 0.5, 0.8 and 1.2 V | at most 1.5 | 1.4147 | uA | fs_hot | 0.73489 | 1.4147 | met on the schematic |
+| TC after trim, box method over 0 to 70 C, best of the 16 codes at this process corner | at most 150 | 196.7 | ppm/C | sf_cold | 13.34 | 196.7 | missed on the schematic |
+| stretch: TC after trim | at most 60 | 196.7 | ppm/C | sf_cold | 13.34 | 196.7 | missed on the schematic (stretch) |
+| from a 10 ns enable edge to within 1% of the final current | at most 100 | 27.922 | us | ss_cold | 11.297 | 27.922 | met on the schematic |
+| stretch: start-up from the enable edge | at most 30 | 27.922 | us | ss_cold | 11.297 | 27.922 | met on the schematic (stretch) |
+| shown at every corner: from a 1 us supply ramp with enable high to within 1% of the final current; the always-on replica starts from zero here | at most 100 | 3e+06 | us | sf_cold | 958.75 | 3e+06 | missed on the schematic (stretch) |
+| box-method line sensitivity over 1.6 to 1.98 V, outputs at 0.8 V | at most 1.5 | 1.4371 | %/V | sf_cold | 1.1112 | 1.4371 | met on the schematic |
+| output-current sigma/mu, untrimmed, fixed-seed mismatch | at most 0.025 | 0.011719 |  | tt, sigma/mean of 30 samples | 0.011719 | 0.011719 | met on the schematic |
+| quiescent supply current with outputs excluded, settled, taken from a transient | at most 6 | 2.7741 | uA | tt | 2.7741 | 2.7741 | met on the schematic |
+| power-down supply current | at most 20 | 6.9975 | nA | ff_hot | 6.9975 | 6.9975 | met on the schematic |
 | phase margin of the V-to-I feedback loop | at least 45 | 80.31 | deg | tt | 80.31 | 81.47 | met on the schematic |
 | largest error of the Verilog-A model's settled current against the transistors over 0 to 70 C | at most 1 |  | % |  |  |  | not measured |
 | phase margin of the kick's follower loop, circuit held in kick driving VREF (second review, case 6) | at least 45 | 86.77 | deg | ff_hot | 86.77 | 87.86 | met on the schematic |
-| output A at the end of a decided supply-ramp transient (EN high) against the .op in run (second review, case 1) | at least -1, at most 1 | 5.9169 | % | sf_cold | 7.0969e-05 | 5.9169 | missed on the schematic |
-| start-up to 1% after TRIM moves from code 8 to 3 in power-down and EN rises 2 s later, the set-up time stated (second review, case 4) | at most 100 | 4000 | us | sf_cold | 11.194 | 4000 | missed on the schematic |
-| start-up from the enable edge under fixed-seed mismatch, every sample | at most 100 | 31.363 | us | ss_cold sample 28 | 15.865 | 31.363 | met on the schematic |
-| output A 100 us after a 100 mV supply step in run (down, then back up; 1 us edges through 10 Ohm), against its value before the step; the worse step, signed | at least -1, at most 1 | 0.77513 | % | sf_cold | 0.14056 | 0.77513 | met on the schematic |
-| share of M2's current that does not reach the M1 array, run .op (review R1) | at most 1 | 3.8407 | % | sf_cold | 0.053771 | 3.8407 | missed on the schematic |
-| VREF at the run .op against VREP in power-down, the value the kick copies: the release budget (review R1, R2) | at least -0.5, at most 0.5 | -0.43552 | % | sf_cold | -0.43552 | -0.0026598 | met on the schematic |
+| output A at the end of a decided supply-ramp transient (EN high) against the .op in run (second review, case 1) | at least -1, at most 1 | 5.9192 | % | sf_cold | 7.0145e-05 | 5.9192 | missed on the schematic |
+| start-up to 1% after TRIM moves from code 8 to 3 in power-down and EN rises 2 s later, the set-up time stated (second review, case 4) | at most 100 | 4000 | us | sf_cold | 11.319 | 4000 | missed on the schematic |
+| start-up from the enable edge under fixed-seed mismatch, every sample | at most 100 | 29.804 | us | ss_cold sample 8 | 15.759 | 29.804 | met on the schematic |
+| output A 100 us after a 100 mV supply step in run (down, then back up; 1 us edges through 10 Ohm), against its value before the step; the worse step, signed | at least -1, at most 1 | 0.77507 | % | sf_cold | 0.14056 | 0.77507 | met on the schematic |
+| share of M2's current that does not reach the M1 array, run .op (review R1) | at most 1 | 3.8514 | % | sf_cold | 0.05377 | 3.8514 | missed on the schematic |
+| VREF at the run .op against VREP in power-down, the value the kick copies: the release budget (review R1, R2) | at least -0.5, at most 0.5 | -0.41551 | % | sf_cold | -0.41551 | -0.0026637 | met on the schematic |
 | supply ramps of 1 ms and 10 ms with EN high: the latch in kick when VDD passes 90%, then released with SET, T1 and ISOK (review R5), every sample | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 
 The drawn blocks, each signed off by its own configuration in the same run (DRC, LVS, extraction;
@@ -111,7 +111,7 @@ SIGNOFF PASS for each):
 |---|---|---|
 | nb_ref2t (main 2T, 16-unit M1 array in common centroid, trim switches) | signoff/nb_ref2t.toml | 6953.7 um2 |
 | nb_vtoi (OTA, Mp and Mc, res_high_po string) | signoff/nb_vtoi.toml | 2296.7 um2 |
-| nb_kick (replica 2T, follower, comparator, latch, timers, supply-rise detector) | signoff/nb_kick.toml | 33499 um2 |
+| nb_kick (replica 2T, follower, comparator, latch, timers, supply-rise detector) | signoff/nb_kick.toml | 33392 um2 |
 
 signoff/nb_ref2t.toml also applies the planted layout fault (tests/faults/, a trim unit strapped to
 the wrong group in a copy of the layout script), and its LVS caught it in that run.

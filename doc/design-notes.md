@@ -170,6 +170,8 @@ circuit unless a note says otherwise.
   (commit 0f601a1). Last, the bounded step went from 10 to 20 ns: the 40 ns flip of review R4 came
   2 us after EN in a latch that was free from EN's rise, while the latch is now forced in kick until
   T1 and every release is still checked (startup at ss_cold: 27.71 us against 27.72 us at 10 ns).
+  CI then took 28 min 19 s (commit 58adf38) and 29 min 32 s (commit 889c457), close to the 30 min
+  that CI is allowed; the mismatch rows (90 start-up and 60 power-up samples) take most of it.
 - **RAMP fell before the powerup bench's guarded window** in 6 of 60 mismatch samples of the 10 ms ramp
   (CI run on commit 0f601a1), once the window opened 3 us before the coarse run's fall and the coarse
   step was 10 us: the judged run's fall came up to 6 us earlier. The window now opens at least four
@@ -232,10 +234,11 @@ note says otherwise.
   their threshold and no sizing got much more); the inverter that made KICKB drove nothing after
   the change and is gone (review K3).
 
-- **Which samples the backup timer released** (issue's mismatch item). CI run on commit 58adf38:
+- **Which samples the backup timer released** (issue's mismatch item). CI run on commit 889c457:
   in the startup row's 90 samples (30 each at tt, ss_cold and sf_cold) every release after the last
-  EN rise came from the comparator (DONE), none from T2; the slowest sample settled in 18.8 us at tt,
-  31.4 us at ss_cold and 27.2 us at sf_cold. In the powerup row's 60 samples (tt and ss_cold, 1 ms
+  EN rise came from the comparator (DONE), none from T2; the slowest sample settled in 17.8 us at tt,
+  29.8 us at ss_cold and 26.0 us at sf_cold (18.8, 31.4 and 27.2 us on commit 58adf38, before the
+  kick-enable gate's resize). In the powerup row's 60 samples (tt and ss_cold, 1 ms
   and 10 ms ramps) every release came from the comparator as well.
 
 ### Moved from the netlist's comments
