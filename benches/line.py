@@ -1,10 +1,11 @@
 """line: box-method line sensitivity of output A over 1.6 to 1.98 V, outputs on their next stage at 0.8 V.
 
-A transient from power-down at the corner's supply (EN rising at 5 us, 150 us; nbsim bounds its step
-through the kick and checks the release) gives the settled state;
-then nbsim's two-pass .op in run (op-to-transient fallback off) at the corner's supply from that
-state, and at each supply in SUPPLIES from the nearest supply's .op. The latch must be released at every point, the outputs held within 20 mV of 0.8 V, and the .op
-at the corner's own supply within 2% of the transient's current [design review L4].
+A transient from power-down at the corner's supply (EN rising at 5 us, 110 us; nbsim bounds its step
+through the kick and checks the release) gives the settled state; then nbsim's two-pass .op in run
+(op-to-transient fallback off) at the corner's supply from that state, and at each supply in SUPPLIES
+from the nearest supply's .op. The latch must be released at every point, the outputs held within
+20 mV of 0.8 V, and the .op at the corner's own supply within 2% of the transient's current [design
+review L4].
 Prints each point's current, the latch's lowest level, and ls_pct_per_v (box method: the span of the
 current over its mean and over the supply span, in %/V).
 """

@@ -287,7 +287,8 @@ class Bench:
         except SimError:
             if not powerdown:
                 raise
-            # The first .op failed: seed every net from the power-down .op at SEED_GMIN.
+            # Retried once for any failure, though the one seen was the first .op: every net is
+            # seeded from the power-down .op at SEED_GMIN.
             seeds = self.powerdown_state(tag, params, harness, netlist, before)
             plot = self._transient(tag + "_seeded", params, t_stop, windows, t_max, t_step, harness,
                                    netlist, before, saves, seeds, guards)

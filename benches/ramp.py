@@ -41,10 +41,9 @@ def main():
             plot = bench.transient(f"ramp{label}_tran{run * 1e6:g}us", bits, run, [],
                                    t_max=run / 2000, t_step=10e-9, harness=harness,
                                    powerdown=False, **hints)
-            if not hints["spans"]:
-                spans = [nbsim.release_span(ev.time) for ev in bench.releases]
-                hints["spans"] = spans
-                hints["guards"] = [(0.0, b, run / 2000) for _, b in spans[-1:]]
+            if not hints["spans"] and bench.releases:
+                hints["spans"] = [nbsim.release_span(ev.time) for ev in bench.releases]
+                hints["guards"] = [(0.0, hints["spans"][-1][1], run / 2000)]
             return plot
 
         result = nbsim.until_decided(bench, runs_allowed, transient, dict(bits, en_dc=1),

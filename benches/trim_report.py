@@ -3,7 +3,7 @@
 
 Runs `signoff sim signoff/narrowbias.toml trim --corner C` for each corner of the locked limits
 (all 16 codes over 0 to 70 C, the drawn blocks extracted; benches/trim.py), then the startup bench
-at codes 0, 15 and each corner's chosen code [design review L2], two runs at a time. It writes the
+at codes 0, 15 and each corner's chosen code [design review L2], RECORD_JOBS at a time. It writes the
 chosen code per corner, every code's TC per corner, the start-up at those codes, and every miss: a
 corner whose bench failed (no figures), a corner whose best TC misses the tc_trim row or its stretch
 row, and the codes whose TC is above the row. The limits are read from
