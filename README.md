@@ -68,7 +68,9 @@ where a row asks for them. The table is signoff's `spec/table.md` of that run. I
 extracted: signoff's own note in that run says that only nb_pgate and nb_mirror were simulated from
 their SPICE netlists. Later commits change documents, the records in `doc/results/` (and the
 wording of one record's script, which CI does not run), and `signoff/pending`'s reasons and its list
-of parts (no row that signoff judges).
+of parts (no row that signoff judges), except commit cbf3e1d, a bench cleanup with no change of
+behaviour; CI ran again, whole, in a fresh clone of it and passed in 26 minutes 56 seconds with the
+same verdict and the same open rows.
 
 Verdict: SIGNOFF OPEN, not signed off. Every row is met at every corner except these, each in
 `signoff/pending` with its reason: at sf_cold the TC after trim (196.7 ppm/C, limit 150), the share of
