@@ -54,6 +54,8 @@ def drain_current(name: str, model: str) -> str:
 # balance and the power-down VREP are refined from converged points at this tolerance; a transient
 # does not converge at it.
 FINE_ABSTOL = 1e-18
+ABSTOL = 1e-16  # the project's, restored for the output sweep
+VOUT_STEP = 0.025
 
 bench = nbsim.Bench("dc")
 m2_names, m1_names = ref2t_devices(bench.netlist)
@@ -70,8 +72,11 @@ try:
     smu = ("alter rpa = 1e12\nalter rpb = 1e12\nalter rsma = 1\nalter rsmb = 1\nalter vsmu dc = 0.5\n"
            "op\nwrite $RAW2\nalter vsmu dc = 1.2\nop\nwrite $RAW3\n"
            "alter vsmu dc = 0.8\nalter rsma = 1e12\nalter rsmb = 1e12\nalter rpa = 1\nalter rpb = 1\n"
-           f"save all {' '.join(probes)}\noption abstol={FINE_ABSTOL:g}\nop\nwrite $RAW4")
-    run, lo, hi, balance = bench.op({"en_dc": 1}, last_values(tran), analyses=smu)
+           f"save all {' '.join(probes)}\noption abstol={FINE_ABSTOL:g}\nop\nwrite $RAW4\n"
+           # both outputs on the bench source from 0 to the supply, for the datasheet's curve
+           f"option abstol={ABSTOL:g}\nalter rsma = 1\nalter rsmb = 1\nalter rpa = 1e12\nalter rpb = 1e12\n"
+           f"dc vsmu 0 {vdd:.4g} {VOUT_STEP:g}\nwrite $RAW5")
+    run, lo, hi, balance, vsweep = bench.op({"en_dc": 1}, last_values(tran), analyses=smu)
     pd_control = f"{nbsim.OP_OPTIONS}\noption abstol={FINE_ABSTOL:g}\nop\nwrite $RAW"
     _, (pd,) = bench.run("op_pd", bench.circuit({"t_on": "5u"}), pd_control,
                          nodesets={n: float(tran[n][0]) for n in nbsim.STATE_NETS})
@@ -100,6 +105,8 @@ figure("i_m1_vs_m2_pct", 100 * (i_m1 / i_m2 - 1))
 figure("i_m2_pa", 1e12 * i_m2)
 figure("rel_balance", value(balance, "v(xdut.rel)"))
 
+rel["vout_sweep"] = float(vsweep["v(xdut.rel)"].real.min())
+figure("rel_vout_sweep", rel["vout_sweep"])
 released = rel_tran > 0.9 * vdd and all(r > 0.9 * vdd for r in rel.values())
 if not released:
     nbsim.fail("the release latch is not high in every run (see rel_*)")
