@@ -5,6 +5,8 @@
 #   make trimsweep  the trim search at every corner, and start-up at codes 0, 15 and the chosen code
 #   make rampstart  power-on settling from the supply ramp, run to the end at every corner
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges
+#   make model      the Verilog-A model compiled with openvaf into build/model/narrowbias.osdi
+#   make duty       average supply current at 200 us on in every 20 ms: the model at every corner, the transistors at tt
 #   make layout     the drawn blocks' GDS from layout/*.py into build/gds/ (klayout.db)
 #   make layout-png the drawn blocks' pictures in doc/ (committed)
 # signoff and ngspice are tools the project needs (README.md). JOBS benches run at once (trim runs two
@@ -12,18 +14,19 @@
 
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+OPENVAF ?= openvaf
 JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 CONFIG  := signoff/narrowbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc startup ramp line iq pd loop follow trimstep trim vstep powerup
+BENCHES := dc startup ramp line iq pd loop follow trimstep trim vstep powerup model
 TYPICAL := build/typical
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/nb_*.py))
 
-.PHONY: all typical test pytest signoff nokick trimsweep rampstart crossings layout layout-png $(BENCHES:%=typical-%)
+.PHONY: all typical test pytest signoff nokick trimsweep rampstart crossings model duty layout layout-png $(BENCHES:%=typical-%)
 
 all: typical
 
-typical: layout
+typical: layout model
 	@status=0; $(MAKE) --no-print-directory -k -j$(JOBS) $(BENCHES:%=typical-%) || status=1; \
 	echo; echo "== NarrowBias at tt (schematic; signoff sim, each bench in $(TYPICAL)/BENCH)"; \
 	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
@@ -44,7 +47,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, whatever the one before gave; the target fails if any did
-signoff: layout
+signoff: layout model
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; done; \
 	exit $$status
 
@@ -68,3 +71,13 @@ rampstart: layout
 
 crossings: layout
 	$(PYTHON) benches/crossings.py
+
+model: build/model/narrowbias.osdi
+
+# generic CPU so that the library also loads on a machine other than the one that built it
+build/model/narrowbias.osdi: model/narrowbias.va
+	@mkdir -p $(@D)
+	$(OPENVAF) --target_cpu generic -o $@ $<
+
+duty: model layout
+	$(PYTHON) benches/duty.py

@@ -225,7 +225,10 @@ class Bench:
         self.netlist = env("SIGNOFF_NETLIST")
         self.vdd = float(env("SIGNOFF_VDD"))
         self.dir.mkdir(parents=True, exist_ok=True)
-        (self.dir / ".spiceinit").write_text(SPICEINIT)
+        # Under signoff, ngspice reads signoff's start-up file (SPICE_USERINIT_DIR), which also loads
+        # the [spice] osdi models; a .spiceinit here would shadow it.
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            (self.dir / ".spiceinit").write_text(SPICEINIT)
         self.count = 0
         self.releases = []
 

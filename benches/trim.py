@@ -143,6 +143,7 @@ def run_code(code):
         raise nbsim.SimError(f"{where}: {T_MAG:g} C is not a sweep point")
     return {
         "temp": temp, "ia": ia, "ib": ib, "rel_min": rel_min, "loop_pct": loop_pct,
+        "tran": tran, "run_state": nbsim.last_values(op),
         "fixed": fixed, "vout_dev": vout_dev, "i27": float(ia[k27]),
         "tc": box_tc_ppm(temp, ia), "tc_b": box_tc_ppm(temp, ib), "r_tc": box_tc_ppm(temp, 1 / irt),
     }
