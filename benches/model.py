@@ -14,6 +14,7 @@ parameters are left in model_params.json.
 """
 
 import json
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -35,13 +36,17 @@ TNOM = 27.0
 T_MIN, T_MAX, T_STEP = trim.T_MIN, trim.T_MAX, trim.T_STEP
 FIT_CODES = (0, DEFAULT_CODE, 15)
 VDD_RANGE = (1.6, 1.98)  # the specification's supply range, for the line terms
-VOUT_RANGE = (0.5, 1.2)  # the output compliance points
+VOUT_RANGE = (0.5, 1.2)  # the output compliance points, for gout_rel
+VOUT_SWEEP = (0.0, 1.2, 0.025)  # the converter's output sweep, for the knee too
 VREF_MARGIN = 0.01  # converter's VREF points this far outside the 2T's span (V)
 KICK_WINDOW = 60e-6  # after EN: the kick's charge is counted over this
 LIMIT_LINEAR_PCT = 0.2  # converter at the middle VREF against the two-point line
 JOBS = 2
 PD_TEMPS = (0.0, 17.5, 35.0, 52.5, 70.0)
 MODEL_OP_OPTIONS = "optran 1 1 1 0 0 0"
+# Set, not fitted: the state's fall after EN falls (the header and clamps cut the loop within about
+# 1 us), the logic threshold's width, and the supply below which the model gives no current.
+FIXED = {"tau_off": 1e-6, "v_logic": 0.05, "vdd_on": 1.3}
 
 
 def blocks_text(netlist_cards: str, vdd: float) -> str:
@@ -166,7 +171,7 @@ def converter(state: dict, v_lo: float, v_mid: float, v_hi: float):
                f"alter vvref dc = {v_mid:.6g}\n{sweep}\nwrite $RAW4\n"
                f"option temp = {bench_temp():g}\n"
                f"dc vsup {VDD_RANGE[0]:g} {VDD_RANGE[1]:g} 0.02\nwrite $RAW5\n"
-               f"dc vsmu {VOUT_RANGE[0]:g} {VOUT_RANGE[1]:g} 0.05\nwrite $RAW6")
+               f"dc vsmu {VOUT_SWEEP[0]:g} {VOUT_SWEEP[1]:g} {VOUT_SWEEP[2]:g}\nwrite $RAW6")
     _, plots = bench.run("converter", deck(bench, body), control, nodesets=seeds)
     op = trim.one_plot(plots, 0, "op", "converter")
     if not nbsim.value(op, "i(vma)") > 0.1e-6:
@@ -200,8 +205,11 @@ def fit(transistors8, ref2t, pd, res, conv, v_lo, v_hi):
                                     TNOM, "b")
     params |= conv_b | conv_a  # the offset is output A's
     params["conv_line"] = modelfit.relative_slope(*conv["line"], vdd, "VDD", "output A")
-    params["gout_rel"] = modelfit.relative_slope(*conv["vout"], 0.8, "VOUT", "output A")
+    vout, iout = conv["vout"]
+    span = (vout >= VOUT_RANGE[0] - 1e-9) & (vout <= VOUT_RANGE[1] + 1e-9)
     params["vout_ref"] = 0.8
+    params["gout_rel"] = modelfit.relative_slope(vout[span], iout[span], 0.8, "VOUT", "output A")
+    params["vout_knee"] = modelfit.knee_fit(vout, iout, 0.8, params["gout_rel"])
     isup = conv["mid"]["isup"] / conv["mid"]["ia"]
     q0, q1 = modelfit.poly(temp, isup, 1, TNOM)
     params |= {"iq_ratio": float(q0), "iq_ratio_tc": float(q1 / q0)}
@@ -211,7 +219,13 @@ def fit(transistors8, ref2t, pd, res, conv, v_lo, v_hi):
     params |= modelfit.startup_fit(t, tran["i(vma)"].real, trim.T_ON, float(transistors8["ia"][0]))
     i_sup = -tran["i(vsup)"].real
     base = float(np.mean(i_sup[t >= t[-1] - trim.T_AVG]))
-    params["q_kick"] = modelfit.charge(t, i_sup, trim.T_ON, trim.T_ON + KICK_WINDOW, base)
+    # The model draws its run current only as its output gate opens, so its kick term also carries
+    # the run current that the gate holds back over t_delay + tau_start.
+    held = (base - params["ipd_nom"] * math.exp(params["ipd_tc1"] * (T_MIN - TNOM)
+                                                + params["ipd_tc2"] * (T_MIN - TNOM) ** 2))
+    params["q_kick"] = (modelfit.charge(t, i_sup, trim.T_ON, trim.T_ON + KICK_WINDOW, base)
+                        + held * (params["t_delay"] + params["tau_start"]))
+    params |= FIXED
     # the two-point line against the middle VREF
     dt = temp - TNOM
     ratio = params["ratio_a_nom"] * (1 + params["ratio_a_tc"] * dt)
@@ -271,7 +285,8 @@ def main() -> int:
         conv["v_mid"] = v_mid
         params, residual, line_pct = fit(whole8, ref2t, pd, res, conv, v_lo, v_hi)
         (work / "model_params.json").write_text(json.dumps({
-            "corner": nbsim.env("SIGNOFF_CORNER"), "vdd": float(nbsim.env("SIGNOFF_VDD")),
+            "corner": nbsim.env("SIGNOFF_CORNER"), "process": nbsim.env("SIGNOFF_PROCESS"),
+            "vdd": float(nbsim.env("SIGNOFF_VDD")),
             "temp": bench_temp(), "params": params}, indent=1) + "\n")
         model = model_sweeps(params, range(16))
         tcs = {c: box_tc_ppm(m["temp"], m["ia"]) for c, m in model.items()}

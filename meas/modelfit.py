@@ -119,6 +119,21 @@ def relative_slope(x, y, x0, xname="x", yname="y") -> float:
     return float(b / at)
 
 
+def knee_fit(vout, current, vout_ref, gout_rel, lo=0.2, hi=0.95) -> float:
+    """vout_knee of I = I_line(V) tanh(V / vout_knee), I_line the straight line of gout_rel through
+    the current at vout_ref: the mean of V / atanh(I / I_line) over the points where I / I_line lies
+    between lo and hi (the knee itself)."""
+    vout, current = _series(vout, current, "output voltage", "output current", 2)
+    at_ref = float(np.interp(vout_ref, vout, current))
+    if not at_ref > 0:
+        raise ValueError(f"output current at {vout_ref:g} V is {at_ref:g}; must be positive")
+    share = current / (at_ref * (1 + gout_rel * (vout - vout_ref)))
+    knee = (vout > 0) & (share > lo) & (share < hi)
+    if not knee.any():
+        raise ValueError(f"no point of the output sweep lies between {lo:g} and {hi:g} of the line")
+    return float(np.mean(vout[knee] / np.arctanh(share[knee])))
+
+
 def ipd_fit(temp, current, tnom) -> dict:
     """ipd = ipd_nom exp(ipd_tc1 dT + ipd_tc2 dT^2), least squares on the logarithm."""
     temp, current = _series(temp, current, "temp", "power-down current", 4)

@@ -143,9 +143,12 @@ module narrowbias(VDD, VSS, EN, TRIM0, TRIM1, TRIM2, TRIM3, IOUTA, IOUTB);
         I(x) <+ tau * ddt(V(x));
 
         // output gate
-        w = 1e-3;
+        // The softplus corner is a thousandth of the rise's span, and g is taken relative to its
+        // value at x = 0, so that g is 0 in power-down and 1 in run for any t_delay / tau_start.
         x_d = 1 - exp(-t_delay / tau_start);
-        g = softplus((V(x) - x_d) / w) * w / (1 - x_d);
+        w = 1e-3 * (1 - x_d);
+        g = (softplus((V(x) - x_d) / w) - softplus(-x_d / w))
+            / (softplus((1 - x_d) / w) - softplus(-x_d / w));
 
         // outputs
         I(IOUTA, VSS) <+ sup * g * i_a * (1 + gout_rel * (V(IOUTA, VSS) - vout_ref))

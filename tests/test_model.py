@@ -67,9 +67,10 @@ def closed_form(p, temp_c, vdd, v_en, trims, v_a, v_b):
 
     sup = 0.5 * (1 + math.tanh((vdd - p["vdd_on"]) / 0.05))
     x = en * sup
-    w = 1e-3
     x_d = 1 - math.exp(-p["t_delay"] / p["tau_start"])
-    g = softplus((x - x_d) / w) * w / (1 - x_d)
+    w = 1e-3 * (1 - x_d)
+    g = ((softplus((x - x_d) / w) - softplus(-x_d / w))
+         / (softplus((1 - x_d) / w) - softplus(-x_d / w)))
 
     def output(i, v):
         compliance = (1 + p["gout_rel"] * (v - p["vout_ref"])) * math.tanh(v / p["vout_knee"])
@@ -112,7 +113,7 @@ def osdi(tmp_path_factory):
     return out
 
 
-def simulate(osdi, workdir, title, netlist, control):
+def simulate(osdi, workdir, title, netlist, control, params=PARAMS):
     """Run one deck in ngspice batch mode; return the plots of its raw file out.raw.
 
     The settled decks tighten reltol: ngspice accepts a Newton iterate whose device currents
@@ -122,7 +123,7 @@ def simulate(osdi, workdir, title, netlist, control):
     deck = workdir / "deck.cir"
     deck.write_text(f"""* {title}
 {netlist}
-{model_card(PARAMS)}
+{model_card(params)}
 .control
 pre_osdi {osdi}
 set num_threads=1
@@ -372,3 +373,18 @@ def test_model_is_continuous_time_only():
     forbidden = re.compile(
         r"\b(cross|above|timer|transition|slew|idtmod|absdelay|last_crossing)\s*\(|\$abstime|@")
     assert not forbidden.findall(text)
+
+
+@pytest.mark.parametrize("ratio", [0.0, 20.0])
+def test_output_gate_is_shut_in_power_down_and_open_in_run(osdi, tmp_path, ratio):
+    # t_delay = 0 and t_delay = 20 tau_start, the two ends of the gate's shape
+    params = dict(PARAMS, t_delay=ratio * PARAMS["tau_start"])
+    netlist = (instance("run", VDD, VDD, levels(8, VDD), VOUT_A, VOUT_B)
+               + instance("pd", VDD, 0.0, levels(8, VDD), VOUT_A, VOUT_B))
+    (plot,) = simulate(osdi, tmp_path, "model output gate", netlist,
+                       "option reltol=1e-7\nop\nwrite out.raw", params)
+    i_run = -plot["i(voa_run)"][0]
+    expected, _, _ = closed_form(params, 27.0, VDD, VDD, levels(8, VDD), VOUT_A, VOUT_B)
+    assert i_run == pytest.approx(expected, rel=1e-4)
+    assert abs(plot["i(voa_pd)"][0]) < 1e-9 * i_run
+

@@ -145,3 +145,11 @@ def test_error_pct_both_orders():
         modelfit.error_pct(a, np.array([1.0, 0.0, 1.0]))
     with pytest.raises(ValueError):
         modelfit.error_pct(np.array([np.nan, 1, 1]), b)
+
+
+def test_knee_fit():
+    v = np.linspace(0.0, 1.2, 49)
+    i = 1e-6 * (1 + 0.002 * (v - 0.8)) * np.tanh(v / 0.13)
+    assert modelfit.knee_fit(v, i, 0.8, 0.002) == pytest.approx(0.13, rel=1e-4)
+    with pytest.raises(ValueError, match="no point"):
+        modelfit.knee_fit(v[v > 0.6], i[v > 0.6], 0.8, 0.002)

@@ -284,3 +284,20 @@ note says otherwise.
   and gmin and source stepping failed after it. It converged directly with more iterations. Fix:
   nbsim's .op allows 1000 (itl1), which changes nothing where 100 sufficed. At ss_cold and sf_cold
   this is not enough: the .op in run still fails there with the kick extracted (signoff/pending).
+
+## Model
+
+- **The model's .op failed at sf, 1.6 V, 0 C, code 0** with the project's iteration limits
+  (itl1 = 5000, 50 gmin steps): direct Newton did not converge and both steppings gave up, while
+  ngspice's own limits converged at once at every code. Fix: the model decks of the model bench keep
+  ngspice's limits and only switch off the op-to-transient fallback, so that a failed .op still fails.
+- **A .dc temp sweep of the whole circuit in power-down did not finish in 4 minutes at tt.** Fix: the
+  power-down current for the fit is taken from .op runs at five fixed temperatures, about 1 s each.
+- **The model bench's decks did not find the compiled model under signoff.** signoff loads the
+  [spice] osdi list from its own start-up file (SPICE_USERINIT_DIR), and the .spiceinit that nbsim
+  wrote into each run folder shadowed it. Fix: nbsim writes its own start-up file only when signoff's
+  is not there (runs outside signoff).
+- **Reltol and the model.** At ngspice's default reltol of 1e-3 a Newton iterate is accepted once the
+  currents move by less than 0.1%, so the model's settled current in the bench carries up to 0.1% of
+  that error beside the fit's own (the model's own tests run at reltol = 1e-7).
+
