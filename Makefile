@@ -7,6 +7,7 @@
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges
 #   make model      the Verilog-A model compiled with openvaf into build/model/narrowbias.osdi
 #   make duty       average supply current at 200 us on in every 20 ms: the model at every corner, the transistors at tt
+#   make datasheet  every bench on the schematic (about 30 minutes on 8 cores), then doc/datasheet.md beside the last signoff run
 #   make layout     the drawn blocks' GDS from layout/*.py into build/gds/ (klayout.db)
 #   make layout-png the drawn blocks' pictures in doc/ (committed)
 # signoff and ngspice are tools the project needs (README.md). JOBS benches run at once (trim runs two
@@ -22,7 +23,7 @@ BENCHES := dc startup ramp line iq pd loop follow trimstep trim vstep powerup mo
 TYPICAL := build/typical
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/nb_*.py))
 
-.PHONY: all typical test pytest signoff nokick trimsweep rampstart crossings model duty layout layout-png $(BENCHES:%=typical-%)
+.PHONY: all typical test pytest signoff nokick trimsweep rampstart crossings model duty datasheet layout layout-png $(BENCHES:%=typical-%)
 
 all: typical
 
@@ -81,3 +82,9 @@ build/model/narrowbias.osdi: model/narrowbias.va
 
 duty: model layout
 	$(PYTHON) benches/duty.py
+
+# the schematic run beside the extracted one of `make signoff` (build/signoff/); names of the two runs
+# for the datasheet's text go in DATASHEET_ARGS (--extracted-name, --schematic-name)
+datasheet: layout model
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --schematic -j $(JOBS) --out build/datasheet/schematic
+	$(PYTHON) doc/datasheet.py $(DATASHEET_ARGS)

@@ -246,6 +246,11 @@ XT1A T1B C1N VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XT1B T1B C1N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT1D T1 T1B VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT1E T1 T1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Keeper 0.42/1: T1 pulls T1B down, so T1 runs from the latch's trip to 90% in under 1 ns (7 to
+* 23 ns without). Without it T1 crept through the trip (0.58 V at sf_cold), and RELB's fall pulled
+* T1 back under half VDD as REL rose. It lets go with C1N below 0.27 V (sf_cold); XT1R and XT1P
+* empty C1N to VSS.
+XT1F T1B T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * T2: 1/8 (about 0.05 uA) into 2.45 pF, about 45 us; one device, as T1
 XT2I C2N KP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2C C2N VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35

@@ -127,6 +127,7 @@ ROWS = [
         short(N, 0.42, "ISNS", "ISOK", "VSS"),
         short(N, 0.42, "C1N", "T1B", "VSS"),
         short(N, 0.42, "T1B", "T1", "VSS"),
+        (N, 0.42, 1, ["T1"], ["T1B", "VSS"]),
         short(N, 0.42, "C2N", "T2B", "VSS"),
         short(N, 0.42, "T2B", "T2", "VSS"),
         short(N, 0.42, "ENI", "SETB", "G_X0"),

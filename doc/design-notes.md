@@ -241,6 +241,23 @@ note says otherwise.
   kick-enable gate's resize). In the powerup row's 60 samples (tt and ss_cold, 1 ms
   and 10 ms ramps) every release came from the comparator as well.
 
+- **REL rose with T1 under half VDD** (sf_cold, the schematic run of every bench: startup, loop, trim
+  at code 3 and ramp; T1 at 0.76 V). The latch flips from T1 well below half VDD. A DC sweep of T1 on
+  the latch alone with SET high puts REL's crossing at 0.58 V at sf_cold, 0.65 V at ss_cold, 0.74 V at
+  tt, 0.83 V at ff_hot and 0.91 V at fs_hot, and T1 came out of its two inverters at 10 to 20 mV/ns.
+  As RELB fell, the charge of XLB7 and XLB8 pulled the weakly driven T1 back from 1.0 to 0.73 V at
+  sf_cold. Most releases that passed had taken one 8 ns step across the edge. With the startup bench's
+  first transient rerun at a 1 ns step, T1 at REL's crossing was 0.48 VDD at sf_cold and 0.58 to 0.66
+  VDD at the other corners on the schematic, and 0.67 to 0.83 VDD extracted. Sizing XLB7 and XLB8
+  cannot lift the trip enough, because XLB8 is near its threshold at 1.6 V and 0 C (XLB7 at 0.42/4
+  with XLB8 at 4/0.15 reached 0.84 V). Fix: a keeper XT1F (nfet 0.42/1, gate T1, drain T1B) makes T1's
+  buffer regenerative. At the 1 ns step T1 now runs from the latch's trip to 90% in 0.3 to 0.6 ns (7
+  to 23 ns before, schematic) and is at 0.97 VDD or more at REL's crossing at every corner, 2.6 to 5.2
+  ns after its own crossing on the schematic and 13 to 33 ns extracted. Its rising trip on C1N is
+  unchanged (0.68 V at sf_cold), so start-up moved by under 0.05 us (startup bench, schematic and
+  extracted). T1 falls again once C1N is below 0.27 V (sf_cold), which XT1R and XT1P reach. The device
+  fits in its row, and the drawn block keeps its area.
+
 ### Moved from the netlist's comments
 
 - **VREP aid with pfets.** A 0.42/4 pfet pair (gates at VDD, junction in the VDD well) raised the
