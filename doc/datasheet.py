@@ -832,6 +832,104 @@ def model_fits(run: Run) -> str:
     return text + (f", and left none at {words(unfitted)}." if fitted and unfitted else ".")
 
 
+# Fitted parameters shown in the model's table: (name, unit, scale, digits)
+MODEL_PARAMS = (("vref_nom", "mV", 1e3, 5), ("vref_tc1", "uV/K", 1e6, 4), ("slope_n", "-", 1, 4),
+                ("res_nom", "kOhm", 1e-3, 5), ("res_tc1", "ppm/K", 1e6, 4),
+                ("ratio_a_nom", "-", 1, 5), ("vos_nom", "mV", 1e3, 3), ("iq_ratio", "A/A", 1, 4),
+                ("ipd_nom", "nA", 1e9, 3), ("t_delay", "us", 1e6, 3), ("tau_start", "us", 1e6, 3),
+                ("q_kick", "pC", 1e12, 4))
+
+
+def read_fits(run: Run) -> dict:
+    """{corner: parameters} of the model bench's model_params.json in a run."""
+    nominal, _ = run.folders("model")
+    fits = {}
+    for corner in nominal:
+        path = run.folder / "spec" / "model" / corner / "model_params.json"
+        if not path.is_file():
+            continue
+        try:
+            params = json.loads(path.read_text())["params"]
+            missing = [n for n, *_ in MODEL_PARAMS if n not in params]
+        except (ValueError, KeyError, TypeError) as exc:
+            raise DatasheetError(f"{path}: {exc}")
+        if missing:
+            raise DatasheetError(f"{path}: no {', '.join(missing)}")
+        fits[corner] = params
+    return fits
+
+
+def ipd_at(params: dict, temp_c: float) -> float:
+    """The fitted power-down current at a temperature (the model's own law)."""
+    d_t = temp_c - params["tnom_c"]
+    return params["ipd_nom"] * math.exp(params["ipd_tc1"] * d_t + params["ipd_tc2"] * d_t ** 2)
+
+
+def model_section(run: Run, corners: list) -> list[str]:
+    fits = read_fits(run)
+    if not fits:
+        return [f"The model's fitted parameters: {NOT_RUN} (run {run.label} has no "
+                "model_params.json).", ""]
+    names = [c["name"] for c in corners if c["name"] in fits]
+    temps = {c["name"]: float(c["temp"]) for c in corners}
+    md = ["## Behavioural model", "",
+          "`model/narrowbias.va` (OpenVAF, `make model`) has the top level's pins. Its settled "
+          "output is I = ratio (VREF + vos) / R(T), with VREF the 2T's equation (Lefebvre and Bol, "
+          "Section III): a cubic in temperature at the default code, less n UT ln(units / 9) for "
+          "the code's width, plus a line term; R(T) is res_high_po's quadratic, and the ratio "
+          "carries Mc and the mirror. In power-down it draws ipd(T), in run ipd(T) plus iq_ratio "
+          "times output A, and at each EN rise the output follows a first-order state after a "
+          "delay while the kick draws q_kick. The model bench fits every parameter in the run "
+          "from block simulations at the corner: the 2T behind the header at codes 0, 8 and 15, "
+          "the converter and mirror with VREF from a bench source, a bench copy of the resistor "
+          "string, the whole circuit in power-down, and the start-up through the kick (at 0 C). "
+          f"The table gives the fits of run {run.label} ({view_word(run)}).", ""]
+    header = ["Parameter", "Unit"] + names
+    lines = []
+    for name, unit, scale, digits in MODEL_PARAMS:
+        lines.append([name, unit] + [number(fits[c][name] * scale, digits) for c in names])
+    lines.append(["power-down current at the corner's temperature", "nA"]
+                 + [number(ipd_at(fits[c], temps[c]) * 1e9, 3) for c in names])
+    for figure, text in (("err_pct", "largest error of the settled current, %"),
+                         ("best_code", "model's best-TC code"),
+                         ("tc_best_ppm", "model's TC there, ppm/C"),
+                         ("tc_best_transistors_ppm", "transistors' TC at that code, ppm/C")):
+        row = []
+        for c in names:
+            v = run.figure("model", c, figure)
+            row.append(number(v.value, 4) if isinstance(v, Value) else NO_FIGURE)
+        lines.append([text, ""] + row)
+    md += table(header, lines)
+    md += ["", "The error is the largest of both outputs over 0 to 70 C at code 8 and at the "
+           "model's best code, against the whole circuit's .dc temp sweep in the same run. The "
+           "power-down current at each corner is the fit's, from .op runs of the whole circuit in "
+           "power-down at five temperatures; the locked row judges it at ff_hot only.", ""]
+    return md
+
+
+def faults_section(run: Run, blocks_folder: Path, drawn) -> list[str]:
+    """The planted faults and what caught each, from the runs' report.json."""
+    md = ["## Planted faults", "",
+          "Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the "
+          "project; a fault counts as caught when a check that passes without it fails with it.", ""]
+    lines = []
+    for folder in [run.folder] + [blocks_folder / b for b in drawn]:
+        report = folder / "report.json"
+        if not report.is_file():
+            lines.append([shown_path(folder), NOT_RUN, "no report.json"])
+            continue
+        try:
+            faults = json.loads(report.read_text())["checks"].get("faults", {})
+        except (ValueError, KeyError) as exc:
+            raise DatasheetError(f"{report}: {exc}")
+        for item in faults.get("items", []):
+            lines.append([item.get("name", "?"), item.get("status", "?"),
+                          str(item.get("text", "")).replace("|", "/")])
+    md += table(["Fault", "Status", "signoff's finding"], lines)
+    md.append("")
+    return md
+
+
 def view_word(run: Run) -> str:
     return "extracted core" if "extracted" in run.views.values() else "schematic"
 
@@ -1005,6 +1103,9 @@ def write(args, argv) -> tuple[list, list]:
     else:
         md += [f"Duty-cycled average current: {NOT_RUN} (there is no "
                f"`{shown_path(Path(args.duty))}`, which `make duty` writes).", ""]
+
+    md += model_section(extracted, corners)
+    md += faults_section(extracted, Path(args.blocks), drawn)
 
     md += ["## Curves", ""]
     captions = {

@@ -241,3 +241,44 @@ def test_trim_sweep_garbled_fails(tmp_path):
     path.write_text("code,temp_c,iouta_a,ioutb_a\n0,0,one,1e-6\n")
     with pytest.raises(DatasheetError, match="not code"):
         datasheet.read_sweep(path)
+
+
+ONE_ROW = ({("startup", "tt"): "t_settle_us = 12\n"}, HEADER + "startup,tt,12,us,schematic\n")
+
+
+def fit_params(**extra):
+    params = {name: 1.0 for name, *_ in datasheet.MODEL_PARAMS}
+    params |= {"tnom_c": 27.0, "ipd_nom": 2e-9, "ipd_tc1": 0.05, "ipd_tc2": 1e-4}
+    return params | extra
+
+
+def model_run(tmp_path, text):
+    folder = make_run(tmp_path, {("model", "tt"): "err_pct = 0.1\n", **ONE_ROW[0]}, ONE_ROW[1])
+    (folder / "spec" / "model" / "tt" / "model_params.json").write_text(text)
+    return datasheet.Run(folder, "", "E", SPECS, CORNERS)
+
+
+def test_ipd_at_follows_the_models_law():
+    params = fit_params()
+    assert datasheet.ipd_at(params, 27.0) == pytest.approx(2e-9)
+    assert datasheet.ipd_at(params, 70.0) == pytest.approx(2e-9 * math.exp(0.05 * 43 + 1e-4 * 43 ** 2))
+    assert datasheet.ipd_at(params, 0.0) < datasheet.ipd_at(params, 27.0)
+
+
+def test_read_fits(tmp_path):
+    import json
+    run = model_run(tmp_path, json.dumps({"params": fit_params(vref_nom=0.53)}))
+    assert datasheet.read_fits(run)["tt"]["vref_nom"] == 0.53
+
+
+@pytest.mark.parametrize("text", ["{not json", '{"corner": "tt"}', '{"params": {"vref_nom": 0.5}}'])
+def test_read_fits_garbled_fails(tmp_path, text):
+    run = model_run(tmp_path, text)
+    with pytest.raises(DatasheetError):
+        datasheet.read_fits(run)
+
+
+def test_faults_section_without_a_report_says_not_run(tmp_path):
+    run = datasheet.Run(make_run(tmp_path, *ONE_ROW), "", "E", SPECS, CORNERS)
+    lines = datasheet.faults_section(run, tmp_path / "blocks", ["nb_ref2t"])
+    assert sum(datasheet.NOT_RUN in line for line in lines) == 2
