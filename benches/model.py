@@ -8,9 +8,10 @@ source) gives each output against VREF, temperature, supply and output voltage, 
 A bench copy of nb_vtoi's resistor string gives R(T), and the whole circuit in power-down gives its
 supply current. The trim bench's run of code 8 (a transient through the kick at 0 C, the .op in run and
 a .dc temp sweep) gives the start-up and the state that seeds the converter. The fitted model then runs
-in the bench harness at all 16 codes, and its best-TC code runs on the transistors too. err_pct is the
-largest error of either output's settled current over 0 to 70 C at code 8 and at that code. The
-parameters are left in model_params.json.
+in the bench harness at all 16 codes. Its best-TC code and the codes beside it run on the transistors
+too, until the transistors' own best (the trim bench's chosen code) lies between two codes run. err_pct
+is the largest error of either output's settled current over 0 to 70 C at every code run, code 8 and
+the chosen code among them. The parameters are left in model_params.json.
 """
 
 import json
@@ -266,6 +267,26 @@ def model_sweeps(params: dict, codes) -> dict:
     return out
 
 
+def chosen_code(best: int, whole: dict) -> int:
+    """The transistors' chosen code (the trim bench's pick), found from the model's best code: its
+    neighbours run on the transistors, and the search walks on while the TC falls at the edge. The
+    TC against code has a single minimum, so this finds the trim's pick in two or three runs. whole
+    ({code: trim.run_code()}) gains every code run."""
+    def run(codes):
+        codes = [c for c in codes if 0 <= c <= 15 and c not in whole]
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            for code, result in zip(codes, pool.map(trim.run_code, codes)):
+                whole[code] = result
+
+    run([best - 1, best, best + 1])
+    while True:
+        pick, _ = pick_best_code({c: box_tc_ppm(w["temp"], w["ia"]) for c, w in whole.items()})
+        edge = [pick + d for d in (-1, 1) if 0 <= pick + d <= 15 and pick + d not in whole]
+        if not edge:
+            return pick
+        run(edge)
+
+
 def main() -> int:
     try:
         work = nbsim.Bench("model").dir
@@ -292,8 +313,7 @@ def main() -> int:
         tcs = {c: box_tc_ppm(m["temp"], m["ia"]) for c, m in model.items()}
         best, tc_best = pick_best_code(tcs)
         whole = {DEFAULT_CODE: whole8}
-        if best != DEFAULT_CODE:
-            whole[best] = trim.run_code(best)
+        chosen = chosen_code(best, whole)
     except (nbsim.SimError, ValueError) as exc:
         print(f"bench check failed: {type(exc).__name__}: {exc}")
         return 1
@@ -313,9 +333,13 @@ def main() -> int:
     nbsim.figure("err_pct", max(errors.values()))
     nbsim.figure("err_default_pct", max(errors[(DEFAULT_CODE, o)] for o in ("ia", "ib")))
     nbsim.figure("err_best_pct", max(errors[(best, o)] for o in ("ia", "ib")))
+    nbsim.figure("err_chosen_pct", max(errors[(chosen, o)] for o in ("ia", "ib")))
     nbsim.figure("best_code", best)
+    nbsim.figure("chosen_code", chosen)
     nbsim.figure("tc_best_ppm", tc_best)
     nbsim.figure("tc_best_transistors_ppm", box_tc_ppm(whole[best]["temp"], whole[best]["ia"]))
+    nbsim.figure("tc_chosen_transistors_ppm", box_tc_ppm(whole[chosen]["temp"], whole[chosen]["ia"]))
+    nbsim.figure("codes_run", len(whole))
     nbsim.figure("vref_fit_residual_mv", residual * 1e3)
     nbsim.figure("converter_line_pct", line_pct)
     for key in ("vref_nom", "slope_n", "res_nom", "ratio_a_nom", "ipd_nom", "t_delay", "tau_start",

@@ -891,17 +891,23 @@ def model_section(run: Run, corners: list) -> list[str]:
     lines.append(["power-down current at the corner's temperature", "nA"]
                  + [number(ipd_at(fits[c], temps[c]) * 1e9, 3) for c in names])
     for figure, text in (("err_pct", "largest error of the settled current, %"),
+                         ("err_default_pct", "error at code 8, %"),
+                         ("chosen_code", "transistors' chosen code"),
+                         ("err_chosen_pct", "error at the chosen code, %"),
                          ("best_code", "model's best-TC code"),
                          ("tc_best_ppm", "model's TC there, ppm/C"),
-                         ("tc_best_transistors_ppm", "transistors' TC at that code, ppm/C")):
+                         ("tc_best_transistors_ppm", "transistors' TC at that code, ppm/C"),
+                         ("codes_run", "codes run on the transistors")):
         row = []
         for c in names:
             v = run.figure("model", c, figure)
             row.append(number(v.value, 4) if isinstance(v, Value) else NO_FIGURE)
         lines.append([text, ""] + row)
     md += table(header, lines)
-    md += ["", "The error is the largest of both outputs over 0 to 70 C at code 8 and at the "
-           "model's best code, against the whole circuit's .dc temp sweep in the same run. The "
+    md += ["", "The error is the largest of both outputs over 0 to 70 C at every code run on "
+           "the transistors (code 8, the model's best code and the codes beside it, until the "
+           "transistors' own best lies between two codes run), against the whole circuit's .dc "
+           "temp sweep in the same run. The "
            "power-down current at each corner is the fit's, from .op runs of the whole circuit in "
            "power-down at five temperatures; the locked row judges it at ff_hot only.", ""]
     return md

@@ -10,7 +10,7 @@ through power-down; at enable a follower drives VREF to VREP while a start curre
 self-biased loop, until a current comparator (the follower's output current inside its window), a
 loop-current check and a minimum time T1 release an analog latch (a backup timer T2 releases if the
 comparator never does). The follower then holds VREF, auto-zeroes its own offset on VREP and lets go.
-A supply-rise detector on VDD holds the latch in kick while the supply rises and for 0.5 to 2 ms
+A supply-rise detector on VDD holds the latch in kick while the supply rises and for 0.5 to 2.2 ms
 after, and lifts VREP so that the replica, which starts from zero on power-up, approaches from above.
 
 ```
@@ -47,8 +47,8 @@ extracted from their layouts (parasitic capacitance included) and the other two 
 Contract for the integrator:
 - TRIM must be steady for 2 s before EN rises: a code change in power-down moves the always-on
   replica, which recovers with its own time constant (seconds at the cold, slow corners).
-- After a supply ramp the kick holds until about 0.5 to 2 ms after the supply stops rising (0.9 to
-  1.1 ms at tt in the powerup bench), also when EN rises in that time; the current is settled only
+- After a supply ramp the kick holds until about 0.5 to 2.2 ms after the supply stops rising, also
+  when EN rises in that time; the current is settled only
   after that and after the replica's own approach, seconds at the cold corners (the supply-ramp rows
   below).
 - EN may pulse low at any time; each rise kicks again. From EN rising, the current is within 1% of its
@@ -133,14 +133,18 @@ sf_cold and 12 at fs_hot (trim bench; `make trimsweep` records every code in
     make trimsweep  the trim search at every corner, and start-up at codes 0, 15 and the chosen code
     make rampstart  power-on settling from a supply ramp, run to the end at every corner
     make crossings  each block's shortest bench at the crossings of the specification's ranges
+    make model      the Verilog-A model compiled with openvaf into build/model/narrowbias.osdi
+    make duty       the duty-cycled supply current (200 us on in every 20 ms): model at every corner,
+                    one period of the transistors at tt
+    make datasheet  every bench on the schematic, then doc/datasheet.md beside the last signoff run
 
 `bash .ci/run` installs what the project uses, runs `make test`, then prints `signoff/pending`, the
-list of figures and parts not met yet. The records of `nokick`, `trimsweep`, `rampstart` and
-`crossings` are in `doc/results/`, each naming the run that made it.
+list of figures and parts not met yet. The records of `nokick`, `trimsweep`, `rampstart`,
+`crossings` and `duty` are in `doc/results/`, each naming the run that made it.
 
-The project needs two tools that it does not carry: **signoff**, the project's tested sign-off command
-(`signoff help`), and ngspice 45 with the SKY130 kit under `$PDK_ROOT` (the layout checks also use
-Magic and Netgen through signoff). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+The project needs tools that it does not carry: **signoff**, the project's tested sign-off command
+(`signoff help`), ngspice 45 with the SKY130 kit under `$PDK_ROOT` (the layout checks also use Magic
+and Netgen through signoff), and OpenVAF (`openvaf`) for the Verilog-A model. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list, and is not signed off.
 
 ## Layout of the repository
@@ -148,10 +152,14 @@ Magic and Netgen through signoff). Only a last line of `SIGNOFF PASS` from `sign
 - `ip/`: one block a file, hand-written SPICE subcircuits with the reason for each size beside it.
 - `layout/`: one klayout.db script per drawn block, and `sky130.py`, the shared device drawing.
 - `benches/`: ngspice decks and command benches (Python around ngspice) that print the figures.
-- `meas/`: measurement code (box-method TC and LS, settling time, release checks, raw-file reader).
-- `tests/`: pytest for `meas/`; `tests/cases/` holds the decks the tests run; `tests/faults/` the
-  planted faults (patches that a `[[fault]]` applies to a copy; each says so in its first lines).
+- `model/`: the Verilog-A model `narrowbias.va` (OpenVAF).
+- `meas/`: measurement code (box-method TC and LS, settling time, release checks, raw-file reader,
+  the model's fit).
+- `tests/`: pytest for `meas/`, the model, the datasheet script and the duty record; `tests/cases/`
+  holds the decks the tests run; `tests/faults/` the planted faults (patches that a `[[fault]]`
+  applies to a copy; each says so in its first lines).
 - `signoff/`: the sign-off configurations (the whole circuit and one per drawn block), the locked
   limits and the pending list.
-- `doc/`: design notes (`design-notes.md`), the review table (`design_review.rst`), recorded results
-  (`results/`) and the pictures of the drawn blocks.
+- `doc/`: the datasheet (`datasheet.md`, generated by `datasheet.py` with its plots), design notes
+  (`design-notes.md`), the review table (`design_review.rst`), recorded results (`results/`) and the
+  pictures of the drawn blocks.
