@@ -2,16 +2,17 @@
 
 NarrowBias is a 1 uA, two-output, temperature-flat current reference hard block for a duty-cycled
 wearable ECG chip on SKY130 (1.8 V devices, 1.6 to 1.98 V, 0 to 70 C). A 2T subthreshold voltage
-reference (a zero-VGS pfet_01v8_lvt over a 16-unit pfet_01v8 diode array with a 4-bit TC trim on pins)
-sets VREF; a five-transistor OTA and a pfet_01v8 source turn it into VREF / R through res_high_po; a
-low-voltage cascoded nfet_01v8 mirror sinks two 1 uA outputs. A 2T draws almost nothing but settles in
-milliseconds to seconds; the enable kick fixes that. An always-on replica of the 2T keeps VREP settled
-through power-down; at enable a follower drives VREF to VREP while a start current runs the
-self-biased loop, until a current comparator (the follower's output current inside its window), a
-loop-current check and a minimum time T1 release an analog latch (a backup timer T2 releases if the
-comparator never does). The follower then holds VREF, auto-zeroes its own offset on VREP and lets go.
-A supply-rise detector on VDD holds the latch in kick while the supply rises and for 0.5 to 2.2 ms
-after, and lifts VREP so that the replica, which starts from zero on power-up, approaches from above.
+reference (a zero-VGS pfet_01v8_lvt over a 16-unit pfet_01v8 diode array with a 4-bit TC trim on
+pins) sets VREF; a five-transistor OTA and a pfet_01v8 source turn it into VREF / R through
+res_high_po; a low-voltage cascoded nfet_01v8 mirror sinks two 1 uA outputs. A 2T draws almost
+nothing but settles in milliseconds to seconds; the enable kick fixes that. An always-on replica of
+the 2T keeps VREP settled through power-down; at enable a follower drives VREF to VREP while a start
+current runs the self-biased loop, until a current comparator (the follower's output current inside
+its window), a loop-current check and a minimum time T1 release an analog latch (a backup timer T2
+releases if the comparator never does). The follower then holds VREF, auto-zeroes its own offset on
+VREP and lets go. A supply-rise detector on VDD holds the latch in kick while the supply rises and
+for 0.5 to 2.2 ms after, and lifts VREP so that the replica, which starts from zero on power-up,
+approaches from above.
 
 ```
  VDD ──┬─────────────────────────────────────────────────────────────────────────┐
@@ -44,66 +45,64 @@ extracted from their layouts (parasitic capacitance included) and the other two 
 | TRIM3..TRIM0 | in | 4-bit TC trim, M1 width = code + 1 units; default (untrimmed) code 8. Static. |
 | IOUTA, IOUTB | out | each sinks about 1 uA from a node held at 0.5 to 1.2 V |
 
-Contract for the integrator:
-- TRIM must be steady for 2 s before EN rises: a code change in power-down moves the always-on
-  replica, which recovers with its own time constant (seconds at the cold, slow corners).
-- After a supply ramp the kick holds until about 0.5 to 2.2 ms after the supply stops rising, also
-  when EN rises in that time; the current is settled only
-  after that and after the replica's own approach, seconds at the cold corners (the supply-ramp rows
-  below).
-- EN may pulse low at any time; each rise kicks again. From EN rising, the current is within 1% of its
-  final value within the start-up row's figure below.
+Contract for the integrator: - TRIM must be steady for 2 s before EN rises: a code change in
+power-down moves the always-on replica, which recovers with its own time constant (seconds at the
+cold, slow corners). - After a supply ramp the kick holds until about 0.5 to 2.2 ms after the supply
+stops rising, also when EN rises in that time; the current is settled only after that and after the
+replica's own approach, seconds at the cold corners (the supply-ramp rows below). - EN may pulse low
+at any time; each rise kicks again. From EN rising, the current is within 1% of its final value
+within the start-up row's figure below.
 
 ## Results
 
-All figures below come from one run: `bash .ci/run` in a fresh clone of commit 889c457 on
-2026-12-25 (29 minutes 32 seconds on 8 cores), whose `make test` runs `signoff run` on each configuration in
-`signoff/`. For the whole circuit (`signoff/narrowbias.toml`) every bench simulates nb_ref2t, nb_vtoi
-and nb_kick as extracted from their layouts (devices and parasitic capacitance, Magic) and nb_pgate and
-nb_mirror as schematics, at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss,
-1.6 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap low), sf_cold (sf, 1.6 V, 0 C,
-res and cap high) and fs_hot (fs, 1.98 V, 70 C, res and cap low), with 30 fixed-seed mismatch samples
-where a row asks for them. The table is signoff's `spec/table.md` of that run. Its Status column says
-"on the schematic" for every row, although three of the five blocks in the simulated netlists are
-extracted: signoff's own note in that run says that only nb_pgate and nb_mirror were simulated from
-their SPICE netlists. Later commits change documents, the records in `doc/results/` (and the
-wording of one record's script, which CI does not run), and `signoff/pending`'s reasons and its list
-of parts (no row that signoff judges), except commit cbf3e1d, a bench cleanup with no change of
-behaviour; CI ran again, whole, in a fresh clone of it and passed in 26 minutes 56 seconds with the
-same verdict and the same open rows.
+All figures below come from one run: `bash .ci/run` in a fresh clone of commit 8cf167e on 2026-12-25
+(24 minutes 57 seconds on 8 cores), whose `make test` runs pytest and then `signoff run` on each
+configuration in `signoff/`. For the whole circuit (`signoff/narrowbias.toml`) every bench simulates
+nb_ref2t, nb_vtoi and nb_kick as extracted from their layouts (devices and parasitic capacitance,
+Magic) and nb_pgate and nb_mirror as schematics, at the five corners of the locked limits: tt (1.8
+V, 27 C), ss_cold (ss, 1.6 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap low),
+sf_cold (sf, 1.6 V, 0 C, res and cap high) and fs_hot (fs, 1.98 V, 70 C, res and cap low), with 30
+fixed-seed mismatch samples where a row asks for them. The table is signoff's `spec/table.md` of
+that run. Its Status column says "on the schematic" for every row, although three of the five blocks
+in the simulated netlists are extracted: signoff's own note in that run says that only nb_pgate and
+nb_mirror were simulated from their SPICE netlists. Later commits change documents only (this file, the datasheet and its plots, and
+the duty record). The datasheet, `doc/datasheet.md`, sets these figures beside a run of
+every bench on the schematic. On the schematic alone line sensitivity misses at fs_hot (1.58 %/V
+against 1.5, and 1.40 %/V extracted), and the supply-ramp bench gives no figure at sf_cold (output A
+did not enter its 1% band in 3 s); signoff judges the extracted core.
 
-Verdict: SIGNOFF OPEN, not signed off. Every row is met at every corner except these, each in
-`signoff/pending` with its reason: at sf_cold the TC after trim (196.7 ppm/C, limit 150), the share of
-the 2T's current that leaks past the M1 array (3.85%, limit 1%), start-up after a TRIM change with the
-stated 2 s set-up time (4000 us or more) and the current at the end of the 3 s supply-ramp run (+5.92%,
-limit 1%); and the Verilog-A model's agreement, whose model is not built yet. At sf_cold the lvt M2 is
-at its slowest and sources 33 fA, against 24 pA at tt. Of the stretch rows, the TC after trim misses at
-sf_cold (196.7 against 60 ppm/C) and start-up after a supply ramp misses at every corner (from
-0.96 ms at ff_hot to seconds at the cold corners); start-up from EN meets its 30 us stretch.
+Verdict: SIGNOFF OPEN, not signed off. Every row is met at every corner except four at sf_cold, each
+in `signoff/pending` with its reason, its attempts and its analysis: the TC after trim (198.6 ppm/C,
+limit 150), the share of the 2T's current that leaks past the M1 array (4.04%, limit 1%), start-up
+after a TRIM change with the stated 2 s set-up time (4000 us or more) and the current at the end
+of the 3 s supply-ramp run (+5.89%, limit 1%). At sf_cold the lvt M2 is at its slowest and sources
+33 fA, against 24 pA at tt. Of the stretch rows, the TC after trim misses at sf_cold and start-up
+after a supply ramp misses at every corner (from 0.96 ms at ff_hot to seconds at the cold
+corners); start-up from EN meets its 30 us stretch.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | output A settled current, default trim code, output at 0.8 V | at least 0.95, at most 1.05 | 1.0086 | uA | tt | 1.0086 | 1.0086 | met on the schematic |
-| lowest settled current of both outputs, each held at 0.5, 0.8 and 1.2 V | at least 0.5 | 0.73408 | uA | sf_cold | 0.73408 | 1.4134 | met on the schematic |
-| highest settled current of both outputs, each held at 0.5, 0.8 and 1.2 V | at most 1.5 | 1.4147 | uA | fs_hot | 0.73489 | 1.4147 | met on the schematic |
-| TC after trim, box method over 0 to 70 C, best of the 16 codes at this process corner | at most 150 | 196.7 | ppm/C | sf_cold | 13.34 | 196.7 | missed on the schematic |
-| stretch: TC after trim | at most 60 | 196.7 | ppm/C | sf_cold | 13.34 | 196.7 | missed on the schematic (stretch) |
-| from a 10 ns enable edge to within 1% of the final current | at most 100 | 27.922 | us | ss_cold | 11.297 | 27.922 | met on the schematic |
-| stretch: start-up from the enable edge | at most 30 | 27.922 | us | ss_cold | 11.297 | 27.922 | met on the schematic (stretch) |
-| shown at every corner: from a 1 us supply ramp with enable high to within 1% of the final current; the always-on replica starts from zero here | at most 100 | 3e+06 | us | sf_cold | 958.75 | 3e+06 | missed on the schematic (stretch) |
-| box-method line sensitivity over 1.6 to 1.98 V, outputs at 0.8 V | at most 1.5 | 1.4371 | %/V | sf_cold | 1.1112 | 1.4371 | met on the schematic |
-| output-current sigma/mu, untrimmed, fixed-seed mismatch | at most 0.025 | 0.011719 |  | tt, sigma/mean of 30 samples | 0.011719 | 0.011719 | met on the schematic |
-| quiescent supply current with outputs excluded, settled, taken from a transient | at most 6 | 2.7741 | uA | tt | 2.7741 | 2.7741 | met on the schematic |
-| power-down supply current | at most 20 | 6.9975 | nA | ff_hot | 6.9975 | 6.9975 | met on the schematic |
+| lowest settled current of both outputs, each held at 0.5, 0.8 and 1.2 V | at least 0.5 | 0.73391 | uA | sf_cold | 0.73391 | 1.4134 | met on the schematic |
+| highest settled current of both outputs, each held at 0.5, 0.8 and 1.2 V | at most 1.5 | 1.4147 | uA | fs_hot | 0.7348 | 1.4147 | met on the schematic |
+| TC after trim, box method over 0 to 70 C, best of the 16 codes at this process corner | at most 150 | 198.6 | ppm/C | sf_cold | 13.34 | 198.6 | missed on the schematic |
+| stretch: TC after trim | at most 60 | 198.6 | ppm/C | sf_cold | 13.34 | 198.6 | missed on the schematic (stretch) |
+| from a 10 ns enable edge to within 1% of the final current | at most 100 | 27.881 | us | ss_cold | 11.266 | 27.881 | met on the schematic |
+| stretch: start-up from the enable edge | at most 30 | 27.881 | us | ss_cold | 11.266 | 27.881 | met on the schematic (stretch) |
+| shown at every corner: from a 1 us supply ramp with enable high to within 1% of the final current; the always-on replica starts from zero here | at most 100 | 3e+06 | us | sf_cold | 959.27 | 3e+06 | missed on the schematic (stretch) |
+| box-method line sensitivity over 1.6 to 1.98 V, outputs at 0.8 V | at most 1.5 | 1.4045 | %/V | fs_hot | 1.1112 | 1.4045 | met on the schematic |
+| output-current sigma/mu, untrimmed, fixed-seed mismatch | at most 0.025 | 0.014695 |  | tt, sigma/mean of 30 samples | 0.014695 | 0.014695 | met on the schematic |
+| quiescent supply current with outputs excluded, settled, taken from a transient | at most 6 | 2.7738 | uA | tt | 2.7738 | 2.7738 | met on the schematic |
+| power-down supply current | at most 20 | 6.9978 | nA | ff_hot | 6.9978 | 6.9978 | met on the schematic |
 | phase margin of the V-to-I feedback loop | at least 45 | 80.31 | deg | tt | 80.31 | 81.47 | met on the schematic |
-| largest error of the Verilog-A model's settled current against the transistors over 0 to 70 C | at most 1 |  | % |  |  |  | not measured |
+| largest error of the Verilog-A model's settled current against the transistors over 0 to 70 C | at most 1 | 0.49854 | % | fs_hot | 0.10607 | 0.49854 | met on the schematic |
 | phase margin of the kick's follower loop, circuit held in kick driving VREF (second review, case 6) | at least 45 | 86.77 | deg | ff_hot | 86.77 | 87.86 | met on the schematic |
-| output A at the end of a decided supply-ramp transient (EN high) against the .op in run (second review, case 1) | at least -1, at most 1 | 5.9192 | % | sf_cold | 7.0145e-05 | 5.9192 | missed on the schematic |
-| start-up to 1% after TRIM moves from code 8 to 3 in power-down and EN rises 2 s later, the set-up time stated (second review, case 4) | at most 100 | 4000 | us | sf_cold | 11.319 | 4000 | missed on the schematic |
-| start-up from the enable edge under fixed-seed mismatch, every sample | at most 100 | 29.804 | us | ss_cold sample 8 | 15.759 | 29.804 | met on the schematic |
-| output A 100 us after a 100 mV supply step in run (down, then back up; 1 us edges through 10 Ohm), against its value before the step; the worse step, signed | at least -1, at most 1 | 0.77507 | % | sf_cold | 0.14056 | 0.77507 | met on the schematic |
-| share of M2's current that does not reach the M1 array, run .op (review R1) | at most 1 | 3.8514 | % | sf_cold | 0.05377 | 3.8514 | missed on the schematic |
-| VREF at the run .op against VREP in power-down, the value the kick copies: the release budget (review R1, R2) | at least -0.5, at most 0.5 | -0.41551 | % | sf_cold | -0.41551 | -0.0026637 | met on the schematic |
+| output A at the end of a decided supply-ramp transient (EN high) against the .op in run (second review, case 1) | at least -1, at most 1 | 5.8917 | % | sf_cold | 7.0204e-05 | 5.8917 | missed on the schematic |
+| start-up to 1% after TRIM moves from code 8 to 3 in power-down and EN rises 2 s later, the set-up time stated (second review, case 4) | at most 100 | 4000 | us | sf_cold | 11.292 | 4000 | missed on the schematic |
+| start-up from the enable edge under fixed-seed mismatch, every sample | at most 100 | 30.703 | us | ss_cold sample 6 | 15.692 | 30.703 | met on the schematic |
+| output A 100 us after a 100 mV supply step in run (down, then back up; 1 us edges through 10 Ohm), against its value before the step; the worse step, signed | at least -1, at most 1 | 0.7749 | % | sf_cold | 0.14056 | 0.7749 | met on the schematic |
+| share of M2's current that does not reach the M1 array, run .op (review R1) | at most 1 | 4.0429 | % | sf_cold | 0.05377 | 4.0429 | missed on the schematic |
+| VREF at the run .op against VREP in power-down, the value the kick copies: the release budget (review R1, R2) | at least -0.5, at most 0.5 | -0.49166 | % | sf_cold | -0.49166 | -0.0026637 | met on the schematic |
 | supply ramps of 1 ms and 10 ms with EN high: the latch in kick when VDD passes 90%, then released with SET, T1 and ISOK (review R5), every sample | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 
 The drawn blocks, each signed off by its own configuration in the same run (DRC, LVS, extraction;
@@ -115,28 +114,55 @@ SIGNOFF PASS for each):
 | nb_vtoi (OTA, Mp and Mc, res_high_po string) | signoff/nb_vtoi.toml | 2296.7 um2 |
 | nb_kick (replica 2T, follower, comparator, latch, timers, supply-rise detector) | signoff/nb_kick.toml | 33392 um2 |
 
-signoff/nb_ref2t.toml also applies the planted layout fault (tests/faults/, a trim unit strapped to
-the wrong group in a copy of the layout script), and its LVS caught it in that run.
-
 Pictures of the drawn blocks: `doc/nb_ref2t_layout.png`, `doc/nb_vtoi_layout.png`,
 `doc/nb_kick_layout.png`. Chosen trim codes in that run: 8 at tt, 6 at ss_cold, 9 at ff_hot, 0 at
 sf_cold and 12 at fs_hot (trim bench; `make trimsweep` records every code in
-`doc/results/trim-codes.md`).
+`doc/results/trim-codes.md`, on an earlier circuit that it names).
+
+### Planted faults
+
+Each is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, applied
+by signoff to a copy of the project; all three were caught in that run.
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| a unit of the M1 array's second row strapped to trim group G8 instead of G4 (nb_ref2t's layout script) | signoff/nb_ref2t.toml | LVS: XU4 W=9 in the layout against 12 in the schematic, XU8 27 against 24 |
+| a fifth unit on output A's side of nb_mirror (a repeated line) | signoff/narrowbias.toml | iout_typ: 1.259 uA at tt (limit 1.05) |
+| nb_pgate's VDDI discharge gated by ENI instead of ENIB, on in run | signoff/narrowbias.toml | iq: 93.4 uA at tt (limit 6) |
+
+The mirror fault also moves the model: with the patch applied to a copy of commit e51ecb1, the model
+bench at tt (`signoff sim signoff/narrowbias.toml model --corner tt`) fitted ratio_a_nom = 1.2489
+against 0.9993 without it, and its error against the transistors stayed at 0.08%.
+
+### Behavioural model
+
+`model/narrowbias.va` (OpenVAF, `make model`) has the top level's pins and gives the settled current
+against temperature, trim code and supply (VREF of the 2T with the code's width term, R(T) of
+res_high_po and the mirror's ratio), the power-down and run supply currents, and a first-order
+start-up after a delay. The model bench fits every parameter in the run from block simulations at
+the corner and compares the model with the whole circuit over 0 to 70 C at code 8, at the chosen
+code and at the codes that the search for it ran: largest error 0.11% at tt, 0.14% at ss_cold and
+ff_hot, 0.23% at sf_cold and 0.50% at fs_hot (limit 1%), and the search from the model's best code
+found the trim bench's chosen code at every corner. `make duty` runs the fitted model over ten
+periods of 200 us on in every 20 ms at each corner (`doc/results/duty.md`): 36.0 nA at tt (28.1 nA
+at sf_cold to 72.6 nA at fs_hot), against 36.4 nA for one period of the transistors at tt.
+
+The power-down current meets its row at ff_hot (7.0 nA), where the specification states it; at
+fs_hot it is 25.3 nA, drawn by the always-on replica (`signoff/pending`, row ipd_fs_hot).
 
 ## Commands
 
-    make            every bench of the whole circuit at tt, side by side (signoff sim), then the table
-    make test       CI: the measurement code's tests (pytest), then `signoff run` on each configuration
-    make layout     the drawn blocks' GDS from layout/*.py into build/gds/ (never committed)
-    make layout-png the drawn blocks' pictures in doc/ (committed)
-    make nokick     start-up without the kick's precharge at tt and ss_cold, beside the kicked one
-    make trimsweep  the trim search at every corner, and start-up at codes 0, 15 and the chosen code
-    make rampstart  power-on settling from a supply ramp, run to the end at every corner
-    make crossings  each block's shortest bench at the crossings of the specification's ranges
-    make model      the Verilog-A model compiled with openvaf into build/model/narrowbias.osdi
-    make duty       the duty-cycled supply current (200 us on in every 20 ms): model at every corner,
-                    one period of the transistors at tt
-    make datasheet  every bench on the schematic, then doc/datasheet.md beside the last signoff run
+make            every bench of the whole circuit at tt, side by side (signoff sim), then the table
+make test       CI: the measurement code's tests (pytest), then `signoff run` on each configuration
+make layout     the drawn blocks' GDS from layout/*.py into build/gds/ (never committed) make
+layout-png the drawn blocks' pictures in doc/ (committed) make nokick     start-up without the
+kick's precharge at tt and ss_cold, beside the kicked one make trimsweep  the trim search at every
+corner, and start-up at codes 0, 15 and the chosen code make rampstart  power-on settling from a
+supply ramp, run to the end at every corner make crossings  each block's shortest bench at the
+crossings of the specification's ranges make model      the Verilog-A model compiled with openvaf
+into build/model/narrowbias.osdi make duty       the duty-cycled supply current (200 us on in every
+20 ms): model at every corner, one period of the transistors at tt make datasheet  every bench on
+the schematic, then doc/datasheet.md beside the last signoff run
 
 `bash .ci/run` installs what the project uses, runs `make test`, then prints `signoff/pending`, the
 list of figures and parts not met yet. The records of `nokick`, `trimsweep`, `rampstart`,
@@ -144,8 +170,9 @@ list of figures and parts not met yet. The records of `nokick`, `trimsweep`, `ra
 
 The project needs tools that it does not carry: **signoff**, the project's tested sign-off command
 (`signoff help`), ngspice 45 with the SKY130 kit under `$PDK_ROOT` (the layout checks also use Magic
-and Netgen through signoff), and OpenVAF (`openvaf`) for the Verilog-A model. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
-`SIGNOFF OPEN` means that everything that failed is on the pending list, and is not signed off.
+and Netgen through signoff), and OpenVAF (`openvaf`) for the Verilog-A model. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is
+on the pending list, and is not signed off.
 
 ## Layout of the repository
 
