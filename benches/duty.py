@@ -195,14 +195,12 @@ def model_deck(bench: nbsim.Bench, params: dict, bound: float, osdi: Path) -> Cu
     stop = PERIODS * PERIOD
     windows = on_windows(PERIODS, MODEL_TAIL)
     # EN is above VDD/2 for exactly ON_TIME, as the harness's t_on and t_off give it
-    replace = {"XDUT": "NDUT VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 IOUTA IOUTB nbmodel",
+    replace = {"XDUT": nbsim.MODEL_INSTANCE,
                "Ven": f"Ven enp 0 pulse(0 {{vdd}} {T_ON:g} {EDGE:g} {EDGE:g} "
                       f"{ON_TIME - EDGE:.12g} {PERIOD:g})"}
-    card = ".model nbmodel narrowbias\n" + "".join(
-        f"+ {k}={v:.12g}\n" for k, v in sorted(params.items()))
     circuit = (f"* duty: NarrowBias's Verilog-A model in the bench harness, EN pulsed\n"
                f".include {bench.header}\n" + nbsim.harness_text(replace)
-               + nbsim.guard_sources(windows, bound) + card)
+               + nbsim.guard_sources(windows, bound) + nbsim.model_card(params))
     control = (f"pre_osdi {osdi}\n{nbsim.OP_OPTIONS}\nsave i(vsup) v(en) i(vma) i(vmb)\n"
                f"tran {EDGE:g} {stop:.12g} 0 {MODEL_COARSE:g}\nwrite $RAW")
     _, plots = bench.run(f"model_{bound * 1e9:.0f}ns", circuit, control)

@@ -15,7 +15,6 @@ the chosen code among them. The parameters are left in model_params.json.
 """
 
 import json
-import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -82,15 +81,6 @@ def deck(bench, body: str) -> str:
     return f"* {bench.name}\n.include {bench.header}\n.include {bench.netlist}\n{body}"
 
 
-def sweep_of(plots, k, where):
-    p = trim.one_plot(plots, k, "dc", where)
-    temp = p.scale.real
-    want = T_MIN + T_STEP * np.arange(trim.n_sweep())
-    if len(temp) != len(want) or not np.allclose(temp, want, atol=1e-9):
-        raise nbsim.SimError(f"{where}: .dc temp gave {len(temp)} points, expected {len(want)}")
-    return p
-
-
 def ref2t_code(code):
     """VREF of the 2T against temperature at one code (and, at code 8, against supply)."""
     bench = nbsim.Bench(f"model: 2T at code {code}")
@@ -106,7 +96,7 @@ def ref2t_code(code):
                     f"dc vsup {VDD_RANGE[0]:g} {VDD_RANGE[1]:g} 0.02\nwrite $RAW3")
     _, plots = bench.run(f"ref2t_c{code}", deck(bench, body), control, nodesets={"v(vref)": 0.45})
     where = f"2T at code {code}"
-    sweep = sweep_of(plots, 1, where)
+    sweep = trim.temp_sweep(plots, 1, where)
     out = {"temp": sweep.scale.real, "vref": sweep["v(vref)"].real}
     if code == DEFAULT_CODE:
         line = trim.one_plot(plots, 2, "dc", where)
@@ -142,7 +132,7 @@ def resistor():
     bench = nbsim.Bench("model: resistor")
     control = f"option temp = {T_MIN:g}\nop\ndc temp {T_MIN:g} {T_MAX:g} {T_STEP:g}\nwrite $RAW"
     _, plots = bench.run("resistor", deck(bench, resistor_string()), control)
-    sweep = sweep_of(plots, 0, "resistor")
+    sweep = trim.temp_sweep(plots, 0, "resistor")
     return sweep.scale.real, 1 / -sweep["i(vrt)"].real
 
 
@@ -180,13 +170,13 @@ def converter(state: dict, v_lo: float, v_mid: float, v_hi: float):
                              f"{nbsim.value(op, 'i(vma)'):g} A)")
     out = {}
     for k, key in ((1, "lo"), (2, "hi"), (3, "mid")):
-        p = sweep_of(plots, k, "converter")
+        p = trim.temp_sweep(plots, k, "converter")
         out[key] = {"ia": p["i(vma)"].real, "ib": p["i(vmb)"].real, "isup": -p["i(vsup)"].real}
     line = trim.one_plot(plots, 4, "dc", "converter")
     out["line"] = (line.scale.real, line["i(vma)"].real)
     vout = trim.one_plot(plots, 5, "dc", "converter")
     out["vout"] = (vout.scale.real, vout["i(vma)"].real)
-    out["temp"] = sweep_of(plots, 1, "converter").scale.real
+    out["temp"] = trim.temp_sweep(plots, 1, "converter").scale.real
     return out
 
 
@@ -222,8 +212,7 @@ def fit(transistors8, ref2t, pd, res, conv, v_lo, v_hi):
     base = float(np.mean(i_sup[t >= t[-1] - trim.T_AVG]))
     # The model draws its run current only as its output gate opens, so its kick term also carries
     # the run current that the gate holds back over t_delay + tau_start.
-    held = (base - params["ipd_nom"] * math.exp(params["ipd_tc1"] * (T_MIN - TNOM)
-                                                + params["ipd_tc2"] * (T_MIN - TNOM) ** 2))
+    held = base - modelfit.ipd_at(params, T_MIN)
     params["q_kick"] = (modelfit.charge(t, i_sup, trim.T_ON, trim.T_ON + KICK_WINDOW, base)
                         + held * (params["t_delay"] + params["tau_start"]))
     params |= FIXED
@@ -245,9 +234,7 @@ def fit(transistors8, ref2t, pd, res, conv, v_lo, v_hi):
 def model_sweeps(params: dict, codes) -> dict:
     """The model in the bench harness: output A and B against temperature at each code."""
     bench = nbsim.Bench("model: Verilog-A")
-    card = ".model nbmodel narrowbias " + " ".join(f"{k}={v:.10g}" for k, v in params.items())
-    harness = nbsim.harness_text(
-        {"XDUT": "NDUT VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 IOUTA IOUTB nbmodel"}) + card + "\n"
+    harness = nbsim.harness_text({"XDUT": nbsim.MODEL_INSTANCE}) + nbsim.model_card(params)
     circuit = bench.circuit({"en_dc": 1}, harness=harness)
     out = {}
     codes = list(codes)
@@ -262,7 +249,7 @@ def model_sweeps(params: dict, codes) -> dict:
             control += f"{bits}dc temp {T_MIN:g} {T_MAX:g} {T_STEP:g}\nwrite {raw}\n"
         _, plots = bench.run(f"model_codes{chunk[0]}", circuit, control)
         for k, code in enumerate(chunk):
-            p = sweep_of(plots, k, f"model at code {code}")
+            p = trim.temp_sweep(plots, k, f"model at code {code}")
             out[code] = {"temp": p.scale.real, "ia": p["i(vma)"].real, "ib": p["i(vmb)"].real}
     return out
 
@@ -280,7 +267,7 @@ def chosen_code(best: int, whole: dict) -> int:
 
     run([best - 1, best, best + 1])
     while True:
-        pick, _ = pick_best_code({c: box_tc_ppm(w["temp"], w["ia"]) for c, w in whole.items()})
+        pick, _ = pick_best_code({c: w["tc"] for c, w in whole.items()})
         edge = [pick + d for d in (-1, 1) if 0 <= pick + d <= 15 and pick + d not in whole]
         if not edge:
             return pick
@@ -337,8 +324,8 @@ def main() -> int:
     nbsim.figure("best_code", best)
     nbsim.figure("chosen_code", chosen)
     nbsim.figure("tc_best_ppm", tc_best)
-    nbsim.figure("tc_best_transistors_ppm", box_tc_ppm(whole[best]["temp"], whole[best]["ia"]))
-    nbsim.figure("tc_chosen_transistors_ppm", box_tc_ppm(whole[chosen]["temp"], whole[chosen]["ia"]))
+    nbsim.figure("tc_best_transistors_ppm", whole[best]["tc"])
+    nbsim.figure("tc_chosen_transistors_ppm", whole[chosen]["tc"])
     nbsim.figure("codes_run", len(whole))
     nbsim.figure("vref_fit_residual_mv", residual * 1e3)
     nbsim.figure("converter_line_pct", line_pct)

@@ -150,6 +150,16 @@ def harness_text(replace: dict | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
+# The Verilog-A model (model/narrowbias.va) in place of the harness's device under test
+MODEL_INSTANCE = "NDUT VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 IOUTA IOUTB nbmodel"
+
+
+def model_card(params: dict) -> str:
+    """The .model card of the Verilog-A model with these parameters."""
+    return ".model nbmodel narrowbias\n" + "".join(f"+ {k}={v:.12g}\n"
+                                                   for k, v in sorted(params.items()))
+
+
 def code_params(code: int) -> dict:
     """Harness parameters b0..b3 (TRIM0..TRIM3) for a trim code."""
     if not (isinstance(code, int) and 0 <= code <= 15):

@@ -59,6 +59,17 @@ def one_plot(plots, k, kind, where):
     return p
 
 
+def temp_sweep(plots, k, where):
+    """The k-th raw file's plot, a .dc temp sweep from T_MIN to T_MAX in steps of T_STEP."""
+    sweep = one_plot(plots, k, "dc", where)
+    temp = sweep.scale.real
+    want = T_MIN + T_STEP * np.arange(n_sweep())
+    if len(temp) != len(want) or not np.allclose(temp, want, atol=1e-9):
+        raise nbsim.SimError(f"{where}: .dc temp gave {len(temp)} points, expected {len(want)} "
+                             f"from {T_MIN:g} to {T_MAX:g} C")
+    return sweep
+
+
 def settled_state(bench, params, nodesets, control, tag):
     """Run one deck of the two-pass scheme at T_MIN; return its plots."""
     circuit = bench.circuit(params, harness=nbsim.harness_text() + BENCH_R)
@@ -96,12 +107,8 @@ def run_code(code):
     plots = settled_state(bench, run, seeds, f"op\nwrite $RAW\n"
                           f"dc temp {T_MIN:g} {T_MAX:g} {T_STEP:g}\nwrite $RAW2", f"c{code}_op2")
     op = one_plot(plots, 0, "op", where)
-    sweep = one_plot(plots, 1, "dc", where)
+    sweep = temp_sweep(plots, 1, where)
     temp = sweep.scale.real
-    want = T_MIN + T_STEP * np.arange(n_sweep())
-    if len(temp) != len(want) or not np.allclose(temp, want, atol=1e-9):
-        raise nbsim.SimError(f"{where}: .dc temp gave {len(temp)} points, expected {len(want)} "
-                         f"from {T_MIN:g} to {T_MAX:g} C")
     ia = sweep["i(vma)"].real
     ib = sweep["i(vmb)"].real
     rel = sweep["v(xdut.rel)"].real

@@ -30,6 +30,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+from meas import modelfit  # noqa: E402
 from meas.rawfile import RawFileError, read_raw  # noqa: E402
 from records import corner_text, parse_log  # noqa: E402
 
@@ -859,12 +860,6 @@ def read_fits(run: Run) -> dict:
     return fits
 
 
-def ipd_at(params: dict, temp_c: float) -> float:
-    """The fitted power-down current at a temperature (the model's own law)."""
-    d_t = temp_c - params["tnom_c"]
-    return params["ipd_nom"] * math.exp(params["ipd_tc1"] * d_t + params["ipd_tc2"] * d_t ** 2)
-
-
 def model_section(run: Run, corners: list) -> list[str]:
     fits = read_fits(run)
     if not fits:
@@ -889,7 +884,7 @@ def model_section(run: Run, corners: list) -> list[str]:
     for name, unit, scale, digits in MODEL_PARAMS:
         lines.append([name, unit] + [number(fits[c][name] * scale, digits) for c in names])
     lines.append(["power-down current at the corner's temperature", "nA"]
-                 + [number(ipd_at(fits[c], temps[c]) * 1e9, 3) for c in names])
+                 + [number(modelfit.ipd_at(fits[c], temps[c]) * 1e9, 3) for c in names])
     for figure, text in (("err_pct", "largest error of the settled current, %"),
                          ("err_default_pct", "error at code 8, %"),
                          ("chosen_code", "transistors' chosen code"),

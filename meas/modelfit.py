@@ -143,6 +143,12 @@ def ipd_fit(temp, current, tnom) -> dict:
     return {"ipd_nom": float(math.exp(c0)), "ipd_tc1": float(c1), "ipd_tc2": float(c2)}
 
 
+def ipd_at(params: dict, temp_c: float) -> float:
+    """The fitted power-down current at a temperature, by the model's own law."""
+    d_t = temp_c - params["tnom_c"]
+    return params["ipd_nom"] * math.exp(params["ipd_tc1"] * d_t + params["ipd_tc2"] * d_t ** 2)
+
+
 def startup_fit(t, current, t_on, final) -> dict:
     """t_delay and tau_start of I = final (1 - exp(-(t - t_on - t_delay) / tau_start)), through
     the first 50% crossing after t_on and the settling time to 1%."""

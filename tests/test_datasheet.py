@@ -258,13 +258,6 @@ def model_run(tmp_path, text):
     return datasheet.Run(folder, "", "E", SPECS, CORNERS)
 
 
-def test_ipd_at_follows_the_models_law():
-    params = fit_params()
-    assert datasheet.ipd_at(params, 27.0) == pytest.approx(2e-9)
-    assert datasheet.ipd_at(params, 70.0) == pytest.approx(2e-9 * math.exp(0.05 * 43 + 1e-4 * 43 ** 2))
-    assert datasheet.ipd_at(params, 0.0) < datasheet.ipd_at(params, 27.0)
-
-
 def test_read_fits(tmp_path):
     import json
     run = model_run(tmp_path, json.dumps({"params": fit_params(vref_nom=0.53)}))

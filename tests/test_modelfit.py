@@ -153,3 +153,10 @@ def test_knee_fit():
     assert modelfit.knee_fit(v, i, 0.8, 0.002) == pytest.approx(0.13, rel=1e-4)
     with pytest.raises(ValueError, match="no point"):
         modelfit.knee_fit(v[v > 0.6], i[v > 0.6], 0.8, 0.002)
+
+
+def test_ipd_at_follows_the_models_law():
+    params = {"tnom_c": 27.0, "ipd_nom": 2e-9, "ipd_tc1": 0.05, "ipd_tc2": 1e-4}
+    assert modelfit.ipd_at(params, 27.0) == pytest.approx(2e-9)
+    assert modelfit.ipd_at(params, 70.0) == pytest.approx(2e-9 * math.exp(0.05 * 43 + 1e-4 * 43 ** 2))
+    assert modelfit.ipd_at(params, 0.0) < modelfit.ipd_at(params, 27.0)
