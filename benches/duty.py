@@ -205,14 +205,10 @@ def model_deck(bench: nbsim.Bench, params: dict, bound: float, osdi: Path) -> Cu
                f"tran {EDGE:g} {stop:.12g} 0 {MODEL_COARSE:g}\nwrite $RAW")
     _, plots = bench.run(f"model_{bound * 1e9:.0f}ns", circuit, control)
     t, current = supply(plots[0])
-    for a, b in windows:
-        try:
-            step = nbsim.max_step(t, a, b)
-        except ValueError as exc:
-            raise SimError(f"step: {exc}") from exc
-        if step > bound * (1 + 1e-6):
-            raise SimError(f"the step reached {step * 1e9:.3g} ns in the bounded window "
-                           f"{a * 1e6:.6g} to {b * 1e6:.6g} us")
+    try:
+        nbsim.check_steps(t, windows, bound)
+    except ValueError as exc:
+        raise SimError(f"step: {exc}") from exc
     last = (PERIODS - 1) * PERIOD
     result = period_currents(t, current, last + T_ON, last, stop)
     try:

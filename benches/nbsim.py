@@ -211,6 +211,15 @@ def release_span(t_rel: float) -> tuple[float, float]:
     return max(0.0, t_rel - RELEASE_LEAD), t_rel + RELEASE_TAIL
 
 
+def check_steps(t, windows, bound: float) -> None:
+    """Raise ValueError if a step of the time axis t inside a (start, end) window exceeds bound."""
+    for a, b in windows:
+        step = max_step(t, a, min(b, t[-1]))
+        if step > bound * (1 + 1e-6):
+            raise ValueError(f"the step reached {step * 1e9:.3g} ns in the bounded window "
+                             f"{a * 1e6:.4g} to {b * 1e6:.4g} us")
+
+
 def fine_windows(edges, t_stop: float, extra=()) -> list[tuple[float, float]]:
     """Spans of bounded step: HOLD_WINDOW from each EN rise, and the spans in extra, each cut at
     t_stop, overlaps merged."""
@@ -359,11 +368,7 @@ class Bench:
         try:
             waves = {k: np.real(plot[v]) for k, v in RELEASE_NETS.items()}
             events = release_events(t, waves, self.vdd)
-            for a, b in windows:
-                step = max_step(t, a, min(b, t[-1]))
-                if step > FINE_STEP * (1 + 1e-6):
-                    raise ValueError(f"the step reached {step * 1e9:.3g} ns in the bounded window "
-                                     f"{a * 1e6:.4g} to {b * 1e6:.4g} us")
+            check_steps(t, windows, FINE_STEP)
         except (KeyError, ValueError) as exc:
             raise SimError(f"release sequence: {exc}") from exc
         if events and not release:
