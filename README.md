@@ -65,11 +65,15 @@ sf_cold (sf, 1.6 V, 0 C, res and cap high) and fs_hot (fs, 1.98 V, 70 C, res and
 fixed-seed mismatch samples where a row asks for them. The table is signoff's `spec/table.md` of
 that run. Its Status column says "on the schematic" for every row, although three of the five blocks
 in the simulated netlists are extracted: signoff's own note in that run says that only nb_pgate and
-nb_mirror were simulated from their SPICE netlists. Later commits change documents only (this file, the datasheet and its plots, and
-the duty record). The datasheet, `doc/datasheet.md`, sets these figures beside a run of
-every bench on the schematic. On the schematic alone line sensitivity misses at fs_hot (1.58 %/V
-against 1.5, and 1.40 %/V extracted), and the supply-ramp bench gives no figure at sf_cold (output A
-did not enter its 1% band in 3 s); signoff judges the extracted core.
+nb_mirror were simulated from their SPICE netlists. Later commits change documents and the duty
+record, and two commits (a68cd36, 98c82f7) replace code that the model's change had written twice by
+shared helpers; CI ran again, whole, in a fresh clone of 98c82f7 (25 minutes 24 seconds) with the
+same verdicts, and its values.csv equals this run's but for model_agree at sf_cold in the sixth
+digit (0.226683 against 0.226682: the model's parameters are now written with 12 digits, not 10).
+The datasheet, `doc/datasheet.md`, sets these figures beside a run of every bench on the schematic.
+On the schematic alone line sensitivity misses at fs_hot (1.58 %/V against 1.5, and 1.40 %/V
+extracted), and the supply-ramp bench gives no figure at sf_cold (output A did not enter its 1% band
+in 3 s); signoff judges the extracted core.
 
 Verdict: SIGNOFF OPEN, not signed off. Every row is met at every corner except four at sf_cold, each
 in `signoff/pending` with its reason, its attempts and its analysis: the TC after trim (198.6 ppm/C,
