@@ -5,12 +5,14 @@ from meas.metrics import (
     Settling,
     box_ls_pct_per_v,
     box_tc_ppm,
+    change_pct,
     pick_best_code,
     settle,
     settling_time,
     worst,
+    worst_signed,
 )
-from meas.sequence import Release, crossings, max_step, release_events
+from meas.sequence import Release, crossings, low_pulses, max_step, release_events
 
 __all__ = [
     "Plot",
@@ -19,12 +21,15 @@ __all__ = [
     "Settling",
     "box_ls_pct_per_v",
     "box_tc_ppm",
+    "change_pct",
     "pick_best_code",
     "settle",
     "settling_time",
     "worst",
+    "worst_signed",
     "Release",
     "crossings",
+    "low_pulses",
     "max_step",
     "release_events",
 ]

@@ -160,3 +160,30 @@ def worst(values, sense):
     if isinstance(values, Mapping):
         return key, value
     return value
+
+
+def change_pct(t, y, before, after) -> float:
+    """Change of y from time `before` to time `after` (linear interpolation), in percent of its
+    value at `before`."""
+    t, y = _pair(t, y, "t", "y")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t is not strictly increasing")
+    for name, at in (("before", before), ("after", after)):
+        if not (np.isfinite(at) and t[0] <= at <= t[-1]):
+            raise ValueError(f"{name}={at!r} outside the record [{t[0]:g}, {t[-1]:g}]")
+    if not before < after:
+        raise ValueError(f"before={before!r} is not earlier than after={after!r}")
+    start = float(np.interp(before, t, y))
+    if start == 0:
+        raise ValueError(f"y is zero at {before:g}")
+    return 100.0 * (float(np.interp(after, t, y)) - start) / abs(start)
+
+
+def worst_signed(values):
+    """The figure of largest magnitude, sign kept: (key, value) of a mapping, else the value.
+    Equal magnitudes go to the first one given."""
+    items = _finite_items(values, "value")
+    key, value = max(items, key=lambda kv: abs(kv[1]))
+    if isinstance(values, Mapping):
+        return key, value
+    return value

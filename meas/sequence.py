@@ -1,4 +1,4 @@
-"""Events of a transient: level crossings, the kick's release and its cause, the step size.
+"""Events of a transient: level crossings, low pulses, the kick's release and its cause, the step size.
 
 The release latch of nb_kick sets REL once SET is high, and SET needs T1, ISOK and either DONE (the
 follower's current window, FDETB and FDET2 high) or the backup timer T2. A release whose causes were
@@ -41,6 +41,21 @@ def crossings(t, y, level, rising=True, name="y") -> list[float]:
     else:
         k = np.flatnonzero(above[:-1] & ~above[1:])
     return [float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])) for i in k]
+
+
+def low_pulses(t, y, level, name="y") -> list[tuple[float, float]]:
+    """Every low pulse of y as (falling crossing, next rising crossing) of level.
+
+    A low stretch at the start of the record is no pulse; a fall with no rise after it raises."""
+    falls = crossings(t, y, level, rising=False, name=name)
+    rises = crossings(t, y, level, name=name)
+    pulses = []
+    for fall in falls:
+        rise = next((r for r in rises if r > fall), None)
+        if rise is None:
+            raise ValueError(f"{name} fell at {fall:g} and never rose again")
+        pulses.append((fall, rise))
+    return pulses
 
 
 def max_step(t, start, end) -> float:

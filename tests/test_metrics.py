@@ -8,8 +8,10 @@ from meas.metrics import (
     box_tc_ppm,
     pick_best_code,
     settle,
+    change_pct,
     settling_time,
     worst,
+    worst_signed,
 )
 
 # ---- box TC and line sensitivity --------------------------------------------
@@ -258,3 +260,56 @@ def test_settle_outside_at_end_is_a_lower_bound():
 def test_settle_garbled_input_raises(t, y, t0, final, match):
     with pytest.raises(ValueError, match=match):
         settle(t, y, t0, final)
+
+
+# ---- change across a pulse and the signed worst -------------------------------
+
+
+def test_change_pct_known_answer():
+    # 1 uA, then 0.98 uA from 10 us: -2% from 5 us to 20 us, 0 from 12 to 20 us.
+    t = np.linspace(0.0, 30e-6, 301)
+    i = np.where(t < 10e-6, 1e-6, 0.98e-6)
+    assert change_pct(t, i, 5e-6, 20e-6) == pytest.approx(-2.0, rel=1e-9)
+    assert change_pct(t, i, 12e-6, 20e-6) == pytest.approx(0.0, abs=1e-9)
+    # Interpolated between samples, and relative to a negative value's magnitude
+    assert change_pct([0.0, 1.0, 2.0], [-2.0, -1.0, -1.0], 0.0, 0.5) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("t, y, before, after, match", [
+    ([0.0, 1.0], [1.0, 1.0], -0.1, 0.5, "outside the record"),
+    ([0.0, 1.0], [1.0, 1.0], 0.2, 1.5, "outside the record"),
+    ([0.0, 1.0], [1.0, 1.0], 0.5, 0.5, "not earlier"),
+    ([0.0, 1.0], [1.0, 1.0], float("nan"), 0.5, "outside the record"),
+    ([0.0, 1.0], [0.0, 1.0], 0.0, 0.5, "zero"),
+    ([0.0, 1.0], [1.0, float("nan")], 0.0, 0.5, "NaN"),
+    ([0.0, 1.0, 2.0], [1.0, 1.0], 0.0, 0.5, "points"),
+    ([0.0, 0.0, 2.0], [1.0, 1.0, 1.0], 0.0, 0.5, "increasing"),
+])
+def test_change_pct_garbled_input_raises(t, y, before, after, match):
+    with pytest.raises(ValueError, match=match):
+        change_pct(t, y, before, after)
+
+
+def test_worst_signed_both_orders():
+    pulses = {"5us": 0.02, "1us": -0.05, "200ns": 0.01, "50ns": 0.08, "20ns": -1.1}
+    flipped = dict(reversed(list(pulses.items())))
+    for d in (pulses, flipped):
+        assert worst_signed(d) == ("20ns", -1.1)
+    for seq in ([0.3, -0.7, 0.5], [0.5, -0.7, 0.3]):
+        assert worst_signed(seq) == -0.7
+    for seq in ([-0.3, 0.7, -0.5], [-0.5, 0.7, -0.3]):
+        assert worst_signed(seq) == 0.7
+    # Equal magnitudes go to the first one given
+    assert worst_signed([0.4, -0.4]) == 0.4
+    assert worst_signed([-0.4, 0.4]) == -0.4
+
+
+@pytest.mark.parametrize("bad, match", [
+    ([], "no value"),
+    ({}, "no value"),
+    ([0.1, float("nan")], "nan"),
+    ({"20ns": float("inf")}, "inf"),
+])
+def test_worst_signed_bad_input_raises(bad, match):
+    with pytest.raises(ValueError, match=match):
+        worst_signed(bad)

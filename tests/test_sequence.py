@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.sequence import RELEASE_WAVES, crossings, max_step, release_events
+from meas.sequence import RELEASE_WAVES, crossings, low_pulses, max_step, release_events
 
 VDD = 1.8
 T = np.linspace(0.0, 100e-6, 10001)  # 10 ns steps
@@ -95,3 +95,44 @@ def test_missing_wave_or_bad_record_fails():
     with pytest.raises(ValueError, match="positive"):
         release_events(T, waves(), float("nan"))
     assert set(RELEASE_WAVES) == set(waves())
+
+
+# ---- low pulses --------------------------------------------------------------
+
+
+def pwl(*points):
+    """A waveform on T through (time, volts) points, held flat outside them."""
+    times, volts = zip(*points)
+    return np.interp(T, times, volts)
+
+
+def test_low_pulses_known_answer():
+    # Rises at 5 us from the low start, then low pulses of 20 ns at 40 us and 1 us at 70 us, each
+    # edge 10 ns long, so each crossing lies 5 ns into its edge.
+    en = pwl((5e-6, 0), (5.01e-6, VDD), (40e-6, VDD), (40.01e-6, 0), (40.02e-6, 0), (40.03e-6, VDD),
+             (70e-6, VDD), (70.01e-6, 0), (71e-6, 0), (71.01e-6, VDD))
+    pulses = low_pulses(T, en, VDD / 2, name="EN")
+    assert len(pulses) == 2
+    assert pulses[0] == pytest.approx((40.005e-6, 40.025e-6), abs=1e-12)
+    assert pulses[1] == pytest.approx((70.005e-6, 71.005e-6), abs=1e-12)
+
+
+def test_low_pulses_none_and_low_start():
+    assert low_pulses(T, step(5e-6), VDD / 2) == []
+    assert low_pulses(T, np.full_like(T, VDD), VDD / 2) == []
+
+
+def test_low_pulses_ending_low_fails():
+    with pytest.raises(ValueError, match="never rose"):
+        low_pulses(T, pwl((5e-6, 0), (5.01e-6, VDD), (90e-6, VDD), (90.01e-6, 0)), VDD / 2,
+                   name="EN")
+
+
+@pytest.mark.parametrize("t, y, match", [
+    (T, np.where(T > 50e-6, np.nan, VDD), "NaN"),
+    (T, np.ones(5), "equal length"),
+    (T[::-1], np.full_like(T, VDD), "increasing"),
+])
+def test_low_pulses_garbled_fails(t, y, match):
+    with pytest.raises(ValueError, match=match):
+        low_pulses(t, y, VDD / 2)
