@@ -1,9 +1,9 @@
-"""startup: start-up time from the last EN rise to within 1% of the final current [O1, O2, L3].
+"""startup: start-up time from the EN rise to within 1% of the final current [O1, O2, L3].
 
-EN rises at 5 us, falls at 35 us and rises again at 37 us: after a short EN-low pulse the kick must
-restart cleanly. The final currents come from nbsim's two-pass .op in run, and the run is lengthened
-until the settling of both outputs is decided (meas.metrics.settle); undecided at the longest run, the
-run length is printed as the figure, a lower bound. The trim code is the command's argument
+EN rises once, at 5 us, from the settled power-down state (EN-low pulses in run are the glitch bench's).
+The final currents come from nbsim's two-pass .op in run, and the run is lengthened until the settling
+of both outputs is decided (meas.metrics.settle); undecided at the longest run, the run length is
+printed as the figure, a lower bound. The trim code is the command's argument
 (startup_code in the configuration, default 8), so that other targets run the bench at other codes.
 """
 
@@ -12,7 +12,7 @@ import sys
 import nbsim
 from nbsim import figure, value
 
-T_ON, T_OFF, T_ON2 = 5e-6, 35e-6, 37e-6
+T_ON = 5e-6
 # Run lengths after the last edge; the long ones serve `make nokick` and a design that misses. The
 # first, all of it at the fine step, holds the release and the end of its hold (by 30 us after the edge
 # at ss_cold, the slowest, in every startup run of the CI run on commit 0f601a1).
@@ -25,10 +25,10 @@ def main():
     bench = nbsim.Bench("startup")
     vdd = bench.vdd
     bits = nbsim.code_params(code)
-    params = dict(bits, t_on=T_ON, t_off=T_OFF, t_on2=T_ON2)
+    params = dict(bits, t_on=T_ON)
 
     def transient(run):
-        return bench.transient(f"tran{run * 1e6:g}us", params, T_ON2 + run, [T_ON, T_ON2],
+        return bench.transient(f"tran{run * 1e6:g}us", params, T_ON + run, [T_ON],
                                t_max=run / 1000)
 
     tran, op, settled, runs = nbsim.until_decided(
