@@ -15,7 +15,7 @@ from nbsim import figure, value, last_values
 
 def ref2t_devices(netlist: str) -> tuple[list, list]:
     """Instance names of M2 (lvt, between VREF and VDDI) and the M1 units (pfet, VREF to VSS, well on
-    VREF) in the nb_ref2t subcircuit of a netlist."""
+    VW, the follower's copy of VREF) in the nb_ref2t subcircuit of a netlist."""
     cards = []
     for line in Path(netlist).read_text().splitlines():
         if line.startswith("+") and cards:
@@ -38,7 +38,7 @@ def ref2t_devices(netlist: str) -> tuple[list, list]:
             channel = {nodes[0], nodes[2]}
             if model == "sky130_fd_pr__pfet_01v8_lvt" and channel == {"vref", "vddi"}:
                 m2.append(key)
-            elif model == "sky130_fd_pr__pfet_01v8" and channel == {"vref", "vss"} and nodes[3] == "vref":
+            elif model == "sky130_fd_pr__pfet_01v8" and channel == {"vref", "vss"} and nodes[3] == "vw":
                 m1.append(key)
     if not m2 or not m1:
         raise nbsim.SimError(f"nb_ref2t in {netlist}: found {len(m2)} M2 and {len(m1)} M1 devices")

@@ -6,9 +6,9 @@
 * rise kicks.
 .subckt narrowbias VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUTA IOUTB
 XPG   VDD VSS EN VDDI ENI ENIB nb_pgate
-XREF  VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 nb_ref2t
-* M1 array's n-well (VREF) to the substrate, as drawn: here, since extraction gives ref2t no well diode
-XDNW  VSS VREF sky130_fd_pr__model__parasitic__diode_pd2nw area=1745.7 perim=168.56
+XREF  VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP VW nb_ref2t
+* M1 array's n-well (VW) to the substrate, as drawn: here, since extraction gives ref2t no well diode
+XDNW  VSS VW sky130_fd_pr__model__parasitic__diode_pd2nw area=1745.7 perim=168.56
 XKICK VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL VREP nb_kick
 * Replica array's n-well (VREP) to the substrate, as drawn: here for the same reason
 XRDNW VSS VREP sky130_fd_pr__model__parasitic__diode_pd2nw area=2314.2 perim=193.2

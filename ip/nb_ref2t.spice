@@ -1,31 +1,32 @@
 * nb_ref2t: main 2T voltage reference with the 4-bit width trim
 * VREF = VSG(M1) = (|VT1| - |VT2|) + n UT ln(S2 I02 / (S1 I01)) (Lefebvre and Bol, Section III). M2, a
-* zero-VGS pfet_01v8_lvt, sources the current; M1, an array of pfet_01v8 diodes with its n-well on VREF,
-* sinks it. The trim sets S1 = (code + 1) units: each group's gate goes to VSS (on) or to VREF (off, at
+* zero-VGS pfet_01v8_lvt, sources the current; M1, an array of pfet_01v8 diodes, sinks it. M1's n-well
+* sits on VW, which a follower holds at VREF, so that the units' drain junctions and the well's own
+* junction load VW instead of VREF. The trim sets S1 = (code + 1) units: each group's gate goes to VSS (on) or to VREF (off, at
 * VSG = 0). M2 carries 34 fA at sf, 0 C, so every off switch on VREF has its middle node lifted above
 * VREF (XBNk, XBRk, XBH) and sits at VGS = -VREF; at VGS = 0 they sank more than M2 sources.
-.subckt nb_ref2t VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3
+.subckt nb_ref2t VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP VW
 * S2/S1 sets VREF's slope against res_high_po's +514 ppm/C; L = 10 for DIBL (line); two fingers
 * on one drain, whose junction couples VDDI into VREF
 XM2 VREF VDDI VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=23.2 as=46.4 pd=160.58 ps=320.58
 
 * M1 units, 3/4 each, one model bin; separate instances for mismatch
-XU0  VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU1  VSS G1 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU2  VSS G2 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU3  VSS G2 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU4  VSS G4 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU5  VSS G4 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU6  VSS G4 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU7  VSS G4 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU8  VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU9  VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU10 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU11 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU12 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU13 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU14 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XU15 VSS G8 VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU0  VSS VSS VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU1  VSS G1 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU2  VSS G2 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU3  VSS G2 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU4  VSS G4 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU5  VSS G4 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU6  VSS G4 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU7  VSS G4 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU8  VSS G8 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU9  VSS G8 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU10 VSS G8 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU11 VSS G8 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU12 VSS G8 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU13 VSS G8 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU14 VSS G8 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XU15 VSS G8 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * group gate switches, two stacked nfets each, with their bootstraps; short, since an on switch's
 * gate at VDDI couples into VREF through its channel
@@ -68,6 +69,19 @@ XTI3P TB3 TRIM3 VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XHA VREF ENIB HN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHB HN ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBH HN ENIB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* well follower: VW = VREF in run, off with VDDI. VREF drives only XFA's gate. Tail 0.25 uA, twin of
+* the OTA's tail, so VW keeps within a few mV of VREF while the kick lifts it (the units' sources
+* conduct forward into a lagging well). Pair and loads 256 and 128 um2 for about 1 mV of offset sigma;
+* the pair's well on its sources keeps VDDI off VREF's gate, and the loads put FD near VW, so the
+* offset moves by microvolts with the supply.
+XFT TW VBP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFA FD VREF TW TW sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFB VW VW   TW TW sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFL1 FD FD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFL2 VW FD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* estimated wire load, follower to the array's well taps, 20 fF
+XCW VW VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=189
 
 * VREF capacitor, 4 pF: holds the share of a supply step that reaches VREF to about 2%, since VREF
 * recovers only with the 2T's own time constant; larger slows the auto-zero and the recovery after a

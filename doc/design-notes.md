@@ -61,6 +61,13 @@ circuit unless a note says otherwise.
   switch 0.28 mV, the OTA input gate 0.13 mV, the follower gate on VREP 0.05 mV, the power-up aid
   0.08 mV. Dummy leakage devices on VREP changed nothing. Open; doubling the 2T's current halved its
   share.
+- **Well follower overshot by 70 mV after the kick's ramp (block run, 0.12 uA tail).** With two
+  stacked 1/8 tail devices the follower's diode node FD (two 8/16 nfet gates, about 2 pF) slewed at
+  its half of the tail, so VW ran 50 to 100 mV behind VREF on the ramp and 70 mV above it for about
+  10 us after. Fix: one 1/8 tail at 0.25 uA (VW within 5 mV of VREF on the same ramp at every
+  corner). In the whole circuit the kick over-biases that tail through VBP, so VW leads VREF while it
+  rises; at release the tail current drops, VW dips 60 to 100 mV for about 2 us and VREF 11 mV for
+  about 1 us through the input pair's gate, while the kick's follower still holds VREF.
 
 ## Corners, supply steps and power-up
 
