@@ -2,9 +2,10 @@
 * VREF = VSG(M1) = (|VT1| - |VT2|) + n UT ln(S2 I02 / (S1 I01)) (Lefebvre and Bol, Section III). M2, a
 * zero-VGS pfet_01v8_lvt, sources the current; M1, an array of pfet_01v8 diodes, sinks it. M1's n-well
 * sits on VW, which a follower holds at VREF, so that the units' drain junctions and the well's own
-* junction load VW instead of VREF. The trim sets S1 = (code + 1) units: each group's gate goes to VSS (on) or to VREF (off, at
-* VSG = 0). M2 carries 34 fA at sf, 0 C, so every off switch on VREF has its middle node lifted above
-* VREF (XBNk, XBRk, XBH) and sits at VGS = -VREF; at VGS = 0 they sank more than M2 sources.
+* junction load VW instead of VREF. The trim sets S1 = (code + 1) units: each group's gate goes to VSS
+* (on) or to VREF (off, at VSG = 0). M2 carries 34 fA at sf, 0 C, so every off switch on VREF has its
+* middle node lifted above VREF (XBNk, XBRk, XBH) and sits at VGS = -VREF; at VGS = 0 they sank more
+* than M2 sources.
 .subckt nb_ref2t VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP VW
 * S2/S1 sets VREF's slope against res_high_po's +514 ppm/C; L = 10 for DIBL (line); two fingers
 * on one drain, whose junction couples VDDI into VREF
