@@ -49,6 +49,12 @@ MODEL_OP_OPTIONS = "optran 1 1 1 0 0 0"
 FIXED = {"tau_off": 1e-6, "v_logic": 0.05, "vdd_on": 1.3}
 
 
+# The well follower's bias in the 2T deck: the loop's VBP leg, a pfet_01v8 1/8 diode on VDDI, carries
+# about 0.25 uA in run (nb_mirror's XPB); here a bench current sets it.
+WELL_BIAS = ("XPB VBP VBP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+             "Ibp VBP 0 0.25u\n")
+
+
 def blocks_text(netlist_cards: str, vdd: float) -> str:
     """Bench surroundings shared by the block decks: supply through 10 Ohm, EN high through 1 kOhm."""
     return (f"Vsup vsup 0 {vdd:.6g}\nRsup vsup VDD 10\nVen en0 0 {vdd:.6g}\nRen en0 EN 1k\n"
@@ -87,8 +93,7 @@ def ref2t_code(code):
     vdd = bench.vdd
     trims = "".join(f"Vtr{k} tr{k} 0 {((code >> k) & 1) * vdd:.6g}\nRtr{k} tr{k} TRIM{k} 1k\n"
                     for k in range(4))
-    body = blocks_text("XREF VDDI 0 VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 nb_ref2t\n"
-                       + top_card("XDNW") + "\n" + trims, vdd)
+    body = blocks_text(top_card("XREF") + "\n" + top_card("XDNW") + "\n" + WELL_BIAS + trims, vdd)
     control = (f"option temp = {T_MIN:g}\n{nbsim.OP_OPTIONS}\nop\nwrite $RAW\n"
                f"dc temp {T_MIN:g} {T_MAX:g} {T_STEP:g}\nwrite $RAW2")
     if code == DEFAULT_CODE:
