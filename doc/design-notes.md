@@ -258,6 +258,24 @@ note says otherwise.
   extracted). T1 falls again once C1N is below 0.27 V (sf_cold), which XT1R and XT1P reach. The device
   fits in its row, and the drawn block keeps its area.
 
+- **A 20 ns EN-low pulse left the follower off (review G1; glitch bench at sf_cold and ss_cold).**
+  The pulse reset the latch and reached the VREF hold, but not the hold chain: C6N and C7N were
+  emptied only through T3B and T6B, one stage after another, so T7B stayed low and KICK2 stayed at
+  0.03 V. The hold pulled VREF from 0.436 to 0.416 V during the pulse and nothing drove it back;
+  output A was 1.1% low 295 us later at sf_cold. Fix: nb_pgate turns EN into one internal enable.
+  The input inverter empties a 0.52 pF node P through a 2/0.15 nfet, P recharges through a pfet
+  switch that is on only while EN is high and 0.8 MOhm of res_high_po, and a Schmitt inverter on P
+  gives ENIB. An EN-low pulse that trips the input now holds ENIB high for 0.36 to 0.63 us, and
+  ENIB empties C6N and C7N directly (XT6R, XT7R in nb_kick). Every EN rise reaches ENIB's fall as
+  much later, so start-up grows by about that much. An EN pulse that just reaches the input's trip
+  empties P only in part; its ENIB pulse was then 0.23 us at ff_hot (a sweep of pulse depth in
+  40 mV steps on nb_pgate alone).
+- **The power-down .op failed at ff_hot with a full Schmitt trigger on P** (pd bench, extracted
+  kick: direct Newton, gmin and source stepping). The same .op already needed source stepping before
+  the change. Without the Schmitt's pfet feedback device it converged again, so only the nfet side
+  has feedback. That side sets the threshold for the slow rise of P, which is the one that matters,
+  since P falls within a few ns.
+
 ### Moved from the netlist's comments
 
 - **VREP aid with pfets.** A 0.42/4 pfet pair (gates at VDD, junction in the VDD well) raised the
