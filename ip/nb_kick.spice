@@ -136,7 +136,7 @@ XLCB VDD RELB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * (driven from RELB, SET fell at sf_cold with REL still at 0.1 V). lvt series pfets against a 0.42/2
 * nfet: trip from REL 0.61 VDD at sf_cold, 0.65 at ss_cold, 0.71 at tt, 0.77 at ff_hot, 0.80 at
 * fs_hot (regular pfets tripped at 0.505 VDD at sf_cold, and neither longer nfets nor wider pfets
-* gained more than 0.04 VDD there)
+* gained more than 0.06 VDD there)
 XK1 K_X ENIB VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XK2 KICK REL K_X VDDI sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XK3 KICK REL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
