@@ -50,7 +50,7 @@ from meas.sequence import crossings, max_step, release_events  # noqa: E402
 LATCH_NETS = ("v(xdut.rel)", "v(xdut.xkick.relb)", "v(xdut.xkick.rel_x)", "v(xdut.xkick.relb_x)")
 # Nets seeded in the first .op: the loop's and kick's analog state and the latch (as the harness'
 # nodesets). Seeding every net from a transient made the first .op fail outright at ss, 1.6 V, 0 C.
-STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vddi)", "v(xdut.vbp)", "v(xdut.iin)",
+STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vw)", "v(xdut.vddi)", "v(xdut.vbp)", "v(xdut.iin)",
               "v(xdut.isns)", "v(xdut.xkick.kick)", "v(xdut.xvi.vr)",
               "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.na)", "v(xdut.xmir.vcas)",
               "v(xdut.xmir.ni)", "v(ta)", "v(tb)") + LATCH_NETS
