@@ -7,9 +7,10 @@
 * middle node lifted above VREF (XBNk, XBRk, XBH) and sits at VGS = -VREF; at VGS = 0 they sank more
 * than M2 sources.
 .subckt nb_ref2t VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP VW
+* ad, as, pd and ps as drawn: a diffusion that two devices share counts half to each
 * S2/S1 sets VREF's slope against res_high_po's +514 ppm/C; L = 10 for DIBL (line); two fingers
 * on one drain, whose junction couples VDDI into VREF
-XM2 VREF VDDI VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=23.2 as=46.4 pd=160.58 ps=320.58
+XM2 VREF VDDI VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=23.2 as=46.4 pd=160.58 ps=321.16
 
 * M1 units, 3/4 each, one model bin; separate instances for mismatch
 XU0  VSS VSS VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -31,44 +32,44 @@ XU15 VSS G8 VREF VW sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6
 
 * group gate switches, two stacked nfets each, with their bootstraps; short, since an on switch's
 * gate at VDDI couples into VREF through its channel
-XSN0A G1 TRIM0 SN0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN0B SN0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR0A G1 TB0 SR0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR0B SR0 TB0 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN0A G1 TRIM0 SN0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XSN0B SN0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XSR0A G1 TB0 SR0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XSR0B SR0 TB0 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 XBN0 SN0 TRIM0 VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBR0 VDDI TRIM0 SR0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN1A G2 TRIM1 SN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN1B SN1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR1A G2 TB1 SR1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR1B SR1 TB1 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN1A G2 TRIM1 SN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XSN1B SN1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XSR1A G2 TB1 SR1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XSR1B SR1 TB1 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 XBN1 SN1 TRIM1 VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBR1 VDDI TRIM1 SR1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN2A G4 TRIM2 SN2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN2B SN2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR2A G4 TB2 SR2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR2B SR2 TB2 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN2A G4 TRIM2 SN2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XSN2B SN2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XSR2A G4 TB2 SR2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XSR2B SR2 TB2 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 XBN2 SN2 TRIM2 VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBR2 VDDI TRIM2 SR2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN3A G8 TRIM3 SN3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN3B SN3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR3A G8 TB3 SR3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR3B SR3 TB3 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN3A G8 TRIM3 SN3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XSN3B SN3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XSR3A G8 TB3 SR3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XSR3B SR3 TB3 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 XBN3 SN3 TRIM3 VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBR3 VDDI TRIM3 SR3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * TRIMB inverters
-XTI0N TB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI0N TB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XTI0P TB0 TRIM0 VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTI1N TB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI1N TB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XTI1P TB1 TRIM1 VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTI2N TB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI2N TB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XTI2P TB2 TRIM2 VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTI3N TB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI3N TB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XTI3P TB3 TRIM3 VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down hold: VREF at VSS while EN is low [O2]
-XHA VREF ENIB HN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHB HN ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHA VREF ENIB HN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XHB HN ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 XBH HN ENIB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * well follower: VW = VREF in run, off with VDDI. VREF drives only XFA's gate. Tail 0.25 uA, twin of
@@ -77,12 +78,10 @@ XBH HN ENIB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 * the pair's well on its sources keeps VDDI off VREF's gate, and the loads put FD near VW, so the
 * offset moves by microvolts with the supply.
 XFT TW VBP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFA FD VREF TW TW sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XFB VW VW   TW TW sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XFL1 FD FD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFL2 VW FD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* estimated wire load, follower to the array's well taps, 20 fF
-XCW VW VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=189
+XFA FD VREF TW TW sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=2.32 pd=32.58 ps=16.29
+XFB VW VW   TW TW sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=2.32 pd=32.58 ps=16.29
+XFL1 FD FD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=1.16 pd=16.58 ps=8.29
+XFL2 VW FD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=1.16 pd=16.58 ps=8.29
 
 * VREF capacitor, 4 pF: holds the share of a supply step that reaches VREF to about 2%, since VREF
 * recovers only with the 2T's own time constant; larger slows the auto-zero and the recovery after a
