@@ -114,7 +114,7 @@ SIGNOFF PASS for each):
 
 | Block | Configuration | Area (CELL.area_um2) |
 |---|---|---|
-| nb_ref2t (main 2T, 16-unit M1 array in common centroid, trim switches) | signoff/nb_ref2t.toml | 6953.7 um2 |
+| nb_ref2t (main 2T, 16-unit M1 array in common centroid, its well follower, trim switches) | signoff/nb_ref2t.toml | 7709.9 um2 |
 | nb_vtoi (OTA, Mp and Mc, res_high_po string) | signoff/nb_vtoi.toml | 2296.7 um2 |
 | nb_kick (replica 2T, follower, comparator, latch, timers, supply-rise detector) | signoff/nb_kick.toml | 33392 um2 |
 
