@@ -159,7 +159,7 @@ d.via(vss_x, vss_y, "met2", "met3")
 # ---- trim switches with their bootstraps, and the power-down hold -------------------------------
 # A bit's row, left to right: in an n-well (VDDI) the inverter's pfet [TB, VDDI] and the bootstrap
 # XBNk [VDDI, SNk]; on the substrate XBRk [VDDI, SRk], then one diffusion for the inverter's nfet and
-# both stacks [TBk, VSS, SNk, Gk, SRk, VREF]. Every gate but the TBk pair is TRIMk, so the TRIMk bars
+# both stacks [TBk, VSS, SNk, Gk, SRk, VW]. Every gate but the TBk pair is TRIMk, so the TRIMk bars
 # reach their spine on the left and the TBk bar its spine on the right.
 nb_x0 = pb_x0 + p_len + 3.0
 na_x0 = nb_x0 + p_len + 0.5
