@@ -9,9 +9,10 @@ XPG   VDD VSS EN VDDI ENI ENIB nb_pgate
 XREF  VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 nb_ref2t
 * M1 array's n-well (VREF) to the substrate, as drawn: here, since extraction gives ref2t no well diode
 XDNW  VSS VREF sky130_fd_pr__model__parasitic__diode_pd2nw area=1745.7 perim=168.56
-XKICK VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL VREP nb_kick
-* Replica array's n-well (VREP) to the substrate, as drawn: here for the same reason
-XRDNW VSS VREP sky130_fd_pr__model__parasitic__diode_pd2nw area=2314.2 perim=193.2
+XKICK VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL VREP VWR nb_kick
+* Replica array's n-well (VWR, the kick's buffered copy of VREP) to the substrate, as drawn: here for
+* the same reason
+XRDNW VSS VWR sky130_fd_pr__model__parasitic__diode_pd2nw area=2314.2 perim=193.2
 XVI   VDDI VSS VREF VBP IIN nb_vtoi
 XMIR  VDDI VSS IIN IOUTA IOUTB VBP ISNS ENIB nb_mirror
 .ends narrowbias
