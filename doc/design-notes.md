@@ -258,6 +258,21 @@ note says otherwise.
   extracted). T1 falls again once C1N is below 0.27 V (sf_cold), which XT1R and XT1P reach. The device
   fits in its row, and the drawn block keeps its area.
 
+### Replica well buffer
+
+- **The nfet bias diode of the well buffer sat at 5 mV at sf, 0 C.** A 2/8 nfet leaks about 18 fA
+  at zero VGS there, more than the 4 fA of the lvt bias, so the diode ran out of saturation and the
+  tail carried 2.3 times the bias. The buffer's first stage then outran its output pole (23 deg of
+  phase margin). Fix: diode and tail are 1/40 (two 1/20 in series), which leaves the tail at 1.4
+  times the bias and 57 to 67 deg at the seven corners checked.
+- **The buffer held VWR 250 mV above VREP for seconds after a supply rise.** Its pfet_01v8 mirror
+  and output ran with about 0.6 V of VSG, so after the ramp their gates had to slew 0.5 V at the
+  tail current (fA at the cold corners), and a Miller capacitor alone coupled every fall of VWR into
+  the output's gate, so XWO turned on as XWD pulled VWR down. Fix: lvt mirror loads and output at
+  about 100 mV of VSG, XWO held off by RAMP, and most of the compensation from WO to VDD. Power-up
+  is still slower than with the well tied (tt 32 ms against 7.8 ms, ss_cold 4.3 s against 0.85 s,
+  sf_cold 1.85% off at 12 s against 4.3 s to 1%), since WO still moves at the tail current.
+
 ### Moved from the netlist's comments
 
 - **VREP aid with pfets.** A 0.42/4 pfet pair (gates at VDD, junction in the VDD well) raised the
