@@ -264,7 +264,8 @@ note says otherwise.
   at zero VGS there, more than the 4 fA of the lvt bias, so the diode ran out of saturation and the
   tail carried 2.3 times the bias. The buffer's first stage then outran its output pole (23 deg of
   phase margin). Fix: diode and tail are 1/40 (two 1/20 in series), which leaves the tail at 1.4
-  times the bias and 57 to 67 deg at the seven corners checked.
+  times the bias (phase margin 54 to 59 deg at tt, ff_hot, fs_hot and sf at 70 C in the final
+  circuit; the cold corners had no converged .op for the probe).
 - **The buffer held VWR 250 mV above VREP for seconds after a supply rise.** Its pfet_01v8 mirror
   and output ran with about 0.6 V of VSG, so after the ramp their gates had to slew 0.5 V at the
   tail current (fA at the cold corners), and a Miller capacitor alone coupled every fall of VWR into
