@@ -283,6 +283,22 @@ note says otherwise.
   has feedback. That side sets the threshold for the slow rise of P, which is the one that matters,
   since P falls within a few ns.
 
+### Replica well buffer
+
+- **The nfet bias diode of the well buffer sat at 5 mV at sf, 0 C.** A 2/8 nfet leaks about 18 fA
+  at zero VGS there, more than the 4 fA of the lvt bias, so the diode ran out of saturation and the
+  tail carried 2.3 times the bias. The buffer's first stage then outran its output pole (23 deg of
+  phase margin). Fix: diode and tail are 1/40 (two 1/20 in series), which leaves the tail at 1.4
+  times the bias (phase margin 54 to 59 deg at tt, ff_hot, fs_hot and sf at 70 C in the final
+  circuit; the cold corners had no converged .op for the probe).
+- **The buffer held VWR 250 mV above VREP for seconds after a supply rise.** Its pfet_01v8 mirror
+  and output ran with about 0.6 V of VSG, so after the ramp their gates had to slew 0.5 V at the
+  tail current (fA at the cold corners), and a Miller capacitor alone coupled every fall of VWR into
+  the output's gate, so XWO turned on as XWD pulled VWR down. Fix: lvt mirror loads and output at
+  about 100 mV of VSG, XWO held off by RAMP, and most of the compensation from WO to VDD. Power-up
+  is still slower than with the well tied (tt 32 ms against 7.8 ms, ss_cold 4.3 s against 0.85 s,
+  sf_cold 1.85% off at 12 s against 4.3 s to 1%), since WO still moves at the tail current.
+
 ### Moved from the netlist's comments
 
 - **VREP aid with pfets.** A 0.42/4 pfet pair (gates at VDD, junction in the VDD well) raised the
