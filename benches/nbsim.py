@@ -50,7 +50,7 @@ from meas.sequence import crossings, max_step, release_events  # noqa: E402
 LATCH_NETS = ("v(xdut.rel)", "v(xdut.xkick.relb)", "v(xdut.xkick.rel_x)", "v(xdut.xkick.relb_x)")
 # Nets seeded in the first .op: the loop's and kick's analog state and the latch (as the harness'
 # nodesets). Seeding every net from a transient made the first .op fail outright at ss, 1.6 V, 0 C.
-STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vw)", "v(xdut.vddi)", "v(xdut.vbp)", "v(xdut.iin)",
+STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vw)", "v(xdut.vwr)", "v(xdut.vddi)", "v(xdut.vbp)", "v(xdut.iin)",
               "v(xdut.isns)", "v(xdut.xkick.kick)", "v(xdut.xvi.vr)",
               "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.na)", "v(xdut.xmir.vcas)",
               "v(xdut.xmir.ni)", "v(ta)", "v(tb)") + LATCH_NETS
@@ -63,8 +63,8 @@ SEED_GMIN = 1e-15
 
 def powerdown_seeds(vdd: float) -> dict:
     """Seeds of a transient's first .op in power-down (supply up, EN low): VDDI, VREF and the loop
-    at VSS, the latch in kick (REL low, RELB high), the kick's gated nodes low, the replica near its
-    settled VREP and the next stage at 0.8 V. With the kick extracted, the power-down .op failed at
+    at VSS, the latch in kick (REL low, RELB high), the kick's gated nodes low, the replica and its
+    well near their settled VREP and the next stage at 0.8 V. With the kick extracted, the power-down .op failed at
     ff, 1.98 V, 0 C (trim bench, codes 0, 2, 3, 10, 13 and 15) and at sf, 1.6 V, 0 C (codes 4, 7
     and 9), where direct Newton, gmin and source stepping all gave up; with these seeds each converged
     by direct Newton iteration."""
@@ -75,7 +75,7 @@ def powerdown_seeds(vdd: float) -> dict:
            "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.vr)")
     high = ("v(xdut.xkick.relb)", "v(xdut.xkick.relb_x)", "v(xdut.xkick.rel_x)")
     seeds = {n: 0.0 for n in low} | {n: vdd for n in high}
-    return seeds | {"v(xdut.vrep)": 0.45, "v(ta)": 0.8, "v(tb)": 0.8}
+    return seeds | {"v(xdut.vrep)": 0.45, "v(xdut.vwr)": 0.45, "v(ta)": 0.8, "v(tb)": 0.8}
 
 
 # Bench nets driven by a source whose value a bench parameter sets (EN through its 1 kOhm): never
