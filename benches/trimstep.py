@@ -4,8 +4,12 @@ The transient starts from the power-down operating point at code 8. The TRIM pin
 edges) move to code 3 at 5 us, and EN rises after the set-up time that the datasheet states
 (T_SETUP), by which the always-on replica must have moved VREP to its code-3 value for the kick to
 copy into VREF. trimstep_t_settle_us runs from the EN edge to within 1% of the code-3 final current
-(nbsim's two-pass .op in run), the run lengthened until decided as in the startup bench.
+(nbsim's two-pass .op in run), the run lengthened until decided as in the startup bench. The set-up
+time in seconds may be given as the command's argument (trimstep_setup in the configuration), so
+that the one the slow corners need can be measured.
 """
+
+import sys
 
 import numpy as np
 
@@ -13,15 +17,29 @@ import nbsim
 from nbsim import figure, value
 
 T_TRIM = 5e-6
-T_SETUP = 2.0
+T_SETUP = 2.0  # the port contract's
 RUNS = (300e-6, 1.5e-3, 4e-3)
 CODE_FROM, CODE_TO = 8, 3
+
+
+def setup_time(argv) -> float:
+    """The set-up time given as the command's only argument (seconds), else T_SETUP."""
+    if not argv:
+        return T_SETUP
+    try:
+        value = float(argv[0])
+    except ValueError:
+        value = -1.0
+    if len(argv) > 1 or not value > 0:
+        raise nbsim.SimError(f"expected one set-up time in seconds, got {' '.join(argv)!r}")
+    return value
 
 
 def main():
     bench = nbsim.Bench("trimstep")
     vdd = bench.vdd
-    t_on = T_TRIM + T_SETUP
+    t_setup = setup_time(sys.argv[1:])
+    t_on = T_TRIM + t_setup
     start, end = nbsim.code_params(CODE_FROM), nbsim.code_params(CODE_TO)
     moves = {}
     for k in range(4):
@@ -54,7 +72,7 @@ def main():
     figure("vrep_step_mv", 1e3 * (float(np.interp(t0, t, vrep)) - vrep[-1]))
     figure("run_after_edge_us", 1e6 * s.run)
     figure("runs", runs)
-    figure("t_su_us", 1e6 * T_SETUP)
+    figure("t_su_us", 1e6 * t_setup)
     last = [ev for ev in bench.releases if ev.time > t0]
     if last:
         figure("t_release_us", 1e6 * (last[-1].time - t0))
