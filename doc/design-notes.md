@@ -69,6 +69,30 @@ circuit unless a note says otherwise.
   rises; at release the tail current drops, VW dips 60 to 100 mV for about 2 us and VREF 11 mV for
   about 1 us through the input pair's gate, while the kick's follower still holds VREF.
 
+- **TC after trim at sf_cold 198.6 ppm/C, ref2t_leak 4.04%** (CI run on commit 8cf167e, extracted
+  core). The M1 array's n-well sat on VREF, so the units' drain junctions (p+ on VSS in that well) and
+  the well's own junction to the substrate loaded the 2T's node: 2.6 of the 4.04 points at sf, 0 C
+  and about a third of M2's 18.7 pA at sf, 70 C, growing with temperature. Fix: the well on VW, which
+  a follower of VREF inside nb_ref2t holds (lvt 16/16 pair, 8/16 loads, tail from VBP). The first
+  plan put the well on VR, the converter's resistor top, which the OTA already holds at VREF; its
+  review (C1) found that VR - VREF moves 6.3 mV/V with the supply at fs, 70 C, and the body effect
+  (0.28 to 0.49 of a well-to-source step reaches VREF) would have added about 0.28 %/V of line
+  sensitivity. With the follower VW - VREF moves by microvolts over the supply range, and trim at
+  sf_cold gave 52.9 ppm/C at code 9 (schematic).
+- **ref2t_leak still 1.62% at sf_cold with the well off VREF.** Ammeters on every device terminal at
+  VREF in the run .op (schematic, sf_cold, code 8) found M2 sourcing 32.97 fA and the nine on units
+  taking 32.53 fA; the rest went into the n+ junctions of the trim stacks. Each of the three on stacks
+  (XSR0B..XSR2B, which tie the off groups' gates to VREF) passed 0.127 fA into its own and the off
+  stacks' junctions on SRk and Gk; the off stack, the hold and the kick's three switches took 0.02 to
+  0.04 fA each. Fix: the off groups' gates go to VW instead of VREF (their VSG is then the follower's
+  offset, under a millivolt), so the stacks' junctions load VW; the replica's go to VWR likewise.
+  ref2t_leak 0.28% and TC after trim 29.8 ppm/C at code 11 at sf_cold (schematic).
+- **The kick-enable gate tripped from REL at 0.81 V at sf_cold, against the 0.80 V at which the
+  benches read the release's causes (review K2).** With pfet_01v8 series devices the trip sits near
+  the pfets' threshold at sf, and a DC sweep of REL on the gate alone moved it by at most 0.06 VDD
+  for a 0.42/16 nfet or 10 um pfets. Fix: lvt series pfets 2.52/0.35 against a 0.42/2 nfet: 0.61 VDD
+  at sf_cold, 0.65 at ss_cold, 0.71 at tt, 0.77 at ff_hot, 0.80 at fs_hot (the same sweep).
+
 ## Corners, supply steps and power-up
 
 - **VREF at 0.13 V instead of 0.435 V at sf, 0 C (nb_ref2t alone; the whole circuit's run .op gave
@@ -183,6 +207,27 @@ circuit unless a note says otherwise.
   (CI run on commit 0f601a1), once the window opened 3 us before the coarse run's fall and the coarse
   step was 10 us: the judged run's fall came up to 6 us earlier. The window now opens at least four
   coarse steps before it.
+
+- **KLU was tried for CI time.** On a startup transient at tt it was 12% faster than ngspice's default
+  Sparse solver and 5 to 20% on other decks, but the seeded first .op of the dc bench at sf_cold,
+  which Sparse solves, did not converge with it. Not used.
+- **CI took 35 min 19 s on commit 9679098 in the issue's run, and 32 min 20 s here for the whole
+  circuit's configuration alone with other work on the machine** (user time 210 minutes). The
+  mismatch rows' 60 power-up and 90 start-up samples, the trim search and the ramp bench took most
+  of it. Changes, none of which drops a corner, sample or row: the startup bench kicks once from the
+  settled power-down state (its second kick after a 2 us EN-low pulse is now one of the glitch
+  bench's five pulses; 16.72 us against 16.69 us at tt); the ramp bench lengthens its runs 3 ms,
+  30 ms, 3 s, since every run starts again from zero and costs about as much as the first (ss_cold
+  in 3 min 19 s against 9 min 30 s, same figures); the trim transient is 66 us instead of 80 us
+  (same codes and TC at tt); and the powerup bench runs each ramp once, at a coarse step until
+  RAMP falls, where ngspice stops, arms the step guard and resumes (27 s against 44 s at tt, same
+  release checks). The latch cannot be released before T1, which starts at RAMP's fall, so the
+  bounded step from there covers it; the first one or two steps after arming are longer (105 and
+  36 ns at tt), so the guard is checked from 1 us after the arming.
+- **The two-pass .op failed after the ramp bench's 3 s run at sf_cold** once the replica's well had
+  its buffer: VWR was not among the seeded nets, and the buffer, a femtoampere circuit at sf, 0 C,
+  was still far from its DC point at the end of the transient. Seeded from the transient, the .op
+  converged directly. VW and VWR are now among nbsim's state nets and power-down seeds.
 
 ## Layout
 
