@@ -85,8 +85,11 @@ circuit unless a note says otherwise.
   (XSR0B..XSR2B, which tie the off groups' gates to VREF) passed 0.127 fA into its own and the off
   stacks' junctions on SRk and Gk; the off stack, the hold and the kick's three switches took 0.02 to
   0.04 fA each. Fix: the off groups' gates go to VW instead of VREF (their VSG is then the follower's
-  offset, under a millivolt), so the stacks' junctions load VW; the replica's go to VWR likewise.
-  ref2t_leak 0.28% and TC after trim 29.8 ppm/C at code 11 at sf_cold (schematic).
+  offset, under a millivolt), so the stacks' junctions load VW. ref2t_leak 0.28% and TC after trim
+  29.8 ppm/C at code 11 at sf_cold (schematic). The replica's stacks stay on VREP: on VWR a code
+  change drew the group gates' charge from the well buffer, whose output stage moves at femtoamperes
+  at sf, 0 C, and VWR was still 22 mV below VREP 2 s later (trimstep at sf_cold, schematic). On VREP
+  their junctions take about 0.5 fA of the replica's 66 fA there, about 0.2 mV of VREP.
 - **The kick-enable gate tripped from REL at 0.81 V at sf_cold, against the 0.80 V at which the
   benches read the release's causes (review K2).** With pfet_01v8 series devices the trip sits near
   the pfets' threshold at sf, and a DC sweep of REL on the gate alone moved it by at most 0.06 VDD
