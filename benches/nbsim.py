@@ -55,6 +55,10 @@ STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vw)", "v(xdut.vwr)", "v(xd
               "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.na)", "v(xdut.xmir.vcas)",
               "v(xdut.xmir.ni)", "v(ta)", "v(tb)") + LATCH_NETS
 
+# The always-on replica's node, its well and its well buffer's nets (nb_kick's XW devices)
+REPLICA_NETS = ("v(xdut.vrep)", "v(xdut.vwr)")
+REPLICA_BUFFER = "v(xdut.xkick.w"
+
 # Where the seeded power-down .op still fails (extracted kick at ff, 1.98 V and sf, 1.6 V, 0 C, some
 # trim codes), the .op at this gmin converged, and the transient's .op at the project's gmin then
 # converged by direct Newton iteration from every net of it.
@@ -400,7 +404,17 @@ class Bench:
         circuit = self.circuit(params)
         ctl = f"{OP_OPTIONS}\nop\nwrite $RAW"
         seeds = {n: state[n] for n in STATE_NETS if n in state}
-        _, plots = self.run(tag + "1", circuit, ctl, nodesets=seeds)
+        try:
+            _, plots = self.run(tag + "1", circuit, ctl, nodesets=seeds)
+        except SimError:
+            # The replica and its well buffer settle in seconds at the cold corners, so a transient
+            # that ends sooner seeds them far from their DC point (trimstep at sf_cold, 2 s after a
+            # code change): they are seeded again from the power-down .op at the same code, where
+            # the always-on replica takes the same values, and the .op is run once more.
+            down = self.powerdown_state(tag + "_replica", params | {"en_dc": 0}, None, None, "")
+            seeds |= {n: v for n, v in down.items() if n in REPLICA_NETS
+                      or n.startswith(REPLICA_BUFFER)}
+            _, plots = self.run(tag + "1_reseeded", circuit, ctl, nodesets=seeds)
         first = last_values(plots[0])
         seeds = {n: (state[n] if n in LATCH_NETS and n in state else v) for n, v in first.items()}
         _, plots = self.run(tag + "2", circuit, ctl + ("\n" + analyses if analyses else ""),
