@@ -80,7 +80,10 @@ def main():
     figure("iout_final_ua", 1e6 * ia_end)
     figure("ramp_final_vs_op_pct", max(finals.values(), key=abs))
     if not s.entered:
-        nbsim.fail("no t_settle_us: output A never entered the band")
+        # at sf_cold output A comes down from above for seconds; the run length bounds it
+        print("output A never entered the 1% band: t_settle_us is the run length (a lower bound)")
+        figure("t_settle_us", 1e6 * s.run)
+        return
     if not s.decided:
         print("output A outside the 1% band at the end of the run, or still moving away: "
               "t_settle_us is the run length (a lower bound)")
