@@ -1,6 +1,7 @@
-"""nb_kick layout: the replica 2T (its M2 pair, the 32 M1 units in common centroid in an n-well on
-VREP, the trim switches), then rows of the follower, its bias, the timers and the logic, and the
-bias resistor, with the MIM capacitors over them. Each row has its gate nets' met2 tracks above
+"""nb_kick layout: the replica 2T (its M2 pair beside the well buffer's pull-down XWD in its own
+n-well on VWR, the 32 M1 units in common centroid in an n-well on VWR, the trim switches), the rest
+of the well buffer, then rows of the follower, its bias, the timers and the logic, and the bias
+resistor, with the MIM capacitors over them. Each row has its gate nets' met2 tracks above
 and its source and drain tracks below; a net used in more than one place runs on a met1 spine
 beside the rows (the capacitors' nets on the left, the others on the right). Writes
 build/gds/nb_kick.gds (or the path given), and with --png PATH a picture of it."""
@@ -23,6 +24,8 @@ SPINE = 0.4   # met1 spine pitch: via pads 0.26 wide, 0.14 apart
 ARRAY_TRACK = 0.5
 GAP = 0.6     # between diffusions in a row
 LVT_GAP = 1.2
+LVT_SPACE = 0.8   # between two lvt diffusions: their implants 0.38 apart
+SPLIT = 3.6   # between diffusions in n-wells on different nets
 
 # ---- rows: (body, groups), a group (kind, W, L, gates, strips) drawn as one diffusion -------------
 P, PL, N = "pfet", "pfet_lvt", "nfet"
@@ -33,15 +36,22 @@ def short(kind, w, gate, a, b):
     return (kind, w, 0.15, [gate], [a, b])
 
 
-# XR2A and XR2B, two 80 um fingers each on one drain
-REPLICA_M2 = ("VDD", [(PL, 80, 10, ["VDD"] * 2, ["VDD", "VREP", "VDD"])] * 2)
+# XR2A and XR2B, two 80 um fingers each on one drain; then XWD, one 80 um finger in its own n-well
+# (VWR, its source). A group's sixth item is its body where it differs from the row's.
+REPLICA_M2 = ("VDD", [(PL, 80, 10, ["VDD"] * 2, ["VDD", "VREP", "VDD"])] * 2
+              + [(PL, 80, 10, ["VREP"], ["VSS", "VWR"], "VWR")])
 
 # Replica trim bit k: (TRIMk, RTBk, group gate); stacks 0.42/4, bootstraps and inverters 0.5 long
 BITS = [("TRIM0", "RTB0", "RG1"), ("TRIM1", "RTB1", "RG2"), ("TRIM2", "RTB2", "RG4"),
         ("TRIM3", "RTB3", "RG8")]
-REPLICA_P = ("VDD", [g for k, (t, tb, _) in enumerate(BITS) for g in (
-    (P, 1, 0.5, [t], [tb, "VDD"]),
-    (P, 0.42, 0.5, [t], ["VDD", f"RSN{k}"]))])
+# The well buffer's mirror loads XWLD/XWLE and XWLO/XWLP lead two neighbouring rows, one above the
+# other at the same x.
+REPLICA_P = ("VDD", [(PL, 2, 20, ["WD", "WD"], ["WD", "WDX", "VDD"])] + [
+    g for k, (t, tb, _) in enumerate(BITS) for g in (
+        (P, 1, 0.5, [t], [tb, "VDD"]),
+        (P, 0.42, 0.5, [t], ["VDD", f"RSN{k}"]))])
+LOADS = ("VDD", [(PL, 2, 20, ["WD", "WD"], ["WO", "WOX", "VDD"]),
+                 (PL, 10, 10, ["VDD", "VDD"], ["VDD", "WBN", "VDD"])])
 
 
 def replica_n(bits):
@@ -50,8 +60,18 @@ def replica_n(bits):
         t, tb, g = BITS[k]
         groups.append((N, 0.42, 0.5, [t], ["VDD", f"RSR{k}"]))
         groups.append((N, 0.42, [0.5, 4, 4, 4, 4], [t, t, t, tb, tb],
-                       [tb, "VSS", f"RSN{k}", g, f"RSR{k}", "VREP"]))
+                       [tb, "VSS", f"RSN{k}", g, f"RSR{k}", "VWR"]))
     return ("VSS", groups)
+
+
+# Well buffer: the input pair XWA/XWF side by side on one source; below it the bias diode pair
+# XWBN/XWBM above the tail pair XWT/XWTM at the same x, and the supply-rise pull-up XPU3/XPU4.
+BUFFER = [
+    ("VSS", [(N, 12, 12, ["VREP", "VWR"], ["WO", "WTAIL", "WD"])]),
+    ("VSS", [(N, 1, 20, ["WBN", "WBN"], ["WBN", "WBX", "VSS"])]),
+    ("VSS", [(N, 1, 20, ["WBN", "WBN"], ["WTAIL", "WTX", "VSS"]),
+             (N, 0.42, 4, ["RAMP", "RAMP"], ["VDD", "PUW", "VWR"])]),
+]
 
 
 ROWS = [
@@ -66,10 +86,12 @@ ROWS = [
         (P, 1, 8, ["KP"], ["C2N", "VDD"]),
         (P, 0.42, 0.5, ["KICK2"], ["KP", "VDD"]),
     ]),
-    # follower pair in common centroid (XFA: VREP, XFB: SB, XFX: H), the output pull-ups, XLCB
+    # follower pair in common centroid (XFA: VREP, XFB: SB, XFX: H), the well buffer's output XWO,
+    # the output pull-ups, XLCB
     ("VDD", [
         (PL, 4, 2, ["VREP", "VREP", "SB", "H", "H", "SB", "VREP", "VREP"],
          ["FTAIL", "FA", "FTAIL", "BO", "FTAIL", "BO", "FTAIL", "FA", "FTAIL"]),
+        (PL, 4, 10, ["WO"], ["VDD", "VWR"]),
         (P, 0.42, 4, ["KICK2", "KICK2"], ["BOM", "VDD", "SB"]),
         (P, 2, 2, ["RELB"], ["VDD", "VDD"]),
     ]),
@@ -83,7 +105,7 @@ ROWS = [
         (N, 4, 8, ["FA", "FA"], ["FA", "VSS", "BO"]),
         (N, 4, 8, ["FA", "FA"], ["FDET", "VSS", "FDET2"]),
     ]),
-    # latch, supply-rise inverters, hold enable, kick bias switch, hold sequence gates
+    # latch, supply-rise inverters, hold enable, kick bias switch, hold sequence gates, XWR
     ("VDD", [
         (P, 1, 0.5, ["RELB", "ENIB"], ["VDD", "REL_X", "REL"]),
         (P, 1, 0.5, ["REL", "SET", "RAMPB", "T1"], ["VDD", "RELB_X", "RELB", "VDD", "RELB"]),
@@ -99,11 +121,11 @@ ROWS = [
         (P, 0.84, 0.5, ["T3B", "T6D"], ["VDD", "AZN_X", "AZ"]),
         (P, 0.84, 0.5, ["KICK2B", "AZ"], ["VDD", "SSN_X", "SSG"]),
         (P, 0.42, 0.5, ["ENIB", "ENIB"], ["T1H", "VDD", "T2H"]),
+        (P, 0.42, 1, ["RAMPB"], ["VDD", "WO"]),
     ]),
     # kick enable, release condition and timer inverters on VDDI
     ("VDDI", [
-        short(P, 2.52, "ENIB", "VDDI", "K_X"),
-        short(P, 2.52, "REL", "K_X", "KICK"),
+        (PL, 2.52, 0.35, ["ENIB", "REL"], ["VDDI", "K_X", "KICK"]),
         short(P, 0.84, "FDET", "VDDI", "FDETB"),
         short(P, 0.84, "ISNS", "VDDI", "ISOK"),
         short(P, 0.84, "C1N", "VDDI", "T1B"),
@@ -121,7 +143,7 @@ ROWS = [
         (P, 0.42, 0.5, ["KICK"], ["T2H", "C2N"]),
     ]),
     ("VSS", [
-        (N, 0.42, 4, ["REL"], ["KICK", "VSS"]),
+        (N, 0.42, 2, ["REL"], ["KICK", "VSS"]),
         short(N, 0.42, "ENIB", "KICK", "VSS"),
         short(N, 0.42, "FDET", "FDETB", "VSS"),
         short(N, 0.42, "ISNS", "ISOK", "VSS"),
@@ -150,9 +172,9 @@ ROWS = [
         (N, 0.42, 0.5, ["ENIB", "RAMP"], ["C1N", "VSS", "C1N"]),
         (N, 0.42, 0.5, ["ENIB", "RAMP"], ["C2N", "VSS", "C2N"]),
         (N, 0.42, 0.5, ["ENIB", "RELB"], ["C3N", "VSS", "C3N"]),
-        (N, 0.42, 0.5, ["C3N", "T3B"], ["T3B", "VSS", "C6N"]),
+        (N, 0.42, 0.5, ["C3N", "T3B", "ENIB"], ["T3B", "VSS", "C6N", "VSS"]),
         (N, 0.42, 0.5, ["C6N", "T6B"], ["T6B", "VSS", "T6"]),
-        (N, 0.42, 0.5, ["T6B", "C7N"], ["C7N", "VSS", "T7B"]),
+        (N, 0.42, 0.5, ["ENIB", "T6B", "C7N"], ["VSS", "C7N", "VSS", "T7B"]),
         (N, 0.42, 2, ["T6", "T6X"], ["T6X", "VSS", "T6D"]),
     ]),
     # supply-rise detector's copy, diode and VREP aid; XLCA; the follower's switches to VREF
@@ -172,9 +194,10 @@ ROWS = [
     ("VDD", [(P, 0.42, 20, ["VSS"] * 2, ["T7G", "T7S", "C7N"])]),
 ]
 
-# Replica M1 units (pfet_01v8 3/4, source and well on VREP, drain on VSS): 0 has its gate on VSS,
-# 1, 2, 4 and 8 are the groups RG1 to RG8, D a dummy (its gate alone, as in nb_ref2t). Every group
-# is point-symmetric about the centre, with dummies around.
+# Replica M1 units (pfet_01v8 3/4, source on VREP, well on VWR, drain on VSS): 0 has its gate on
+# VSS, 1, 2, 4 and 8 are the groups RG1 to RG8, D a dummy (its gate alone, on the well, tied to the
+# tap band above it, as in nb_ref2t). Every group is point-symmetric about the centre, with
+# dummies around.
 REP_ARRAY = [
     "DDDDDDDDDD",
     "D84844848D",
@@ -183,21 +206,23 @@ REP_ARRAY = [
     "D84844848D",
     "DDDDDDDDDD",
 ]
-REP_GATE = {"0": "VSS", "1": "RG1", "2": "RG2", "4": "RG4", "8": "RG8", "D": "VREP"}
+REP_GATE = {"0": "VSS", "1": "RG1", "2": "RG2", "4": "RG4", "8": "RG8", "D": "VWR"}
 UNIT_W, UNIT_L, UNIT_PITCH = 3.0, 4.0, 5.0
-REP_TAP_BANDS = (1, 3)
+REP_TAP_BANDS = (0, 1, 2, 3, 4)     # one above each row of dummies
 
 # Bias resistor: six res_high_po 0.35 x 50 in series, KR to KN
 RES_L, RES_N = 50.0, 6
 
 # MIM capacitors: (name, side in um, top plate, bottom plate), top to bottom over the rows
-CAPS = [("XDC", 50, "RAMPS", "VDD"), ("XCREP", 45, "VREP", "VSS"), ("XT2C", 35, "C2N", "VSS"),
-        ("XCH", 32, "H", "VSS"), ("XT1C", 21, "C1N", "VSS"), ("XT3C", 21, "C3N", "VSS"),
-        ("XT6C", 21, "C6N", "VSS"), ("XT7C", 21, "C7N", "VSS")]
+CAPS = [("XDC", 50, "RAMPS", "VDD"), ("XCREP", 45, "VREP", "VSS"), ("XWCD", 15, "WO", "VDD"),
+        ("XWC", 10, "WO", "VWR"), ("XT2C", 35, "C2N", "VSS"), ("XCH", 32, "H", "VSS"),
+        ("XT1C", 21, "C1N", "VSS"), ("XT3C", 21, "C3N", "VSS"), ("XT6C", 21, "C6N", "VSS"),
+        ("XT7C", 21, "C7N", "VSS")]
 
 PORTS = ["VDD", "VDDI", "VSS", "VREF", "ENI", "ENIB", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VBP",
-         "ISNS", "REL", "VREP"]
-LEFT = {"VDD", "VSS"} | {c[2] for c in CAPS}     # nets whose spine is left of the rows
+         "ISNS", "REL", "VREP", "VWR"]
+BOTTOM = ["VSS", "VDD", "VWR"]                   # the capacitors' bottom plates
+LEFT = set(BOTTOM) | {c[2] for c in CAPS}        # nets whose spine is left of the rows
 
 
 def row_length(lengths):
@@ -206,17 +231,18 @@ def row_length(lengths):
 
 
 def group_length(group):
-    kind, w, l, gates, strips = group
+    kind, w, l, gates, strips = group[:5]
     return row_length(l if isinstance(l, (list, tuple)) else [l] * len(gates))
 
 
 # ---- which nets need a spine: those in more than one band, and the ports ---------------------------
-all_rows = [REPLICA_M2, REPLICA_P, replica_n([0, 1]), replica_n([2, 3])] + ROWS
+SWITCH_ROWS = [REPLICA_P, LOADS, replica_n([0, 1]), replica_n([2, 3])] + BUFFER
+all_rows = [REPLICA_M2] + SWITCH_ROWS + ROWS
 bands = []
 for body, groups in all_rows:
     bands.append({n for g in groups for n in g[3]})
     bands.append({n for g in groups for n in g[4]} | {body})
-bands.append({"VREP", "VSS", "RG1", "RG2", "RG4", "RG8"})      # the replica array
+bands.append({"VREP", "VSS", "VWR", "RG1", "RG2", "RG4", "RG8"})      # the replica array
 bands.append({"KR", "KN"})                                     # the resistor
 bands.append({"VSS"})
 for _, _, top, bottom in CAPS:
@@ -232,10 +258,12 @@ ROW_W = max(sum(group_length(g) + GAP for g in groups) for _, groups in all_rows
 d = Drawing("nb_kick")
 spines = Spines(d)
 # Left: the bottom plates' nets nearest the rows, so that a capacitor's two straps can share a y
-spines.side(["VSS", "VDD"], -2.5, -SPINE)
-spines.side([n for n in spine_nets if n in LEFT - {"VSS", "VDD"}], -3.7, -SPINE)
+spines.side(BOTTOM, -2.5, -SPINE)
+spines.side([n for n in spine_nets if n in LEFT - set(BOTTOM)], -2.5 - (len(BOTTOM) + 1) * SPINE,
+            -SPINE)
 spines.side([n for n in spine_nets if n not in LEFT], ROW_W + 2.5, SPINE)
 track_ys = []          # every met2 track's y, to keep the capacitors' via stacks clear of them
+wells = {}             # n-well boxes by net
 
 
 def connect(net, y, xs):
@@ -250,7 +278,9 @@ def connect(net, y, xs):
 def draw_row(y_top, body, groups, x0=1.0):
     """A row of diffusions: gate tracks above, then the body tap (li alone, so that the sources'
     and drains' met1 can cross it) and their tracks below. A row of tall devices gets tap columns
-    beside each diffusion too. Returns the y of its bottom."""
+    beside each diffusion too. Groups with a body of their own follow the row's in an n-well of
+    their own, whose tap joins that body's source strips on their track. Returns the y of its
+    bottom."""
     gate_nets = list(dict.fromkeys(n for g in groups for n in g[3]))
     strip_nets = list(dict.fromkeys(n for g in groups for n in g[4]))
     gate_y = {net: y_top - 0.4 - k * TRACK for k, net in enumerate(gate_nets)}
@@ -262,15 +292,22 @@ def draw_row(y_top, body, groups, x0=1.0):
     x = x0
     gates = {}
     strips = {}
-    columns = [x0 - 0.6]
+    segments = []          # [body, x0, x1, tap columns]
     previous = None
-    for kind, w, l, gnets, snets in groups:
-        if previous is not None:
-            if tall:
-                columns.append(x - GAP + 1.0)
-                x += 2.0 - GAP
-            elif (previous == PL) != (kind == PL):
-                x += LVT_GAP - GAP
+    for group in groups:
+        kind, w, l, gnets, snets = group[:5]
+        seg_body = group[5] if len(group) > 5 else body
+        if previous is None or seg_body != segments[-1][0]:
+            if previous is not None:
+                x += SPLIT - GAP
+            segments.append([seg_body, x, x, [x - 0.6]])
+        elif tall:
+            segments[-1][3].append(x - GAP + 1.0)
+            x += 2.0 - GAP
+        elif (previous == PL) != (kind == PL):
+            x += LVT_GAP - GAP
+        elif kind == PL:
+            x += LVT_SPACE - GAP
         row = mos_row(d, kind, x, y1 - w, w, l, gnets, snets, strip_y)
         for net, bx0, bx1, by in row.bars:
             gx = (bx0 + bx1) / 2
@@ -279,32 +316,45 @@ def draw_row(y_top, body, groups, x0=1.0):
             gates.setdefault(net, []).append(gx)
         for sx, net in row.strips:
             strips.setdefault(net, []).append(sx)
+        segments[-1][2] = row.x1
         x = row.x1 + GAP
         previous = kind
-    x1 = x - GAP
-    columns.append(x1 + 0.6)
+    if x - GAP + 1.1 > ROW_W + 1.0:
+        raise SystemExit(f"a row reaches {x - GAP + 1.1:.2f} um, into the spines")
+
+    well = groups[0][0] != N
+    kind = "n" if well else "p"
+    for seg_body, sx0, sx1, columns in segments:
+        columns.append(sx1 + 0.6)
+        # one implant over the segment: the diffusions' own would sit closer than its spacing
+        if not tall:
+            d.box("psdm" if well else "nsdm", sx0 - 0.125, y1 - wmax - 0.125, sx1 + 0.125,
+                  y1 + 0.125)
+
+        # body tap, contacted at both ends and joined there to its net's track
+        tap(d, kind, sx0 - 0.9, tap_y - 0.205, sx1 + 0.9, tap_y + 0.205, met1=False)
+        if tall:
+            for cx in columns:
+                tap(d, kind, cx - 0.205, tap_y + 0.205, cx + 0.205, y1, met1=False)
+        ends = [sx0 - 0.6, sx1 + 0.6]
+        for cx in ends:
+            d.cuts("mcon", cx - 0.085, tap_y - 0.085, cx + 0.085, tap_y + 0.085)
+            if seg_body == body:
+                d.via(cx, tap_y, "met1", "met2")
+            else:
+                d.vwire("met1", cx, strip_y[seg_body] - 0.16, tap_y + 0.16)
+                d.via(cx, strip_y[seg_body], "met1", "met2")
+                strips[seg_body] += [cx]
+        if seg_body == body:
+            connect(body, tap_y, ends)
+        if well:
+            box = (sx0 - 1.1, tap_y - 0.405, sx1 + 1.1, y1 + 0.3)
+            d.box("nwell", *box)
+            wells.setdefault(seg_body, []).append(box)
     for net, xs in gates.items():
         connect(net, gate_y[net], xs)
     for net, xs in strips.items():
         connect(net, strip_y[net], xs)
-
-    # one implant over the row: the diffusions' own would sit closer than its spacing
-    well = groups[0][0] != N
-    if not tall:
-        d.box("psdm" if well else "nsdm", x0 - 0.125, y1 - wmax - 0.125, x1 + 0.125, y1 + 0.125)
-
-    # body tap, contacted at both ends and joined there to its net's track
-    kind = "n" if well else "p"
-    tap(d, kind, x0 - 0.9, tap_y - 0.205, x1 + 0.9, tap_y + 0.205, met1=False)
-    if tall:
-        for cx in columns:
-            tap(d, kind, cx - 0.205, tap_y + 0.205, cx + 0.205, y1, met1=False)
-    for cx in (x0 - 0.6, x1 + 0.6):
-        d.cuts("mcon", cx - 0.085, tap_y - 0.085, cx + 0.085, tap_y + 0.085)
-        d.via(cx, tap_y, "met1", "met2")
-    connect(body, tap_y, [x0 - 0.6, x1 + 0.6])
-    if well:
-        d.box("nwell", x0 - 1.1, tap_y - 0.405, x1 + 1.1, y1 + 0.3)
     return min(strip_y.values()) - 0.16 - 1.2
 
 
@@ -325,44 +375,62 @@ for r in range(len(REP_ARRAY)):
 a_bottom = row_y0[-1] - 0.6 - ARRAY_TRACK - 0.16 - 0.5 - 0.41
 
 
+def tap_band_y(r):
+    """Top of the tap band under array row r."""
+    return row_y0[r] - 0.6 - 4 * ARRAY_TRACK - 0.16 - 0.3
+
+
 def band_tracks(r):
     """Track y of each net in the band under array row r: VREP, VSS, then the next row's gates."""
     nets = ["VREP", "VSS"]
     if r + 1 < len(REP_ARRAY):
-        nets += sorted({REP_GATE[c] for c in REP_ARRAY[r + 1]} - {"VREP", "VSS"})
+        nets += sorted({REP_GATE[c] for c in REP_ARRAY[r + 1]} - {"VREP", "VSS", "VWR"})
     return {net: row_y0[r] - 0.6 - k * ARRAY_TRACK for k, net in enumerate(nets)}
 
 
+# Every gate rises in met1 to its track in the band above, a dummy's to the tap band above it
+# instead (the top row's to the ring).
 array_bands = [band_tracks(r) for r in range(len(REP_ARRAY))]
 for r, labels in enumerate(REP_ARRAY):
     track_y = array_bands[r]
     gate_y = array_bands[r - 1] if r else None
     for c, label in enumerate(labels):
         x0 = XC - a_half + c * UNIT_PITCH + (UNIT_PITCH - row_length(UNIT_L)) / 2
-        strips = ["VREP", "VREP"] if label == "D" else ["VREP", "VSS"]
-        unit = mos_row(d, "pfet", x0, row_y0[r], UNIT_W, UNIT_L, [REP_GATE[label]], strips,
-                       {net: track_y[net] for net in strips}, diffusion=label != "D")
+        dummy = label == "D"
+        unit = mos_row(d, "pfet", x0, row_y0[r], UNIT_W, UNIT_L, [REP_GATE[label]], ["VREP", "VSS"],
+                       track_y, diffusion=not dummy)
         gx = (unit.gates[0][0] + unit.gates[0][1]) / 2
-        target = gate_y[REP_GATE[label]] if gate_y else a_top - 0.205
+        if not gate_y:
+            target = a_top - 0.205
+        elif dummy:
+            target = tap_band_y(r - 1) - 0.205
+        else:
+            target = gate_y[REP_GATE[label]]
         d.vwire("met1", gx, unit.bars[0][3], target + 0.16)
-        if gate_y:
+        if gate_y and dummy:
+            d.via(gx, target, "li", "met1")
+        elif gate_y:
             d.via(gx, target, "met1", "met2")
     d.box("psdm", XC - a_half, row_y0[r] - 0.125, XC + a_half, row_y0[r] + UNIT_W + 0.125)
     for net, ty in track_y.items():
         connect(net, ty, [XC - a_half, XC + a_half])
-        if net == "VREP":
-            d.via(a_ring[0] + 0.205, ty, "met1", "met2")
     if r in REP_TAP_BANDS:
         # li alone, so that the gates' met1 can cross it
-        tap_y = row_y0[r] - 0.6 - 4 * ARRAY_TRACK - 0.16 - 0.3
+        tap_y = tap_band_y(r)
         tap(d, "n", a_ring[0] + 0.41, tap_y - 0.41, a_ring[1] - 0.41, tap_y, met1=False)
 tap_ring(d, "n", a_ring[0], a_bottom, a_ring[1], a_top)
 a_well = (a_ring[0] - 0.2, a_bottom - 0.2, a_ring[1] + 0.2, a_top + 0.2)
 d.box("nwell", *a_well)
+wells.setdefault("VWR", []).append(a_well)
+
+# the ring to the VWR spine at its top and bottom corners
+for ry in (a_top - 0.205, a_bottom + 0.205):
+    d.via(a_ring[0] + 0.205, ry, "met1", "met2")
+    connect("VWR", ry, [a_ring[0] + 0.205])
 y = a_bottom - 0.2 - 1.6
 
-# ---- replica switches, then the rows --------------------------------------------------------------
-for body, groups in [REPLICA_P, replica_n([0, 1]), replica_n([2, 3])] + ROWS:
+# ---- replica switches, the well buffer, then the rows ---------------------------------------------
+for body, groups in SWITCH_ROWS + ROWS:
     y = draw_row(y, body, groups)
 
 # ---- bias resistor: a serpentine of six stripes, KR at the top stripe's left head, KN at the last's
@@ -425,8 +493,10 @@ OUT.parent.mkdir(parents=True, exist_ok=True)
 d.write(OUT)
 bb = d.area_box()
 well_w, well_h = a_well[2] - a_well[0], a_well[3] - a_well[1]
+vwr_area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in wells["VWR"])
+vwr_perim = sum(2 * (x1 - x0 + y1 - y0) for x0, y0, x1, y1 in wells["VWR"])
 print(f"nb_kick: {bb.width():.2f} x {bb.height():.2f} um, {OUT}; replica array n-well "
-      f"{well_w:.2f} x {well_h:.2f} um: area {well_w * well_h:.1f} um2, perimeter "
-      f"{2 * (well_w + well_h):.2f} um")
+      f"{well_w:.2f} x {well_h:.2f} um; n-wells on VWR (the array's and XWD's): area "
+      f"{vwr_area:.1f} um2, perimeter {vwr_perim:.2f} um")
 if PNG:
     picture(OUT, PNG)

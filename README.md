@@ -116,7 +116,7 @@ SIGNOFF PASS for each):
 |---|---|---|
 | nb_ref2t (main 2T, 16-unit M1 array in common centroid, its well follower, trim switches) | signoff/nb_ref2t.toml | 7709.9 um2 |
 | nb_vtoi (OTA, Mp and Mc, res_high_po string) | signoff/nb_vtoi.toml | 2296.7 um2 |
-| nb_kick (replica 2T, follower, comparator, latch, timers, supply-rise detector) | signoff/nb_kick.toml | 33392 um2 |
+| nb_kick (replica 2T, follower, comparator, latch, timers, supply-rise detector) | signoff/nb_kick.toml | 39888 um2 |
 
 Pictures of the drawn blocks: `doc/nb_ref2t_layout.png`, `doc/nb_vtoi_layout.png`,
 `doc/nb_kick_layout.png`. Chosen trim codes in that run: 8 at tt, 6 at ss_cold, 9 at ff_hot, 0 at
