@@ -10,8 +10,8 @@ XREF  VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP VW nb_ref2t
 * M1 array's n-well (VW) to the substrate, as drawn: here, since extraction gives ref2t no well diode
 XDNW  VSS VW sky130_fd_pr__model__parasitic__diode_pd2nw area=1745.7 perim=168.56
 XKICK VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL VREP VWR nb_kick
-* Replica array's n-well (VWR) to the substrate, as drawn: here for the same reason
-XRDNW VSS VWR sky130_fd_pr__model__parasitic__diode_pd2nw area=2314.2 perim=193.2
+* Replica array's and XWD's n-wells (VWR) to the substrate, as drawn: here for the same reason
+XRDNW VSS VWR sky130_fd_pr__model__parasitic__diode_pd2nw area=3357.2 perim=381.98
 XVI   VDDI VSS VREF VBP IIN nb_vtoi
 XMIR  VDDI VSS IIN IOUTA IOUTB VBP ISNS ENIB nb_mirror
 .ends narrowbias
