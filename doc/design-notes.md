@@ -201,6 +201,11 @@ circuit unless a note says otherwise.
   extracted block is within 0.3 mV of the schematic's at every corner (vtoi bench,
   `signoff sim signoff/nb_vtoi.toml vtoi` with and without --schematic).
 
+- **Two lvt diffusions side by side failed lvtn.2 in the redrawn nb_kick.** The well buffer's XWO
+  beside the follower's pair, and XWB beside the mirror loads, sat at the rows' usual 0.6 um, so
+  their lvtn implants (0.18 um around each diffusion) came 0.24 um apart against 0.38 um. Fix:
+  neighbouring lvt diffusions in a row are placed 0.8 um apart.
+
 ## Kick control and bias
 
 Runs are schematic runs of the whole circuit (`signoff sim`, one bench and corner at a time) unless a
