@@ -1,9 +1,10 @@
 * narrowbias: 1 uA, two-output, temperature-flat current reference with enable kick (top level)
-* Only wires the leaf blocks; every device but the two 2T arrays' well diodes is in them.
-* Port contract: TRIM steady for 2 s before EN rises (the always-on replica recovers slowly from a
-* code change at the cold corners). After a supply ramp the kick holds until about 0.5 to 2.2 ms
-* after the supply stops rising, also when EN rises in that time. EN may pulse low at any time; each
-* rise kicks.
+* Only wires the leaf blocks; every device but the n-well diodes on VW and VWR is in them.
+* Port contract: TRIM steady for 2 s before EN rises, and for 12 s at the slow skew (sf, 1.6 V, 0 C),
+* where the always-on replica recovers slowest from a code change (trimstep, code 8 to 3: met with
+* 12 s of set-up there, missed with 8 s). After a supply ramp the kick holds until about 0.5 to
+* 2.2 ms after the supply stops rising, also when EN rises in that time. EN may pulse low at any
+* time; each rise kicks, and a pulse too short to trip the EN input does nothing.
 .subckt narrowbias VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUTA IOUTB
 XPG   VDD VSS EN VDDI ENI ENIB nb_pgate
 XREF  VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP VW nb_ref2t
