@@ -132,6 +132,32 @@ circuit unless a note says otherwise.
   scratch copy, the release error at ss_cold was 0.81% (0.46% with 2 pF). Fix: T6 and T7 as long as T3
   (21 x 21 um capacitors): 0.34%, start-up 24.7 us at ss_cold.
 
+## The slow skew's time constants
+
+At sf, 1.6 V, 0 C M2 carries 33 fA, so the 2T's node moves at about C n UT / I, seconds with the
+4 pF on VREF and VREP. Two project rows meet that time constant and miss there; each has three
+recorded attempts.
+
+- **trimstep_startup (code 8 to 3 in power-down, EN 2 s later).** (1) As landed: 4000 us, a lower
+  bound (CI runs on commits b380312 and 8cf167e). (2) Wells on their followers, this circuit:
+  4000 us, with VREP 7.4% below its code-3 value at EN (schematic, trimstep at sf_cold, commit
+  8cc80f4; the extracted run of the final CI run is in README.md). (3) XCREP at 1 pF instead of
+  4 pF, to let the replica move four times faster: 4000 us, and VREP 9.6% low at EN (same run with
+  `-D ipdir` on a copy). The third shows the cause: turning the group of eight units off charges
+  their gates from VREP, a dip of tens of millivolts, and the replica climbs back at 66 fA, so a
+  smaller capacitor dips further for the same climb. The set-up time that the step needs at
+  sf_cold was measured instead: met with 12 s (22.7 us), missed with 8 s (VREP 2.0% low at EN)
+  (`-D trimstep_setup=12` and `=8`, schematic, commits 31f053a and 8cc80f4). The port contract
+  states 12 s there; larger steps need longer (review D1).
+- **ramp_final (output A 3 s after a supply ramp against the .op).** (1) As landed: +5.89% (CI run
+  on commit 8cf167e). (2) Wells on their followers: +4.92% (extracted, the CI run named in
+  README.md). (3) XCREF at 1 pF instead of 4 pF, for a main 2T four times faster: +0.43%, met, but
+  vstep rose to +2.17% against its 1% row (schematic, ramp and vstep at sf_cold, commit 31f053a),
+  so it is not taken. After the kick lets go, 1.4 to 2.3 ms after the ramp, VREF approaches its
+  DC point with the main 2T's own time constant, and the VREP that the kick copied is itself
+  seconds from its point. The capacitance on VREF is what vstep needs, and more M2 current is what
+  ipd at ff_hot cannot give (review S2), so the row stays open at sf_cold.
+
 ## Simulation
 
 - **.op of the whole circuit failed at ss, 1.6 V, 0 C with reltol = 1e-4.** The picoampere nodes jitter
