@@ -101,9 +101,11 @@ GMIN_STEPS = 50
 # A transient's first .op may not fall back to a transient from zero: that ramp of every source is a
 # supply rise to the kick's detector, which then holds the kick for milliseconds.
 OP_OPTIONS = f"optran 1 1 1 0 0 0\noption itl1={OP_ITERATIONS} gminsteps={GMIN_STEPS}"
-# Step bound from each EN rise through the kick and the hold, which end within about 60 us at ss_cold.
+# Step bound from each EN rise through the kick and the hold. The hold ended by 30.3 us after the
+# edge in every startup run of a whole sign-off run (94 runs, 90 of them mismatch samples; commit
+# 4d368e2, the latest at ss_cold); check_sequence fails a hold that ends outside its window.
 FINE_STEP = 20e-9
-HOLD_WINDOW = 100e-6
+HOLD_WINDOW = 50e-6
 # Around a release that no EN rise explains: from RELEASE_LEAD before it to RELEASE_TAIL after, which
 # holds its hold (in the startup bench the hold ended 6 us after the release at fs_hot, 9 us at tt and
 # 17 us at ss_cold).

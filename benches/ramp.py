@@ -15,8 +15,9 @@ from nbsim import figure, value
 
 # The first run covers the supply-rise detector's tail (up to 2 ms) and the release after it. Every
 # longer run starts again from zero and costs about as much as the first, whatever its length, so the
-# lengths go from the settling at tt (tens of ms) straight to the seconds of the cold corners.
-RAMPS = {1e-6: (3e-3, 30e-3, 3.0), 1e-3: (4e-3, 30e-3, 3.0)}
+# lengths go from the settling at tt (tens of ms) straight to the seconds of the cold corners; the
+# 1 ms ramp gives only its final current, so it goes straight to 3 s.
+RAMPS = {1e-6: (3e-3, 30e-3, 3.0), 1e-3: (4e-3, 3.0)}
 CODE = 8
 
 

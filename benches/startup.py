@@ -13,10 +13,11 @@ import nbsim
 from nbsim import figure, value
 
 T_ON = 5e-6
-# Run lengths after the last edge; the long ones serve `make nokick` and a design that misses. The
-# first, all of it at the fine step, holds the release and the end of its hold (by 30 us after the edge
-# at ss_cold, the slowest, in every startup run of the CI run on commit 0f601a1).
-RUNS = (60e-6, 300e-6, 1.5e-3, 4e-3, 40e-3, 400e-3, 3.0)
+# Run lengths after the edge; the long ones serve `make nokick` and a design that misses. The first,
+# all of it at the fine step, holds the release and the end of its hold: in the 92 startup runs of a
+# whole sign-off run on commit 4d368e2 the hold ended by 30.3 us after the edge, and each run cut to
+# 40 us after it still decided its settling, with the same figure as at 60 us.
+RUNS = (45e-6, 300e-6, 1.5e-3, 4e-3, 40e-3, 400e-3, 3.0)
 OUTPUTS = {"i(vma)": "t_settle_us", "i(vmb)": "t_settle_b_us"}
 
 
