@@ -117,11 +117,22 @@ def powerdown():
     """Supply current of the whole circuit in power-down at PD_TEMPS: .op runs at fixed
     temperatures, since a .dc temp sweep in power-down did not finish in 4 minutes at tt."""
     bench = nbsim.Bench("model: power-down")
+    circuit = bench.circuit({"t_on": "5u"})
     control = nbsim.OP_OPTIONS + "\n" + "".join(
         f"option temp = {t:g}\nop\nwrite {'$RAW' if k == 0 else f'$RAW{k + 1}'}\n"
         for k, t in enumerate(PD_TEMPS))
-    _, plots = bench.run("powerdown", bench.circuit({"t_on": "5u"}), control,
-                         nodesets=nbsim.powerdown_seeds(bench.vdd))
+    try:
+        _, plots = bench.run("powerdown", circuit, control, nodesets=nbsim.powerdown_seeds(bench.vdd))
+    except nbsim.SimError:
+        # one temperature at a time, each seeded from nbsim's power-down state there (ff, 1.98 V,
+        # 0 and 70 C failed with the replica's well buffer in)
+        plots = []
+        for t in PD_TEMPS:
+            before = f"option temp = {t:g}"
+            seeds = bench.powerdown_state(f"pd{t:g}C", {"t_on": "5u"}, None, None, before)
+            _, (p,) = bench.run(f"powerdown_{t:g}C", circuit,
+                                f"{nbsim.OP_OPTIONS}\n{before}\nop\nwrite $RAW", nodesets=seeds)
+            plots.append(p)
     current = []
     for k, t in enumerate(PD_TEMPS):
         p = trim.one_plot(plots, k, "op", f"power-down at {t:g} C")

@@ -50,7 +50,8 @@ from meas.sequence import crossings, max_step, release_events  # noqa: E402
 LATCH_NETS = ("v(xdut.rel)", "v(xdut.xkick.relb)", "v(xdut.xkick.rel_x)", "v(xdut.xkick.relb_x)")
 # Nets seeded in the first .op: the loop's and kick's analog state and the latch (as the harness'
 # nodesets). Seeding every net from a transient made the first .op fail outright at ss, 1.6 V, 0 C.
-STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vw)", "v(xdut.vwr)", "v(xdut.vddi)", "v(xdut.vbp)", "v(xdut.iin)",
+STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vw)", "v(xdut.vwr)", "v(xdut.xkick.wo)",
+              "v(xdut.xkick.wd)", "v(xdut.xkick.wtail)", "v(xdut.xref.fd)", "v(xdut.vddi)", "v(xdut.vbp)", "v(xdut.iin)",
               "v(xdut.isns)", "v(xdut.xkick.kick)", "v(xdut.xvi.vr)",
               "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.na)", "v(xdut.xmir.vcas)",
               "v(xdut.xmir.ni)", "v(ta)", "v(tb)") + LATCH_NETS
@@ -61,8 +62,10 @@ REPLICA_BUFFER = "v(xdut.xkick.w"
 
 # Where the seeded power-down .op still fails (extracted kick at ff, 1.98 V and sf, 1.6 V, 0 C, some
 # trim codes), the .op at this gmin converged, and the transient's .op at the project's gmin then
-# converged by direct Newton iteration from every net of it.
-SEED_GMIN = 1e-15
+# converged by direct Newton iteration from every net of it. With the replica's well buffer, a
+# mismatch sample at tt needed 1e-14 (startup, sample 30 of the whole run on commit 4d368e2): the
+# gmins are tried in turn.
+SEED_GMINS = (1e-15, 1e-14, 1e-13)
 
 
 def powerdown_seeds(vdd: float) -> dict:
@@ -79,7 +82,12 @@ def powerdown_seeds(vdd: float) -> dict:
            "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.vr)")
     high = ("v(xdut.xkick.relb)", "v(xdut.xkick.relb_x)", "v(xdut.xkick.rel_x)")
     seeds = {n: 0.0 for n in low} | {n: vdd for n in high}
-    return seeds | {"v(xdut.vrep)": 0.45, "v(xdut.vwr)": 0.45, "v(ta)": 0.8, "v(tb)": 0.8}
+    # the replica's well buffer near its power-down point (dc bench, every corner): mirror and output
+    # gates about 0.1 V below VDD, their series nodes 0.02 V below, the tail near 0.36 V
+    buffer = {"v(xdut.xkick.wd)": vdd - 0.1, "v(xdut.xkick.wo)": vdd - 0.1,
+              "v(xdut.xkick.wdx)": vdd - 0.02, "v(xdut.xkick.wox)": vdd - 0.02,
+              "v(xdut.xkick.wtail)": 0.36, "v(xdut.xkick.wbn)": 0.2}
+    return seeds | buffer | {"v(xdut.vrep)": 0.45, "v(xdut.vwr)": 0.45, "v(ta)": 0.8, "v(tb)": 0.8}
 
 
 # Bench nets driven by a source whose value a bench parameter sets (EN through its 1 kOhm): never
@@ -316,7 +324,7 @@ class Bench:
             if not powerdown:
                 raise
             # Retried once for any failure, though the one seen was the first .op: every net is
-            # seeded from the power-down .op at SEED_GMIN.
+            # seeded from the power-down .op at SEED_GMINS.
             seeds = self.powerdown_state(tag, params, harness, netlist, before)
             plot = self._transient(tag + "_seeded", params, t_stop, windows, t_max, t_step, harness,
                                    netlist, before, saves, seeds, guards)
@@ -337,13 +345,21 @@ class Bench:
         return plot
 
     def powerdown_state(self, tag, params, harness, netlist, before) -> dict:
-        """Every net of the power-down .op at gmin = SEED_GMIN, itself seeded by powerdown_seeds()."""
+        """Every net of the power-down .op at the first of SEED_GMINS that converges, seeded by
+        powerdown_seeds()."""
         circuit = self.circuit(params, netlist=netlist,
                                harness=harness if harness is not None else harness_text())
-        control = (OP_OPTIONS + "\n" + (before + "\n" if before else "")
-                   + f"option gmin={SEED_GMIN:g}\nop\nwrite $RAW")
-        _, plots = self.run(tag + "_pdop", circuit, control, nodesets=powerdown_seeds(self.vdd))
-        return last_values(plots[0])
+        for k, gmin in enumerate(SEED_GMINS):
+            control = (OP_OPTIONS + "\n" + (before + "\n" if before else "")
+                       + f"option gmin={gmin:g}\nop\nwrite $RAW")
+            try:
+                _, plots = self.run(f"{tag}_pdop{k + 1}", circuit, control,
+                                    nodesets=powerdown_seeds(self.vdd))
+            except SimError:
+                if k + 1 == len(SEED_GMINS):
+                    raise
+                continue
+            return last_values(plots[0])
 
     def _transient(self, tag, params, t_stop, windows, t_max, t_step, harness, netlist, before, saves,
                    seeds=None, guards=()):

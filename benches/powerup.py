@@ -2,19 +2,18 @@
 
 VDD (10 Ohm source) ramps from 0 over 1 ms, and in a second run over 10 ms; EN and the TRIM pins
 rise with it through their 1 kOhm. nb_kick's supply-rise detector (RAMP) must hold the latch in kick
-through the ramp, and the latch must then release on its own conditions. One transient a ramp: it
-runs at a coarse step until RAMP falls, where ngspice stops, arms a guard that bounds the step to
-GUARD_S from a microsecond later on (armed_guard) and resumes through the release; it ends AFTER_RELEASE_S after
-REL's rise, or WINDOW_AFTER_S after RAMP's fall, before VREP's long settling (the ramp bench's).
-The latch cannot release before T1, which starts only when RAMP falls, so the bounded step from
-RAMP's fall covers every moment at which it is free.
+through the ramp, and the latch must then release on its own conditions. Each ramp is simulated
+twice. The first run (coarse step) finds when RAMP falls. The judged run is the same transient with
+a guard (nbsim.guard_sources) that bounds the time step to GUARD_S from WINDOW_BEFORE_S before RAMP
+falls until WINDOW_AFTER_S after, through the release; it stops there, before VREP's long settling
+(the ramp bench's).
 
-Checks: at VDD's 90% crossing REL is low and KICK high; RAMP falls within TAIL_MAX_S of the ramp's
-end; the step is within the guard from GUARD_ENGAGE_S after RAMP's fall to the end; at the first point of REL's rise (REL above half VDD) SET,
-T1 and ISOK are above half VDDI; REL stays high to the end. kick_ok is 1 only when both ramps pass.
-Also printed per ramp: the release time from the start of the ramp and from RAMP's fall, the hold
-after the ramp's end, and whether T2 rather than the comparator (DONE) released. A failed simulation
-prints no figure and exits non-zero.
+Checks on the judged run: at VDD's 90% crossing REL is low and KICK high; RAMP falls inside the
+window; at the first point of REL's rise (REL above half VDD) SET, T1 and ISOK are above half VDDI
+and the step into that point is within the guard; REL stays high to the end. kick_ok is 1 only when
+both ramps pass. Also printed per ramp: the release time from the start of the ramp and from RAMP's
+fall, the hold after the ramp's end, and whether T2 rather than the comparator (DONE) released.
+A failed simulation prints no figure and exits non-zero.
 """
 
 import numpy as np
@@ -26,11 +25,13 @@ RAMPS = (("1ms", 1e-3), ("10ms", 10e-3))
 # RAMP must fall within this time after the ramp's end (detector tail about 1 to 2 ms).
 TAIL_MAX_S = 6e-3
 GUARD_S = 20e-9
+# The window opens WINDOW_BEFORE_S, and at least WINDOW_BEFORE_STEPS coarse steps, before RAMP's fall
+# in the coarse run: with 3 us alone, RAMP fell before the window in the judged run of 6 of 60
+# mismatch samples of the 10 ms ramp (coarse step 10 us; CI run on commit 0f601a1).
+WINDOW_BEFORE_S = 3e-6
+WINDOW_BEFORE_STEPS = 4
 WINDOW_AFTER_S = 150e-6
-# ngspice takes a step or two to come down from the coarse step once the guard is armed (105 and
-# 36 ns at tt); T1 holds the latch in kick for several microseconds after RAMP's fall.
-GUARD_ENGAGE_S = 1e-6
-# The run ends this long after REL's rise, past the start current's stop (KICK low).
+# The judged run ends this long after REL's rise, past the start current's stop (KICK low).
 AFTER_RELEASE_S = 10e-6
 # Coarse step: COARSE_PER_RAMP steps a ramp, at most COARSE_MAX_S.
 COARSE_PER_RAMP = 400
@@ -39,7 +40,7 @@ COARSE_MAX_S = 10e-6
 KICK_NETS = ("v(xdut.rel)", "v(xdut.xkick.kick)", "v(xdut.xkick.ramp)", "v(xdut.xkick.set)",
              "v(xdut.xkick.t1)", "v(xdut.xkick.t2)", "v(xdut.xkick.isok)", "v(xdut.xkick.fdetb)",
              "v(xdut.xkick.fdet2)")
-SAVE = ("v(vdd)", "v(xdut.vddi)") + KICK_NETS
+SAVE = ("v(vdd)", "v(xdut.vddi)", "v(xdut.xkick.rampb)") + KICK_NETS
 
 
 def ramp_harness(t_ramp: float, guard: str = "") -> str:
@@ -81,62 +82,38 @@ def simulate(bench, tag, t_ramp, t_stop, tmax, stops, guard=""):
     return t, v
 
 
-def armed_guard(bound: float) -> str:
-    """Guard cards (as nbsim.guard_sources) that stay exactly 0 until the control arms them: Vgon
-    set to 1 switches them on, and Vgt0 holds the time they start from, so that both start at 0."""
-    f = nbsim.GUARD_F_STEP / bound
-    on, phase = "v(gon) > 0.5", f"2*pi*{f:.9g}*(time-v(gt0))"
-    return "\n".join([
-        "* time-step guard, armed by the control at RAMP's fall: drives nothing of the circuit",
-        "Vgon gon 0 0", "Vgt0 gt0 0 0",
-        f"Bgs gs0 0 V = {on} ? sin({phase}) : 0", "Rgs gs0 gs1 1", "Cgs gs1 0 1n",
-        f"Bgc gc0 0 V = {on} ? cos({phase}) - 1 : 0", "Rgc gc0 gc1 1", "Cgc gc1 0 1n"]) + "\n"
-
-
 def check_ramp(bench, tag, t_ramp, vdd):
-    """One ramp's run and its checks; returns (passed, figures, reasons)."""
+    """Both runs of one ramp; returns (passed, figures, reasons)."""
     tmax = min(t_ramp / COARSE_PER_RAMP, COARSE_MAX_S)
     reasons = []
     fig = {}
 
-    # Coarse until RAMP falls, then the guard is armed there and the run goes on until
-    # REL rises (then AFTER_RELEASE_S more) or WINDOW_AFTER_S have passed.
-    stops = (f"stop when time > {t_ramp:.9g} when v(xdut.xkick.ramp) < {0.5 * vdd:g}\n{{tran}}\n"
+    # The coarse run pauses (and ends) where RAMPB rises, that is where RAMP falls.
+    stops = f"stop when v(xdut.xkick.rampb) > {0.5 * vdd:g}\n{{tran}}"
+    t, v = simulate(bench, f"coarse_{tag}", t_ramp, t_ramp + TAIL_MAX_S, tmax, stops)
+    if t[-1] >= t_ramp + TAIL_MAX_S * (1 - 1e-6):
+        return False, fig, [f"{tag}: RAMP still high {1e3 * TAIL_MAX_S:g} ms after the ramp"]
+    t_fall = float(t[-1])
+    if t_fall < t_ramp:
+        return False, fig, [f"{tag}: RAMP fell at {1e6 * t_fall:.4g} us, "
+                            "before the end of the ramp"]
+
+    before = max(WINDOW_BEFORE_S, WINDOW_BEFORE_STEPS * tmax)
+    w0, w1 = max(t_fall - before, t_ramp), t_fall + WINDOW_AFTER_S
+    # The judged run pauses at REL's rise and then runs AFTER_RELEASE_S more.
+    stops = (f"stop when v(xdut.rel) > {0.9 * vdd:g}\n{{tran}}\n"
              "let last = length(time) - 1\n"
-             f"if time[last] < {t_ramp + TAIL_MAX_S * (1 - 1e-6):.9g}\n"
-             "  let armed = time[last]\n"
-             "  set armed_s = $&armed\n"
-             "  let until = time[last] + " f"{WINDOW_AFTER_S:g}\n"
+             f"if time[last] < {w1 - GUARD_S:.9g}\n"
+             f"  let until = time[last] + {AFTER_RELEASE_S:g}\n"
              "  set until_s = $&until\n"
-             "  alter vgt0 dc = $armed_s\n"
-             "  alter vgon dc = 1\n"
              "  delete all\n"
-             f"  stop when v(xdut.rel) > {0.9 * vdd:g}\n"
              "  stop when time > $until_s\n"
              "  resume\n"
-             "  let last = length(time) - 1\n"
-             "  if time[last] < until - 1e-12\n"
-             "    let until = time[last] + " f"{AFTER_RELEASE_S:g}\n"
-             "    set until_s = $&until\n"
-             "    delete all\n"
-             "    stop when time > $until_s\n"
-             "    resume\n"
-             "  end\n"
              "end")
-    t, v = simulate(bench, f"run_{tag}", t_ramp, t_ramp + TAIL_MAX_S, tmax, stops,
-                    armed_guard(GUARD_S))
+    guard = nbsim.guard_sources([(w0, w1)], GUARD_S)
+    t, v = simulate(bench, f"judged_{tag}", t_ramp, w1, tmax, stops, guard)
     vd, vi = v["v(vdd)"], v["v(xdut.vddi)"]
     rel, kick, ramp = v["v(xdut.rel)"], v["v(xdut.xkick.kick)"], v["v(xdut.xkick.ramp)"]
-
-    k_end = int(np.searchsorted(t, t_ramp))
-    k_armed = crossing(t, ramp - 0.5 * vd, 0.0, start=k_end, rising=False)
-    if k_armed is None or t[-1] >= t_ramp + TAIL_MAX_S * (1 - 1e-6):
-        return False, fig, [f"{tag}: RAMP still high {1e3 * TAIL_MAX_S:g} ms after the ramp"]
-    t_armed = float(t[k_armed])
-    try:
-        nbsim.check_steps(t, [(t_armed + GUARD_ENGAGE_S, t[-1])], GUARD_S)
-    except ValueError as exc:
-        raise SimError(f"{tag}: {exc}") from exc
 
     k90 = crossing(t, vd, 0.9 * vdd)
     if k90 is None:
@@ -148,7 +125,12 @@ def check_ramp(bench, tag, t_ramp, vdd):
         reasons.append(f"{tag}: not in kick when VDD passed 90% "
                        f"(REL {rel[k90]:.3g} V, KICK {kick[k90]:.3g} V)")
 
-    t_fall = t_armed
+    k_end = int(np.searchsorted(t, t_ramp))
+    k_fall = crossing(t, ramp - 0.5 * vd, 0.0, start=k_end, rising=False)
+    if k_fall is None or not w0 <= t[k_fall] <= w1:
+        reasons.append(f"{tag}: RAMP did not fall inside the guarded window in the judged run")
+        return False, fig, reasons
+    t_fall = float(t[k_fall])
     fig[f"ramp_hold_{tag}_us"] = 1e6 * (t_fall - t_ramp)
 
     k_rel = crossing(t, rel - 0.5 * vd, 0.0, start=k90)
@@ -166,8 +148,8 @@ def check_ramp(bench, tag, t_ramp, vdd):
     fig[f"done_at_rel_{tag}"] = float(done)
     fig[f"rel_by_t2_{tag}"] = float(state["t2"] > 0.5 and not done)
     fig[f"step_at_rel_{tag}_ns"] = 1e9 * step
-    if not (t[k_rel] > t_armed + GUARD_ENGAGE_S and step <= 1.001 * GUARD_S):
-        reasons.append(f"{tag}: release before the guard was armed "
+    if not (w0 <= t[k_rel] <= w1 and step <= 1.001 * GUARD_S):
+        reasons.append(f"{tag}: release outside the guarded window "
                        f"or with a step of {1e9 * step:.3g} ns")
     if not all(state[n] > 0.5 for n in ("set", "t1", "isok")):
         reasons.append(f"{tag}: released without SET, T1 and ISOK all high "

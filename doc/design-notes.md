@@ -248,11 +248,16 @@ recorded attempts.
   bench's five pulses; 16.72 us against 16.69 us at tt); the ramp bench lengthens its runs 3 ms,
   30 ms, 3 s, since every run starts again from zero and costs about as much as the first (ss_cold
   in 3 min 19 s against 9 min 30 s, same figures); the trim transient is 66 us instead of 80 us
-  (same codes and TC at tt); and the powerup bench runs each ramp once, at a coarse step until
-  RAMP falls, where ngspice stops, arms the step guard and resumes (27 s against 44 s at tt, same
-  release checks). The latch cannot be released before T1, which starts at RAMP's fall, so the
-  bounded step from there covers it; the first one or two steps after arming are longer (105 and
-  36 ns at tt), so the guard is checked from 1 us after the arming.
+  (same codes and TC at tt). A first cut also ran each powerup ramp once, at a coarse step until
+  RAMP fell, where ngspice stopped, armed a sine guard and resumed (27 s against 44 s at tt); in the
+  next whole run 25 of its 60 mismatch samples failed the bench's step check, since where RAMP falls
+  slowly (10 ms ramp) ngspice resumed with a step of microseconds, the guard's sine aliased at it
+  and its truncation error never cut the step (518 ns inside the window). The powerup bench is back
+  to its coarse and judged runs. After that run the bounded step after each EN rise went from
+  100 us to 50 us (the latest hold ended 30.3 us after its edge in its 94 start-up runs, and
+  check_sequence fails a hold that ends outside its window), and the startup bench's first run
+  from 60 us to 45 us after the edge (each of those 92 runs, cut at 40 us, decided the same
+  figure).
 - **The two-pass .op failed after the ramp bench's 3 s run at sf_cold** once the replica's well had
   its buffer: VWR was not among the seeded nets, and the buffer, a femtoampere circuit at sf, 0 C,
   was still far from its DC point at the end of the transient. Seeded from the transient, the .op
