@@ -78,8 +78,15 @@ try:
            f"dc vsmu 0 {vdd:.4g} {VOUT_STEP:g}\nwrite $RAW5")
     run, lo, hi, balance, vsweep = bench.op({"en_dc": 1}, last_values(tran), analyses=smu)
     pd_control = f"{nbsim.OP_OPTIONS}\noption abstol={FINE_ABSTOL:g}\nop\nwrite $RAW"
-    _, (pd,) = bench.run("op_pd", bench.circuit({"t_on": "5u"}), pd_control,
-                         nodesets={n: float(tran[n][0]) for n in nbsim.STATE_NETS})
+    try:
+        _, (pd,) = bench.run("op_pd", bench.circuit({"t_on": "5u"}), pd_control,
+                             nodesets={n: float(tran[n][0]) for n in nbsim.STATE_NETS})
+    except nbsim.SimError:
+        # seeded from every net of nbsim's power-down state instead (sf_cold with the replica's
+        # well buffer and its bootstrap capacitor)
+        down = bench.powerdown_state("op_pd_seed", {"t_on": "5u"}, None, None, "")
+        _, (pd,) = bench.run("op_pd_reseeded", bench.circuit({"t_on": "5u"}), pd_control,
+                             nodesets=down)
     vrep_kicked = value(pd, "v(xdut.vrep)")
 except nbsim.SimError as exc:
     nbsim.fail(str(exc))

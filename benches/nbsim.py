@@ -433,11 +433,22 @@ class Bench:
             seeds |= {n: v for n, v in down.items() if n in REPLICA_NETS
                       or n.startswith(REPLICA_BUFFER)}
             _, plots = self.run(tag + "1_reseeded", circuit, ctl, nodesets=seeds)
-        first = last_values(plots[0])
-        seeds = {n: (state[n] if n in LATCH_NETS and n in state else v) for n, v in first.items()}
-        _, plots = self.run(tag + "2", circuit, ctl + ("\n" + analyses if analyses else ""),
-                              nodesets=seeds)
-        return plots
+        control = ctl + ("\n" + analyses if analyses else "")
+        return second_pass(lambda seeds, name: self.run(tag + name[2:], circuit, control,
+                                                        nodesets=seeds)[1],
+                           last_values(plots[0]), state)
+
+
+def second_pass(run, first: dict, state: dict):
+    """The second .op of the two-pass scheme: run(seeds, tag) from every net of the first .op with
+    the latch's nets from the settled state. Where that fails (trim at sf_cold, four codes of 16,
+    with the replica's well buffer in), it is run once more from the first .op's nets alone; the
+    benches check the latch's state in what it gives."""
+    seeds = {n: (state[n] if n in LATCH_NETS and n in state else v) for n, v in first.items()}
+    try:
+        return run(seeds, "op2")
+    except SimError:
+        return run(first, "op2_from_op1")
 
 
 def last_values(plot) -> dict:

@@ -102,10 +102,10 @@ def run_code(code):
     seeds = {n: state[n] for n in nbsim.STATE_NETS if n in state}
     first = one_plot(settled_state(bench, run, seeds, "op\nwrite $RAW", f"c{code}_op1"),
                      0, "op", where)
-    seeds = {n: (state[n] if n in nbsim.LATCH_NETS and n in state else v)
-             for n, v in nbsim.last_values(first).items()}
-    plots = settled_state(bench, run, seeds, f"op\nwrite $RAW\n"
-                          f"dc temp {T_MIN:g} {T_MAX:g} {T_STEP:g}\nwrite $RAW2", f"c{code}_op2")
+    sweep_control = f"op\nwrite $RAW\ndc temp {T_MIN:g} {T_MAX:g} {T_STEP:g}\nwrite $RAW2"
+    plots = nbsim.second_pass(
+        lambda seeds, tag: settled_state(bench, run, seeds, sweep_control, f"c{code}_{tag}"),
+        nbsim.last_values(first), state)
     op = one_plot(plots, 0, "op", where)
     sweep = temp_sweep(plots, 1, where)
     temp = sweep.scale.real
