@@ -17,9 +17,9 @@ Rtr3 tr3 TRIM3 1k
 Rtr0 TRIM0 0 1k
 Rtr1 TRIM1 0 1k
 Rtr2 TRIM2 0 1k
-XKICK VDD VDDI 0 VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL VREP VWR nb_kick
-* the n-well diode of VWR (the replica array's and XWD's wells), which the top level holds (ip/narrowbias.spice)
-XRDNW 0 VWR sky130_fd_pr__model__parasitic__diode_pd2nw area=3357.2 perim=381.98
+XKICK VDD VDDI 0 VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL VREP nb_kick
+* the replica array's n-well diode, which the top level holds (ip/narrowbias.spice)
+XRDNW 0 VREP sky130_fd_pr__model__parasitic__diode_pd2nw area=2314.2 perim=193.2
 .control
 set num_threads=1
 * no transient fallback: a failed .op fails the run

@@ -50,15 +50,13 @@ from meas.sequence import crossings, max_step, release_events  # noqa: E402
 LATCH_NETS = ("v(xdut.rel)", "v(xdut.xkick.relb)", "v(xdut.xkick.rel_x)", "v(xdut.xkick.relb_x)")
 # Nets seeded in the first .op: the loop's and kick's analog state and the latch (as the harness'
 # nodesets). Seeding every net from a transient made the first .op fail outright at ss, 1.6 V, 0 C.
-STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vw)", "v(xdut.vwr)", "v(xdut.xkick.wo)",
-              "v(xdut.xkick.wd)", "v(xdut.xkick.wtail)", "v(xdut.xref.fd)", "v(xdut.vddi)", "v(xdut.vbp)", "v(xdut.iin)",
+STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vw)", "v(xdut.xref.fd)", "v(xdut.vddi)", "v(xdut.vbp)", "v(xdut.iin)",
               "v(xdut.isns)", "v(xdut.xkick.kick)", "v(xdut.xvi.vr)",
               "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.na)", "v(xdut.xmir.vcas)",
               "v(xdut.xmir.ni)", "v(ta)", "v(tb)") + LATCH_NETS
 
-# The always-on replica's node, its well and its well buffer's nets (nb_kick's XW devices)
-REPLICA_NETS = ("v(xdut.vrep)", "v(xdut.vwr)")
-REPLICA_BUFFER = "v(xdut.xkick.w"
+# The always-on replica's node
+REPLICA_NETS = ("v(xdut.vrep)",)
 
 # Where the seeded power-down .op still fails (extracted kick at ff, 1.98 V and sf, 1.6 V, 0 C, some
 # trim codes), the .op at this gmin converged, and the transient's .op at the project's gmin then
@@ -70,8 +68,8 @@ SEED_GMINS = (1e-15, 1e-14, 1e-13)
 
 def powerdown_seeds(vdd: float) -> dict:
     """Seeds of a transient's first .op in power-down (supply up, EN low): VDDI, VREF and the loop
-    at VSS, the latch in kick (REL low, RELB high), the kick's gated nodes low, the replica and its
-    well near their settled VREP and the next stage at 0.8 V. With the kick extracted, the power-down .op failed at
+    at VSS, the latch in kick (REL low, RELB high), the kick's gated nodes low, the replica near its
+    settled VREP and the next stage at 0.8 V. With the kick extracted, the power-down .op failed at
     ff, 1.98 V, 0 C (trim bench, codes 0, 2, 3, 10, 13 and 15) and at sf, 1.6 V, 0 C (codes 4, 7
     and 9), where direct Newton, gmin and source stepping all gave up; with these seeds each converged
     by direct Newton iteration."""
@@ -82,12 +80,7 @@ def powerdown_seeds(vdd: float) -> dict:
            "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.vr)")
     high = ("v(xdut.xkick.relb)", "v(xdut.xkick.relb_x)", "v(xdut.xkick.rel_x)")
     seeds = {n: 0.0 for n in low} | {n: vdd for n in high}
-    # the replica's well buffer near its power-down point (dc bench, every corner): mirror and output
-    # gates about 0.1 V below VDD, their series nodes 0.02 V below, the tail near 0.36 V
-    buffer = {"v(xdut.xkick.wd)": vdd - 0.1, "v(xdut.xkick.wo)": vdd - 0.1,
-              "v(xdut.xkick.wdx)": vdd - 0.02, "v(xdut.xkick.wox)": vdd - 0.02,
-              "v(xdut.xkick.wtail)": 0.36, "v(xdut.xkick.wbn)": 0.2}
-    return seeds | buffer | {"v(xdut.vrep)": 0.45, "v(xdut.vwr)": 0.45, "v(ta)": 0.8, "v(tb)": 0.8}
+    return seeds | {"v(xdut.vrep)": 0.45, "v(ta)": 0.8, "v(tb)": 0.8}
 
 
 # Bench nets driven by a source whose value a bench parameter sets (EN through its 1 kOhm): never
@@ -425,13 +418,12 @@ class Bench:
         try:
             _, plots = self.run(tag + "1", circuit, ctl, nodesets=seeds)
         except SimError:
-            # The replica and its well buffer settle in seconds at the cold corners, so a transient
-            # that ends sooner seeds them far from their DC point (trimstep at sf_cold, 2 s after a
-            # code change): they are seeded again from the power-down .op at the same code, where
-            # the always-on replica takes the same values, and the .op is run once more.
+            # The replica settles in seconds at the cold corners, so a transient that ends sooner
+            # seeds it far from its DC point (trimstep at sf_cold, 2 s after a code change): it is
+            # seeded again from the power-down .op at the same code, where the always-on replica
+            # takes the same value, and the .op is run once more.
             down = self.powerdown_state(tag + "_replica", params | {"en_dc": 0}, None, None, "")
-            seeds |= {n: v for n, v in down.items() if n in REPLICA_NETS
-                      or n.startswith(REPLICA_BUFFER)}
+            seeds |= {n: v for n, v in down.items() if n in REPLICA_NETS}
             _, plots = self.run(tag + "1_reseeded", circuit, ctl, nodesets=seeds)
         control = ctl + ("\n" + analyses if analyses else "")
         return second_pass(lambda seeds, name: self.run(tag + name[2:], circuit, control,

@@ -1,5 +1,5 @@
 * narrowbias: 1 uA, two-output, temperature-flat current reference with enable kick (top level)
-* Only wires the leaf blocks; every device but the n-well diodes on VW and VWR is in them.
+* Only wires the leaf blocks; every device but the n-well diodes on VW and VREP is in them.
 * Port contract: TRIM steady for 2 s before EN rises, and for 12 s at the slow skew (sf, 1.6 V, 0 C),
 * where the always-on replica recovers slowest from a code change (trimstep, code 8 to 3: met with
 * 12 s of set-up there, missed with 8 s). After a supply ramp the kick holds until about 0.5 to
@@ -10,9 +10,9 @@ XPG   VDD VSS EN VDDI ENI ENIB nb_pgate
 XREF  VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP VW nb_ref2t
 * M1 array's n-well (VW) to the substrate, as drawn: here, since extraction gives ref2t no well diode
 XDNW  VSS VW sky130_fd_pr__model__parasitic__diode_pd2nw area=1745.7 perim=168.56
-XKICK VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL VREP VWR nb_kick
-* Replica array's and XWD's n-wells (VWR) to the substrate, as drawn: here for the same reason
-XRDNW VSS VWR sky130_fd_pr__model__parasitic__diode_pd2nw area=3357.2 perim=381.98
+XKICK VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL VREP nb_kick
+* Replica array's n-well (VREP) to the substrate, as drawn: here for the same reason
+XRDNW VSS VREP sky130_fd_pr__model__parasitic__diode_pd2nw area=2314.2 perim=193.2
 XVI   VDDI VSS VREF VBP IIN nb_vtoi
 XMIR  VDDI VSS IIN IOUTA IOUTB VBP ISNS ENIB nb_mirror
 .ends narrowbias

@@ -8,48 +8,49 @@
 * The follower, its bias and the timers draw from VDD, not VDDI: their 7 uA stopping at the end
 * of the hold would step VDDI through the header.
 * ad, as, pd and ps as drawn: a diffusion that two devices share counts half to each
-.subckt nb_kick VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL VREP VWR
+.subckt nb_kick VDD VDDI VSS VREF ENI ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP ISNS REL VREP
 *
 * ---- replica 2T on VDD: 2 x the main 2T, unit for unit ------------------------------------------
 * Two M2 copies (160/10 lvt each) and 32 M1 units (3/4 each), two per main unit, in the main
 * array's groups (2 always on, then 2, 4, 8, 16) with the same gate switches on the same TRIM pins,
-* their TRIMB inverters on VDD. The units' n-well is VWR, held at VREP by the well buffer below.
+* their TRIMB inverters on VDD. The units' n-well is on VREP (see the design notes on the well
+* buffer that was tried and withdrawn).
 * Each M2 copy as drawn: two 80 um fingers on one drain (as the main's XM2), so VREP carries exactly
 * twice VREF's M2 drain junction.
 XR2A VREP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=23.2 as=46.4 pd=160.58 ps=321.16
 XR2B VREP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=23.2 as=46.4 pd=160.58 ps=321.16
-XRU0  VSS VSS VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU1  VSS VSS VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU2  VSS RG1 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU3  VSS RG1 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU4  VSS RG2 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU5  VSS RG2 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU6  VSS RG2 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU7  VSS RG2 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU8  VSS RG4 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU9  VSS RG4 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU10 VSS RG4 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU11 VSS RG4 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU12 VSS RG4 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU13 VSS RG4 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU14 VSS RG4 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU15 VSS RG4 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU16 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU17 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU18 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU19 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU20 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU21 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU22 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU23 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU24 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU25 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU26 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU27 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU28 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU29 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU30 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRU31 VSS RG8 VREP VWR sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU0  VSS VSS VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU1  VSS VSS VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU2  VSS RG1 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU3  VSS RG1 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU4  VSS RG2 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU5  VSS RG2 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU6  VSS RG2 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU7  VSS RG2 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU8  VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU9  VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU10 VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU11 VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU12 VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU13 VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU14 VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU15 VSS RG4 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU16 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU17 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU18 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU19 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU20 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU21 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU22 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU23 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU24 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU25 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU26 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU27 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU28 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU29 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU30 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRU31 VSS RG8 VREP VREP sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRSN0A RG1 TRIM0 RSN0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 XRSN0B RSN0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 XRSR0A RG1 RTB0 RSR0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
@@ -86,46 +87,6 @@ XRTI3P RTB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * VREP capacitor, MIM 4 pF (45 x 45 um): holds VREP against the follower input's charge at enable
 * and release (about 1.5 fC, 0.4 mV here, where the replica's own 0.4 pF would move 3.5 mV).
 XCREP VREP VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-*
-* ---- replica well buffer on VDD: VWR = VREP, always on --------------------------------------------
-* VREP drives gates only. Two stages: an nfet pair into an lvt mirror, then an lvt common source
-* that sources the well's junction current. The pull-down is an lvt pfet with its gate on VREP
-* and its source on VWR, so at balance it carries a zero-VGS current that tracks the 2T's own, and
-* it sinks exponentially more while VWR is above VREP (supply rise, trim steps). The mirror and the
-* output run about 100 mV below VDD, so their gates start near their operating point after a supply
-* rise: at sf, 0 C a node here moves a few mV/s.
-* Bias: zero-VGS lvt 20/10, an eighth of an M2 copy (4 fA at sf, 0 C; 0.43 nA at ff, 70 C)
-XWB  WBN VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* Diode and tail 1/40 (two 1/20 in series): at sf, 0 C an nfet leaks about 70 fA a square at zero
-* VGS, so a shorter one would set the tail by its own leakage, not by XWB
-XWBN WBN WBN WBX VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XWBM WBX WBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XWT  WTAIL WBN WTX VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XWTM WTX WBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.145 as=0.29 pd=1.29 ps=2.58
-* Pair 12/12: about half of the offset's sigma; XWA on VREP, XWF on VWR
-XWA  WO VREP WTAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=1.74 pd=24.58 ps=12.29
-XWF  WD VWR WTAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=1.74 pd=24.58 ps=12.29
-* Mirror loads lvt 2/40 (two 2/20 in series): a fortieth of the bias at zero VGS, so about 100 mV
-* of VSG (saturated) at half the tail; 80 um2 each for matching
-XWLD WD WD WDX VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.29 pd=4.58 ps=2.29
-XWLE WDX WD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.29 as=0.58 pd=2.29 ps=4.58
-XWLO WO WD WOX VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.29 pd=4.58 ps=2.29
-XWLP WOX WD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.29 as=0.58 pd=2.29 ps=4.58
-* Output lvt 4/10, a twentieth of XWD: at the loads' VSG it carries XWD's current, so WO sits at
-* WD (no systematic offset); at VSG = 0 it carries too little to lift VWR
-XWO  VWR WO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Pull-down lvt 80/10, its well on its source: four bias units at balance, so gm2 is 8 gm1
-XWD  VSS VREP VWR VWR sky130_fd_pr__pfet_01v8_lvt w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* Compensation: Miller 0.2 pF (10 x 10 um) for pole splitting and 0.45 pF (15 x 15 um) from WO to
-* VDD. A Miller capacitor alone (0.45 pF) turned XWO on as XWD pulled VWR down, so VWR fell only
-* at the tail current over the capacitor (13 mV/s at sf, 0 C); here a fall of VWR reaches WO at
-* about a quarter.
-XWC  WO VWR sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XWCD WO VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* Supply rise: RAMP holds XWO off and lifts VWR with VREP (as XPU1 and XPU2)
-XWR  WO RAMPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPU3 PUW RAMP VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XPU4 VWR RAMP PUW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 *
 * ---- supply-rise detector on VDD: RAMP high while VDD rises, then for 0.5 to 2 ms ---------------
 * RAMP forces the latch into kick, empties T1 and T2 and runs the VREP aid, on any rise faster than

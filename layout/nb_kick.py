@@ -1,6 +1,5 @@
-"""nb_kick layout: the replica 2T (its M2 pair beside the well buffer's pull-down XWD in its own
-n-well on VWR, the 32 M1 units in common centroid in an n-well on VWR, the trim switches), the rest
-of the well buffer, then rows of the follower, its bias, the timers and the logic, and the bias
+"""nb_kick layout: the replica 2T (its M2 pair, the 32 M1 units in common centroid in an n-well on
+VREP, the trim switches), then rows of the follower, its bias, the timers and the logic, and the bias
 resistor, with the MIM capacitors over them. Each row has its gate nets' met2 tracks above
 and its source and drain tracks below; a net used in more than one place runs on a met1 spine
 beside the rows (the capacitors' nets on the left, the others on the right). Writes
@@ -36,22 +35,16 @@ def short(kind, w, gate, a, b):
     return (kind, w, 0.15, [gate], [a, b])
 
 
-# XR2A and XR2B, two 80 um fingers each on one drain; then XWD, one 80 um finger in its own n-well
-# (VWR, its source). A group's sixth item is its body where it differs from the row's.
-REPLICA_M2 = ("VDD", [(PL, 80, 10, ["VDD"] * 2, ["VDD", "VREP", "VDD"])] * 2
-              + [(PL, 80, 10, ["VREP"], ["VSS", "VWR"], "VWR")])
+# XR2A and XR2B, two 80 um fingers each on one drain. A group's sixth item, where there is one, is
+# its body where it differs from the row's.
+REPLICA_M2 = ("VDD", [(PL, 80, 10, ["VDD"] * 2, ["VDD", "VREP", "VDD"])] * 2)
 
 # Replica trim bit k: (TRIMk, RTBk, group gate); stacks 0.42/4, bootstraps and inverters 0.5 long
 BITS = [("TRIM0", "RTB0", "RG1"), ("TRIM1", "RTB1", "RG2"), ("TRIM2", "RTB2", "RG4"),
         ("TRIM3", "RTB3", "RG8")]
-# The well buffer's mirror loads XWLD/XWLE and XWLO/XWLP lead two neighbouring rows, one above the
-# other at the same x.
-REPLICA_P = ("VDD", [(PL, 2, 20, ["WD", "WD"], ["WD", "WDX", "VDD"])] + [
-    g for k, (t, tb, _) in enumerate(BITS) for g in (
-        (P, 1, 0.5, [t], [tb, "VDD"]),
-        (P, 0.42, 0.5, [t], ["VDD", f"RSN{k}"]))])
-LOADS = ("VDD", [(PL, 2, 20, ["WD", "WD"], ["WO", "WOX", "VDD"]),
-                 (PL, 10, 10, ["VDD", "VDD"], ["VDD", "WBN", "VDD"])])
+REPLICA_P = ("VDD", [g for k, (t, tb, _) in enumerate(BITS) for g in (
+    (P, 1, 0.5, [t], [tb, "VDD"]),
+    (P, 0.42, 0.5, [t], ["VDD", f"RSN{k}"]))])
 
 
 def replica_n(bits):
@@ -62,16 +55,6 @@ def replica_n(bits):
         groups.append((N, 0.42, [0.5, 4, 4, 4, 4], [t, t, t, tb, tb],
                        [tb, "VSS", f"RSN{k}", g, f"RSR{k}", "VREP"]))
     return ("VSS", groups)
-
-
-# Well buffer: the input pair XWA/XWF side by side on one source; below it the bias diode pair
-# XWBN/XWBM above the tail pair XWT/XWTM at the same x, and the supply-rise pull-up XPU3/XPU4.
-BUFFER = [
-    ("VSS", [(N, 12, 12, ["VREP", "VWR"], ["WO", "WTAIL", "WD"])]),
-    ("VSS", [(N, 1, 20, ["WBN", "WBN"], ["WBN", "WBX", "VSS"])]),
-    ("VSS", [(N, 1, 20, ["WBN", "WBN"], ["WTAIL", "WTX", "VSS"]),
-             (N, 0.42, 4, ["RAMP", "RAMP"], ["VDD", "PUW", "VWR"])]),
-]
 
 
 ROWS = [
@@ -86,12 +69,10 @@ ROWS = [
         (P, 1, 8, ["KP"], ["C2N", "VDD"]),
         (P, 0.42, 0.5, ["KICK2"], ["KP", "VDD"]),
     ]),
-    # follower pair in common centroid (XFA: VREP, XFB: SB, XFX: H), the well buffer's output XWO,
-    # the output pull-ups, XLCB
+    # follower pair in common centroid (XFA: VREP, XFB: SB, XFX: H), the output pull-ups, XLCB
     ("VDD", [
         (PL, 4, 2, ["VREP", "VREP", "SB", "H", "H", "SB", "VREP", "VREP"],
          ["FTAIL", "FA", "FTAIL", "BO", "FTAIL", "BO", "FTAIL", "FA", "FTAIL"]),
-        (PL, 4, 10, ["WO"], ["VDD", "VWR"]),
         (P, 0.42, 4, ["KICK2", "KICK2"], ["BOM", "VDD", "SB"]),
         (P, 2, 2, ["RELB"], ["VDD", "VDD"]),
     ]),
@@ -105,7 +86,7 @@ ROWS = [
         (N, 4, 8, ["FA", "FA"], ["FA", "VSS", "BO"]),
         (N, 4, 8, ["FA", "FA"], ["FDET", "VSS", "FDET2"]),
     ]),
-    # latch, supply-rise inverters, hold enable, kick bias switch, hold sequence gates, XWR
+    # latch, supply-rise inverters, hold enable, kick bias switch, hold sequence gates
     ("VDD", [
         (P, 1, 0.5, ["RELB", "ENIB"], ["VDD", "REL_X", "REL"]),
         (P, 1, 0.5, ["REL", "SET", "RAMPB", "T1"], ["VDD", "RELB_X", "RELB", "VDD", "RELB"]),
@@ -121,7 +102,6 @@ ROWS = [
         (P, 0.84, 0.5, ["T3B", "T6D"], ["VDD", "AZN_X", "AZ"]),
         (P, 0.84, 0.5, ["KICK2B", "AZ"], ["VDD", "SSN_X", "SSG"]),
         (P, 0.42, 0.5, ["ENIB", "ENIB"], ["T1H", "VDD", "T2H"]),
-        (P, 0.42, 1, ["RAMPB"], ["VDD", "WO"]),
     ]),
     # kick enable, release condition and timer inverters on VDDI
     ("VDDI", [
@@ -194,9 +174,9 @@ ROWS = [
     ("VDD", [(P, 0.42, 20, ["VSS"] * 2, ["T7G", "T7S", "C7N"])]),
 ]
 
-# Replica M1 units (pfet_01v8 3/4, source on VREP, well on VWR, drain on VSS): 0 has its gate on
-# VSS, 1, 2, 4 and 8 are the groups RG1 to RG8, D a dummy (its gate alone, on the well, tied to the
-# tap band above it, as in nb_ref2t). Every group is point-symmetric about the centre, with
+# Replica M1 units (pfet_01v8 3/4, source and well on VREP, drain on VSS): 0 has its gate on VSS,
+# 1, 2, 4 and 8 are the groups RG1 to RG8, D a dummy (its gate alone, on the well, tied to the tap
+# band above it). Every group is point-symmetric about the centre, with
 # dummies around.
 REP_ARRAY = [
     "DDDDDDDDDD",
@@ -206,7 +186,7 @@ REP_ARRAY = [
     "D84844848D",
     "DDDDDDDDDD",
 ]
-REP_GATE = {"0": "VSS", "1": "RG1", "2": "RG2", "4": "RG4", "8": "RG8", "D": "VWR"}
+REP_GATE = {"0": "VSS", "1": "RG1", "2": "RG2", "4": "RG4", "8": "RG8", "D": "VREP"}
 UNIT_W, UNIT_L, UNIT_PITCH = 3.0, 4.0, 5.0
 REP_TAP_BANDS = (0, 1, 2, 3, 4)     # one above each row of dummies
 
@@ -214,14 +194,14 @@ REP_TAP_BANDS = (0, 1, 2, 3, 4)     # one above each row of dummies
 RES_L, RES_N = 50.0, 6
 
 # MIM capacitors: (name, side in um, top plate, bottom plate), top to bottom over the rows
-CAPS = [("XDC", 50, "RAMPS", "VDD"), ("XCREP", 45, "VREP", "VSS"), ("XWCD", 15, "WO", "VDD"),
-        ("XWC", 10, "WO", "VWR"), ("XT2C", 35, "C2N", "VSS"), ("XCH", 32, "H", "VSS"),
+CAPS = [("XDC", 50, "RAMPS", "VDD"), ("XCREP", 45, "VREP", "VSS"), ("XT2C", 35, "C2N", "VSS"),
+        ("XCH", 32, "H", "VSS"),
         ("XT1C", 21, "C1N", "VSS"), ("XT3C", 21, "C3N", "VSS"), ("XT6C", 21, "C6N", "VSS"),
         ("XT7C", 21, "C7N", "VSS")]
 
 PORTS = ["VDD", "VDDI", "VSS", "VREF", "ENI", "ENIB", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VBP",
-         "ISNS", "REL", "VREP", "VWR"]
-BOTTOM = ["VSS", "VDD", "VWR"]                   # the capacitors' bottom plates
+         "ISNS", "REL", "VREP"]
+BOTTOM = ["VSS", "VDD"]                          # the capacitors' bottom plates
 LEFT = set(BOTTOM) | {c[2] for c in CAPS}        # nets whose spine is left of the rows
 
 
@@ -236,13 +216,13 @@ def group_length(group):
 
 
 # ---- which nets need a spine: those in more than one band, and the ports ---------------------------
-SWITCH_ROWS = [REPLICA_P, LOADS, replica_n([0, 1]), replica_n([2, 3])] + BUFFER
+SWITCH_ROWS = [REPLICA_P, replica_n([0, 1]), replica_n([2, 3])]
 all_rows = [REPLICA_M2] + SWITCH_ROWS + ROWS
 bands = []
 for body, groups in all_rows:
     bands.append({n for g in groups for n in g[3]})
     bands.append({n for g in groups for n in g[4]} | {body})
-bands.append({"VREP", "VSS", "VWR", "RG1", "RG2", "RG4", "RG8"})      # the replica array
+bands.append({"VREP", "VSS", "RG1", "RG2", "RG4", "RG8"})      # the replica array
 bands.append({"KR", "KN"})                                     # the resistor
 bands.append({"VSS"})
 for _, _, top, bottom in CAPS:
@@ -384,7 +364,7 @@ def band_tracks(r):
     """Track y of each net in the band under array row r: VREP, VSS, then the next row's gates."""
     nets = ["VREP", "VSS"]
     if r + 1 < len(REP_ARRAY):
-        nets += sorted({REP_GATE[c] for c in REP_ARRAY[r + 1]} - {"VREP", "VSS", "VWR"})
+        nets += sorted({REP_GATE[c] for c in REP_ARRAY[r + 1]} - {"VREP", "VSS"})
     return {net: row_y0[r] - 0.6 - k * ARRAY_TRACK for k, net in enumerate(nets)}
 
 
@@ -421,12 +401,12 @@ for r, labels in enumerate(REP_ARRAY):
 tap_ring(d, "n", a_ring[0], a_bottom, a_ring[1], a_top)
 a_well = (a_ring[0] - 0.2, a_bottom - 0.2, a_ring[1] + 0.2, a_top + 0.2)
 d.box("nwell", *a_well)
-wells.setdefault("VWR", []).append(a_well)
+wells.setdefault("VREP", []).append(a_well)
 
-# the ring to the VWR spine at its top and bottom corners
+# the ring to the VREP spine at its top and bottom corners
 for ry in (a_top - 0.205, a_bottom + 0.205):
     d.via(a_ring[0] + 0.205, ry, "met1", "met2")
-    connect("VWR", ry, [a_ring[0] + 0.205])
+    connect("VREP", ry, [a_ring[0] + 0.205])
 y = a_bottom - 0.2 - 1.6
 
 # ---- replica switches, the well buffer, then the rows ---------------------------------------------
@@ -493,10 +473,9 @@ OUT.parent.mkdir(parents=True, exist_ok=True)
 d.write(OUT)
 bb = d.area_box()
 well_w, well_h = a_well[2] - a_well[0], a_well[3] - a_well[1]
-vwr_area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in wells["VWR"])
-vwr_perim = sum(2 * (x1 - x0 + y1 - y0) for x0, y0, x1, y1 in wells["VWR"])
+well_area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in wells["VREP"])
+well_perim = sum(2 * (x1 - x0 + y1 - y0) for x0, y0, x1, y1 in wells["VREP"])
 print(f"nb_kick: {bb.width():.2f} x {bb.height():.2f} um, {OUT}; replica array n-well "
-      f"{well_w:.2f} x {well_h:.2f} um; n-wells on VWR (the array's and XWD's): area "
-      f"{vwr_area:.1f} um2, perimeter {vwr_perim:.2f} um")
+      f"{well_w:.2f} x {well_h:.2f} um: area {well_area:.1f} um2, perimeter {well_perim:.2f} um")
 if PNG:
     picture(OUT, PNG)

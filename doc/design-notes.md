@@ -139,9 +139,9 @@ At sf, 1.6 V, 0 C M2 carries 33 fA, so the 2T's node moves at about C n UT / I, 
 recorded attempts.
 
 - **trimstep_startup (code 8 to 3 in power-down, EN 2 s later).** (1) As landed: 4000 us, a lower
-  bound (CI runs on commits b380312 and 8cf167e). (2) Wells on their followers, this circuit:
-  4000 us, with VREP 7.4% below its code-3 value at EN (schematic, trimstep at sf_cold, commit
-  8cc80f4; the extracted run of the final CI run is in README.md). (3) XCREP at 1 pF instead of
+  bound (CI runs on commits b380312 and 8cf167e). (2) Both arrays' wells on followers (the
+  replica's buffer since withdrawn): 4000 us, with VREP 7.4% below its code-3 value at EN
+  (schematic, trimstep at sf_cold, commit 8cc80f4). (3) XCREP at 1 pF instead of
   4 pF, to let the replica move four times faster: 4000 us, and VREP 9.6% low at EN (same run with
   `-D ipdir` on a copy). The third shows the cause: turning the group of eight units off charges
   their gates from VREP, a dip of tens of millivolts, and the replica climbs back at 66 fA, so a
@@ -150,8 +150,8 @@ recorded attempts.
   (`-D trimstep_setup=12` and `=8`, schematic, commits 31f053a and 8cc80f4). The port contract
   states 12 s there; larger steps need longer (review D1).
 - **ramp_final (output A 3 s after a supply ramp against the .op).** (1) As landed: +5.89% (CI run
-  on commit 8cf167e). (2) Wells on their followers: +4.92% (extracted, the CI run named in
-  README.md). (3) XCREF at 1 pF instead of 4 pF, for a main 2T four times faster: +0.43%, met, but
+  on commit 8cf167e). (2) Both arrays' wells on followers (the replica's buffer since
+  withdrawn): +4.92% (extracted, whole sign-off run on commit 4d368e2). (3) XCREF at 1 pF instead of 4 pF, for a main 2T four times faster: +0.43%, met, but
   vstep rose to +2.17% against its 1% row (schematic, ramp and vstep at sf_cold, commit 31f053a),
   so it is not taken. After the kick lets go, 1.4 to 2.3 ms after the ramp, VREF approaches its
   DC point with the main 2T's own time constant, and the VREP that the kick copied is itself
@@ -367,8 +367,28 @@ note says otherwise.
   has feedback. That side sets the threshold for the slow rise of P, which is the one that matters,
   since P falls within a few ns.
 
-### Replica well buffer
+### Replica well buffer (built, then withdrawn)
 
+The replica's M1 array kept its n-well on VREP in the end. An always-on buffer of VREP for that
+well (VWR) was designed, drawn and run through a whole sign-off run (commit 4d368e2), and taken out
+for the reasons below; the notes that follow it record its own design failures.
+
+- **Withdrawn: the buffer broke a met row and the operating points.** In that run trimstep_startup
+  missed at ss_cold (VREP 1.13% low 2 s after the code step, against 0.42% with the well tied, CI
+  run on commit 9679098): a code change kicks VWR through the switched units' gate-to-well
+  capacitance, and the charge that the well node once returned to VREP now comes from VREP alone,
+  while the buffer's femtoampere output stage follows late (review D1). Two attempts did not mend
+  it: a buffer twice as fast (bias 40/10, less compensation) left VREP 1.16% and 1.33% low, since
+  a VWR that follows VREP closely loses the body effect that helped VREP up; a capacitor of 2 or
+  4 pF from VREP to VWR gave 0.91% and 0.85% (trimstep at ss_cold, schematic, scratch copies at
+  commit 8cc80f4), and with the replica's trim stacks on VWR besides, 0.48%. In the same sign-off
+  run the .op in run or in power-down failed to converge in four of sixteen trim codes at sf_cold,
+  in two of 30 dc and one of 90 startup mismatch samples at tt, and in the model bench at ff_hot,
+  where the tied well had converged; seeds for the buffer's nets, a gmin ladder and a second pass
+  from the first .op's nets alone mended all but two trim codes. What it bought (vref_release
+  within 0.3% at sf, 70 C, where the tied replica keeps about a quarter of its current in its
+  well's junctions, review S5) did not outweigh a missed locked-corner row and operating points
+  that a mismatch sample can lose, so the crossing stays open in signoff/pending.
 - **The nfet bias diode of the well buffer sat at 5 mV at sf, 0 C.** A 2/8 nfet leaks about 18 fA
   at zero VGS there, more than the 4 fA of the lvt bias, so the diode ran out of saturation and the
   tail carried 2.3 times the bias. The buffer's first stage then outran its output pole (23 deg of
