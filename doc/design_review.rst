@@ -7,7 +7,10 @@ review of the plan (cases 1 to 6) read the plan only; the review of the first la
 ran its benches at corners outside the first three; the review of this round's changes (V1 to V6, K1)
 worked concrete cases through the change plans in scratch simulations before they were built. K2 to
 K4 come from a read-through of the kick-enable gate after its change from RELB to REL, by a reviewer
-with no part in it, who ran no simulation.
+with no part in it, who ran no simulation. S1 to S6 and G1 come from the review of the drawn core at
+the slow skew; C1 to C7 from the review of the plan that answers them (wells off the 2T nodes, the EN
+pulse stretcher, the kick-enable gate), held before it was built, with scratch simulations of the
+blocks; D1 to D3 from a second reviewer's runs on the schematic of the change as built.
 
 Figures are from the transistor circuit. "CI run" is ``signoff run signoff/narrowbias.toml`` as
 ``.ci/run`` runs it, named in README.md with its commit; it simulates nb_ref2t, nb_vtoi and nb_kick
@@ -209,7 +212,9 @@ they are used.
        once REL has passed the gate's threshold. Built: XK1 and XK2 2.52/0.15, XK3 0.42/4; a DC
        sweep of REL on the gate alone put the trip at 0.81 V at sf_cold, 0.84 V at ss_cold, 1.10 V
        at tt and 1.41 V at ff_hot and fs_hot (half VDD is 0.80, 0.80, 0.90 and 0.99 V). At sf_cold
-       the margin is small, since the series pfets are near their threshold there.
+       the margin was small, since the series pfets are near their threshold there; the pair is now
+       pfet_01v8_lvt 2.52/0.35 against a 0.42/2 nfet, which trips at 0.61 VDD at sf_cold, 0.65 at
+       ss_cold, 0.71 at tt, 0.77 at ff_hot and 0.80 at fs_hot (the same sweep).
      - Read-through of ip/nb_kick.spice at commit 69b3b24 (no simulation); the gate's DC sweep;
        ``startup_mismatch`` in the final CI run (README.md)
    * - K3
@@ -244,3 +249,116 @@ they are used.
        high, and both gates hold KICK low with ENIB high, so only the timing of KICK's fall at
        release changes.
      - Read-through of ip/nb_kick.spice at commit 69b3b24 (no simulation)
+   * - S1
+     - Trim at sf_cold: 198.6 ppm/C at code 0 (CI run on commit 8cf167e). The M1 units' drain
+       junctions and the array's n-well junction on VREF took 2.6 of ref2t_leak's 4.04 points at
+       sf, 0 C and about a third of M2's current at sf, 70 C.
+     - blocks
+     - The main array's n-well on VW, a follower of VREF inside nb_ref2t, and the off trim groups'
+       gates on VW, so that their stacks' junctions leave VREF too (an ammeter run found them taking
+       1.2 points once the well was off).
+     - Rows ``tc_trim`` and ``ref2t_leak`` at every corner in the CI run (README.md);
+       ``make crossings``.
+   * - S2
+     - Raising M2's current several times spends the power-down row at ff_hot.
+     - none
+     - Not done: M2 is unchanged.
+     - Row ``ipd``.
+   * - S3
+     - Shrinking the M1 units spends the main-to-replica matching.
+     - none
+     - Not done: the units are unchanged.
+     - Row ``startup_mismatch``.
+   * - S4
+     - A shorter or wider M2 spends line and vstep.
+     - none
+     - Not done: M2 is unchanged.
+     - Rows ``line_sens`` and ``vstep``.
+   * - S5
+     - The main array's well off VREF with the replica's left on VREP: the kick copies a VREP off
+       the main's point at sf, 70 C (start-up 7.3 ms there).
+     - must fix
+     - Not fixed. A buffer of VREP for the replica's well (VWR) was built and drawn; it held
+       vref_release within 0.3% at sf, 70 C, but missed trimstep_startup at ss_cold and lost
+       operating points in a whole run, and was taken out (design notes). The replica's well is on
+       VREP, so the hot slow crossings stay open.
+     - ``make crossings`` (doc/results/crossings.md); signoff/pending, row ``crossings``.
+   * - S6
+     - The schematic's replica M2 copies carried 92.8 um2 of drain on VREP against 46.4 drawn.
+     - must fix
+     - Every MOS of nb_ref2t and nb_kick carries its drawn ad, as, pd and ps, as Magic extracts
+       them (a shared diffusion counts half to each device); the replica's M2 drains are twice the
+       main's.
+     - ``dc`` at sf_cold on the schematic beside the extracted core (README.md).
+   * - G1
+     - A 20 ns EN-low pulse reset the latch but not the hold chain, so the follower never drove
+       VREF again: output A 1.1% low 295 us later at sf_cold.
+     - blocks
+     - nb_pgate turns EN into one internal enable with a minimum reset (an RC node and a Schmitt
+       inverter hold ENIB high for 0.36 to 0.63 us after any pulse that trips the input); ENIB
+       empties C6N and C7N directly (XT6R, XT7R).
+     - Row ``glitch`` (20 ns, 50 ns, 200 ns, 1 us and 5 us pulses) at every corner.
+   * - C1
+     - The plan's main well on VR: line sensitivity at fs, 70 C from 1.50 to 1.78 %/V, since VR -
+       VREF moves 6.3 mV/V with the supply and the body effect carries 0.28 to 0.49 of it into VREF.
+     - blocks
+     - The main well on its own follower (lvt 16/16 pair, 8/16 loads whose drains sit near the
+       same voltage): VW - VREF moves by microvolts over 1.6 to 1.98 V.
+     - Row ``line_sens`` (1.41 %/V at fs_hot, extracted, CI run).
+   * - C2
+     - The two wells' random offsets (2.6 to 5.4 mV sigma as planned) against the 0.5% release
+       budget.
+     - must fix
+     - The main follower's offset is 0.88 mV sigma (30 seeds at tt and sf, 0 C, block alone); the
+       replica's buffer is gone.
+     - Row ``startup_mismatch`` (90 samples, CI run).
+   * - C3
+     - Power-up: the planned buffer held the replica's well 0.34 to 0.43 V above VREP for seconds.
+     - must fix
+     - Gone with the buffer; the replica's well is on VREP as before.
+     - Row ``ramp_final`` at ss_cold (CI run).
+   * - C4
+     - A TRIM change kicked the buffered well by about 130 mV at the cold corners.
+     - must fix
+     - Gone with the buffer.
+     - Row ``trimstep_startup`` at ss_cold (CI run).
+   * - C5
+     - At sf_cold a code step in power-down is not settled 2 s later, with the well tied too.
+     - must fix
+     - The port contract states 12 s at sf, 1.6 V, 0 C for the row's step (measured: met with
+       12 s, missed with 8 s); larger steps need longer (D1).
+     - Row ``trimstep_startup`` (2 s, missed at sf_cold, signoff/pending); trimstep with
+       ``-D trimstep_setup=12`` (design notes).
+   * - C6
+     - Near zero bias each M1 source junction passes Is/UT: about 0.5% of M2's current per mV of
+       well-to-source offset at sf, 70 C.
+     - minor
+     - The main follower sits 0.05 mV above VREF at sf, 70 C (reverse bias) and 0.57 mV at
+       sf_cold; its offset sigma is 0.88 mV.
+     - ``make crossings`` (ref2t_leak at the hot crossings).
+   * - C7
+     - The plan's feasibility deck did not run as stored, and its text put the well's offset on the
+       wrong side.
+     - minor
+     - Not a circuit fault; the plan's figures were taken again in the review.
+     - By reading.
+   * - D1
+     - With the replica's well buffer, a code step in power-down settled later than with the well
+       tied: at ss_cold 8 to 0, VREP 2.57% low 2 s later (tied 0.79%); at sf_cold 8 to 15 it
+       overshot to +0.79%.
+     - must fix
+     - The buffer was taken out (S5); the replica's well is on VREP again, as when the row met.
+     - Row ``trimstep_startup`` at ss_cold (CI run).
+   * - D2
+     - At sf, 1.6 V, 70 C the kick's switches on VREF (XSH, XHA, XSO, XSS) take 1.6% of M2's
+       current, over the 1% budget of leakage into VREF; the replica's trim stacks take 4.2% of its
+       own.
+     - minor
+     - Not fixed: no locked row fails there; the crossing is listed.
+     - ``make crossings``; signoff/pending, row ``crossings``.
+   * - D3
+     - The power-down .op at ss_cold, code 15, failed from the standard seeds with the buffer in.
+     - minor
+     - The buffer is gone; the seeded power-down .op now tries gmin 1e-15, 1e-14 and 1e-13 in
+       turn.
+     - ``make trimsweep`` (start-up at code 15 at every corner).
