@@ -68,9 +68,10 @@ PINS = {
 }
 
 BLOCKS = {
-    "nb_pgate": "power gate: header from VDD to the gated rail VDDI, EN buffers",
+    "nb_pgate": "power gate: header from VDD to the gated rail VDDI, EN input with a minimum reset "
+                "(pulse stretcher)",
     "nb_ref2t": "main 2T reference: zero-VGS pfet_01v8_lvt over a 16-unit pfet_01v8 array, trim "
-                "switches",
+                "switches, the array's well follower (VW)",
     "nb_kick": "enable kick: always-on replica 2T, follower, current comparator, release latch, "
                "timers, supply-rise detector",
     "nb_vtoi": "V-to-I converter: 5T OTA, pfet_01v8 source and res_high_po string",
@@ -957,6 +958,8 @@ def write(args, argv) -> tuple[list, list]:
     blocks = {b: read_block(Path(args.blocks), b) for b in drawn}
     pins, contract = port_contract()
     setup = setup_time_s(contract, (extracted, schematic))
+    slow = re.search(r"and for (\d+(?:\.\d+)?) s at the slow skew", contract)
+    slow_setup = float(slow.group(1)) if slow else None
     out = Path(args.out)
     missing = []
 
@@ -1025,7 +1028,10 @@ def write(args, argv) -> tuple[list, list]:
           "of the 2T keeps its node VREP settled through power-down, and at every EN rise a "
           "follower drives VREF to VREP while a start current runs the loop. A current comparator, "
           "a loop-current check and a minimum time then release an analog latch, and the follower "
-          "auto-zeroes and lets go.", "",
+          "auto-zeroes and lets go. The main array's n-well sits on VW, a follower of VREF, so "
+          "that the array's drain and well junctions load VW instead of the 2T's node; the off "
+          "trim groups' gates sit on VW too. EN passes through a pulse stretcher, so that an "
+          "EN-low pulse either leaves the block alone or resets it whole.", "",
           "NarrowBias has no synthesised logic. The kick's latch, timers and gates are "
           "transistor-level circuits in nb_kick and the trim is on pins, so no OpenROAD flow "
           "applies.", ""]
@@ -1040,7 +1046,8 @@ def write(args, argv) -> tuple[list, list]:
         ["Temperature", f"{temp[0]:g} to {temp[-1]:g} C"],
         ["Output voltage (IOUTA, IOUTB)", f"{COMPLIANCE_V[0]:g} to {COMPLIANCE_V[1]:g} V"],
         ["EN and TRIM levels", "1.8 V CMOS"],
-        ["TRIM set-up time before EN rises", f"{setup:g} s"],
+        ["TRIM set-up time before EN rises", f"{setup:g} s" + (
+            f" ({slow_setup:g} s at the slow skew)" if slow_setup else "")],
     ])
     md += ["", "Port contract, as ip/narrowbias.spice states it: " + contract, ""]
     hold = powerup_hold(extracted) or powerup_hold(schematic)
@@ -1049,7 +1056,8 @@ def write(args, argv) -> tuple[list, list]:
     md += ["## Use", "",
            "Connect each output to the node it biases, typically the tail of an nfet input pair held "
            "between 0.5 and 1.2 V. Set TRIM3..TRIM0 to the part's code, or leave the default code 8, "
-           f"at least {setup:g} s before EN rises, and keep it static. Raise EN to run and lower it "
+           f"at least {setup:g} s before EN rises (longer at the slow skew, as the port contract "
+           "states), and keep it static. Raise EN to run and lower it "
            "to power down. Every EN rise starts a kick, so EN may be pulsed as the duty cycle needs, "
            "and the current is within 1% of its final value after the start-up time in the table "
            "below. The trim corrects the TC, and the magnitude moves with the code. The "
