@@ -115,6 +115,8 @@ CHARACTERISTICS = [
                    "before EN", "trimstep", "trimstep_t_settle_us", "us", ("trimstep_startup",)),
     Characteristic("IOUTA 100 us after a 100 mV supply step, worse step, signed", "vstep",
                    "vstep_err_pct", "%", ("vstep",)),
+    Characteristic("IOUTA 100 us after EN-low pulses of 20 ns to 5 us in run, worst pulse, signed",
+                   "glitch", "glitch_err_pct", "%", ("glitch",)),
     Characteristic("Quiescent supply current, outputs excluded", "iq", "iq_ua", "uA", ("iq",)),
     Characteristic("Power-down supply current", "pd", "ipd_na", "nA", ("ipd",)),
     Characteristic("Average supply current, 200 us on in every 20 ms (model)", kind="duty"),
