@@ -38,7 +38,10 @@ FIT_CODES = (0, DEFAULT_CODE, 15)
 VDD_RANGE = (1.6, 1.98)  # the specification's supply range, for the line terms
 VOUT_RANGE = (0.5, 1.2)  # the output compliance points, for gout_rel
 VOUT_SWEEP = (0.0, 1.2, 0.025)  # the converter's output sweep, for the knee too
-VREF_MARGIN = 0.01  # converter's VREF points this far outside the 2T's span (V)
+# The converter's VREF points this far outside the 2T's span (V). At sf, 1.6 V, 0 C the converter's
+# loop has no running state above a VREF of 0.544 V, and the span there reaches 0.537 V (code 0 at
+# 70 C; 0.501 V at 0 C).
+VREF_MARGIN = 0.003
 KICK_WINDOW = 60e-6  # after EN: the kick's charge is counted over this
 LIMIT_LINEAR_PCT = 0.2  # converter at the middle VREF against the two-point line
 JOBS = 2
@@ -172,27 +175,35 @@ def converter(state: dict, v_lo: float, v_mid: float, v_hi: float):
                                                                         "eni", "enib"):
                 seeds[f"v({inner})"] = v
     sweep = f"dc temp {T_MIN:g} {T_MAX:g} {T_STEP:g}"
-    control = (f"option temp = {T_MIN:g}\n{nbsim.OP_OPTIONS}\nop\nwrite $RAW\n"
-               f"alter vvref dc = {v_lo:.6g}\n{sweep}\nwrite $RAW2\n"
-               f"alter vvref dc = {v_hi:.6g}\n{sweep}\nwrite $RAW3\n"
-               f"alter vvref dc = {v_mid:.6g}\n{sweep}\nwrite $RAW4\n"
-               f"option temp = {bench_temp():g}\n"
-               f"dc vsup {VDD_RANGE[0]:g} {VDD_RANGE[1]:g} 0.02\nwrite $RAW5\n"
-               f"dc vsmu {VOUT_SWEEP[0]:g} {VOUT_SWEEP[1]:g} {VOUT_SWEEP[2]:g}\nwrite $RAW6")
-    _, plots = bench.run("converter", deck(bench, body), control, nodesets=seeds)
-    op = trim.one_plot(plots, 0, "op", "converter")
-    if not nbsim.value(op, "i(vma)") > 0.1e-6:
-        raise nbsim.SimError(f"converter: the loop did not start (output A "
-                             f"{nbsim.value(op, 'i(vma)'):g} A)")
+    # One deck a VREF point, each from the run state's seeds at v_mid, walked to its point by a
+    # VREF sweep at 0 C before the temperature sweep: a sweep that followed another from its 70 C
+    # end, or an .op at the point straight from the seeds, fell into the loop's zero-current state
+    # (sf_cold, VREF 0.55 V: 0.3 pA at 0 C).
     out = {}
-    for k, key in ((1, "lo"), (2, "hi"), (3, "mid")):
-        p = trim.temp_sweep(plots, k, "converter")
+    for key, v in (("lo", v_lo), ("hi", v_hi), ("mid", v_mid)):
+        extra = ("" if key != "mid" else
+                 f"\noption temp = {bench_temp():g}\n"
+                 f"dc vsup {VDD_RANGE[0]:g} {VDD_RANGE[1]:g} 0.02\nwrite $RAW3\n"
+                 f"dc vsmu {VOUT_SWEEP[0]:g} {VOUT_SWEEP[1]:g} {VOUT_SWEEP[2]:g}\nwrite $RAW4")
+        walk = ("" if key == "mid" else
+                f"dc vvref {v_mid:.6g} {v:.6g} {0.002 if v > v_mid else -0.002:g}\n"
+                f"alter vvref dc = {v:.6g}\n")
+        control = (f"option temp = {T_MIN:g}\n{nbsim.OP_OPTIONS}\nop\n{walk}op\nwrite $RAW\n"
+                   f"{sweep}\nwrite $RAW2" + extra)
+        _, plots = bench.run(f"converter_{key}", deck(bench, body), control, nodesets=seeds)
+        op = trim.one_plot(plots, 0, "op", f"converter at VREF {v:.4g} V")
+        if not nbsim.value(op, "i(vma)") > 0.1e-6:
+            raise nbsim.SimError(f"converter at VREF {v:.4g} V: the loop did not start (output A "
+                                 f"{nbsim.value(op, 'i(vma)'):g} A)")
+        p = trim.temp_sweep(plots, 1, "converter")
+        if not np.all(p["i(vma)"].real > 0.1e-6):
+            raise nbsim.SimError(f"converter at VREF {v:.4g} V: the loop stopped in the sweep")
         out[key] = {"ia": p["i(vma)"].real, "ib": p["i(vmb)"].real, "isup": -p["i(vsup)"].real}
-    line = trim.one_plot(plots, 4, "dc", "converter")
+    out["temp"] = p.scale.real
+    line = trim.one_plot(plots, 2, "dc", "converter")
     out["line"] = (line.scale.real, line["i(vma)"].real)
-    vout = trim.one_plot(plots, 5, "dc", "converter")
+    vout = trim.one_plot(plots, 3, "dc", "converter")
     out["vout"] = (vout.scale.real, vout["i(vma)"].real)
-    out["temp"] = trim.temp_sweep(plots, 1, "converter").scale.real
     return out
 
 

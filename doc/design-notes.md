@@ -462,4 +462,10 @@ for the reasons below; the notes that follow it record its own design failures.
 - **Reltol and the model.** At ngspice's default reltol of 1e-3 a Newton iterate is accepted once the
   currents move by less than 0.1%, so the model's settled current in the bench carries up to 0.1% of
   that error beside the fit's own (the model's own tests run at reltol = 1e-7).
-
+- **The model bench's converter lost its loop at sf_cold** once the main well was off VREF: the 2T's
+  span there reaches 0.537 V (code 0 at 70 C), and with the old 10 mV margin the converter's upper
+  VREF point, 0.547 V, has no running state at 1.6 V, 0 C (a VREF sweep of the converter deck held
+  the loop up to 0.5436 V and lost it by 0.5456 V). The sweeps also followed one another from 70 C
+  back to 0 C. Fix: each VREF point in a deck of its own, walked to its point by a VREF sweep from
+  the run state, and a margin of 3 mV; model_agree at sf_cold 0.10%, tt 0.13% (model bench,
+  extracted core).
