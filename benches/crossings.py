@@ -64,7 +64,7 @@ def main(argv=None) -> int:
         "",
         "Each block's shortest bench at the crossings that the five locked corners leave out: dc",
         "(ref2t, V-to-I and mirror at DC; the figure is output A at code 8), startup (the kick; time",
-        "from the last EN rise to within 1%), loop (the V-to-I loop's phase margin) and pd (the power",
+        "from the EN rise to within 1%), loop (the V-to-I loop's phase margin) and pd (the power",
         "gate; supply current in power-down). A result is met when every row that holds at all corners",
         "is met; rows held at named corners only (iout_typ, iq, ipd, the mismatch rows) are shown",
         "but not judged here.",

@@ -54,8 +54,9 @@ FIXED = {"tau_off": 1e-6, "v_logic": 0.05, "vdd_on": 1.3}
 
 # The well follower's bias in the 2T deck: the loop's VBP leg, a pfet_01v8 1/8 diode on VDDI, carries
 # about 0.25 uA in run (nb_mirror's XPB); here a bench current sets it.
+WELL_BIAS_A = 0.25e-6
 WELL_BIAS = ("XPB VBP VBP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
-             "Ibp VBP 0 0.25u\n")
+             f"Ibp VBP 0 {WELL_BIAS_A:g}\n")
 
 
 def blocks_text(netlist_cards: str, vdd: float) -> str:
@@ -105,7 +106,8 @@ def ref2t_code(code):
     _, plots = bench.run(f"ref2t_c{code}", deck(bench, body), control, nodesets={"v(vref)": 0.45})
     where = f"2T at code {code}"
     sweep = trim.temp_sweep(plots, 1, where)
-    out = {"temp": sweep.scale.real, "vref": sweep["v(vref)"].real}
+    out = {"temp": sweep.scale.real, "vref": sweep["v(vref)"].real,
+           "isup": -sweep["i(vsup)"].real - WELL_BIAS_A}
     if code == DEFAULT_CODE:
         line = trim.one_plot(plots, 2, "dc", where)
         out["line"] = (line.scale.real, line["v(vref)"].real)
@@ -228,7 +230,9 @@ def fit(transistors8, ref2t, pd, res, conv, v_lo, v_hi):
     params["vout_ref"] = 0.8
     params["gout_rel"] = modelfit.relative_slope(vout[span], iout[span], 0.8, "VOUT", "output A")
     params["vout_knee"] = modelfit.knee_fit(vout, iout, 0.8, params["gout_rel"])
-    isup = conv["mid"]["isup"] / conv["mid"]["ia"]
+    # the run's supply current: the converter's and mirror's, and the 2T's with its well follower
+    # (its deck's supply current less the bench's bias current)
+    isup = (conv["mid"]["isup"] + ref2t[DEFAULT_CODE]["isup"]) / conv["mid"]["ia"]
     q0, q1 = modelfit.poly(temp, isup, 1, TNOM)
     params |= {"iq_ratio": float(q0), "iq_ratio_tc": float(q1 / q0)}
     params |= modelfit.ipd_fit(*pd, TNOM)

@@ -55,8 +55,9 @@ STATE_NETS = ("v(xdut.vref)", "v(xdut.vrep)", "v(xdut.vw)", "v(xdut.xref.fd)", "
               "v(xdut.xvi.og)", "v(xdut.xvi.tail)", "v(xdut.xvi.na)", "v(xdut.xmir.vcas)",
               "v(xdut.xmir.ni)", "v(ta)", "v(tb)") + LATCH_NETS
 
-# The always-on replica's node
+# The always-on replica's node, and VREF with its copies in run
 REPLICA_NETS = ("v(xdut.vrep)",)
+VREF_NETS = ("v(xdut.vref)", "v(xdut.vw)", "v(xdut.xvi.vr)")
 
 # Where the seeded power-down .op still fails (extracted kick at ff, 1.98 V and sf, 1.6 V, 0 C, some
 # trim codes), the .op at this gmin converged, and the transient's .op at the project's gmin then
@@ -418,12 +419,15 @@ class Bench:
         try:
             _, plots = self.run(tag + "1", circuit, ctl, nodesets=seeds)
         except SimError:
-            # The replica settles in seconds at the cold corners, so a transient that ends sooner
-            # seeds it far from its DC point (trimstep at sf_cold, 2 s after a code change): it is
-            # seeded again from the power-down .op at the same code, where the always-on replica
-            # takes the same value, and the .op is run once more.
+            # The 2T nodes settle in seconds at the cold corners, and without the kick's precharge
+            # (make nokick) in milliseconds, so a transient that ends sooner seeds them far from
+            # their DC point (trimstep at sf_cold, 2 s after a code change): they are seeded again
+            # from the power-down .op at the same code, VREP as the always-on replica takes it and
+            # VREF, its copies VW and VR, at VREP too (within the release budget in run), and the
+            # .op is run once more.
             down = self.powerdown_state(tag + "_replica", params | {"en_dc": 0}, None, None, "")
-            seeds |= {n: v for n, v in down.items() if n in REPLICA_NETS}
+            vrep = down["v(xdut.vrep)"]
+            seeds |= {n: vrep for n in REPLICA_NETS + VREF_NETS}
             _, plots = self.run(tag + "1_reseeded", circuit, ctl, nodesets=seeds)
         control = ctl + ("\n" + analyses if analyses else "")
         return second_pass(lambda seeds, name: self.run(tag + name[2:], circuit, control,
@@ -467,9 +471,14 @@ def until_decided(bench: Bench, run_lengths, transient, run_params: dict, edge,
     """The run lengthening of the start-up benches: for each run length in turn, transient(run)
     gives the plot, nbsim's two-pass .op in run (run_params) the final currents, and
     meas.metrics.settle() each output's settling from edge(plot). Stops at the first run whose
-    outputs are all decided. Returns (transient, .op, {output: Settling}, runs)."""
+    outputs are all decided; a run that ends before the latch's release goes on to the next length.
+    Returns (transient, .op, {output: Settling}, runs)."""
     for runs, run in enumerate(run_lengths, 1):
         tran = transient(run)
+        if value(tran, RELEASE_NETS["rel"]) < bench.vdd / 2 and runs < len(run_lengths):
+            # not released yet (make nokick's variant, which T2 releases later): no state in run to
+            # seed the .op from, so a longer run
+            continue
         (op,) = bench.op(run_params, last_values(tran), tag=f"op_run{runs}_")
         t0 = edge(tran)
         t = np.real(tran.scale)

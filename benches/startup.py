@@ -56,7 +56,7 @@ def main():
         figure("released_by_timer", int(last[-1].by_timer))
 
     if not (last and rel_tran > 0.9 * vdd and rel_op > 0.9 * vdd):
-        nbsim.fail("the latch did not release after the last EN rise, or is not released in the .op")
+        nbsim.fail("the latch did not release after the EN rise, or is not released in the .op")
     if abs(va - 0.8) >= 0.02 or abs(vb - 0.8) >= 0.02:
         nbsim.fail("the next stage did not hold the outputs within 20 mV of 0.8 V")
     never = [name for name, s in settled.items() if not s.entered]

@@ -97,7 +97,7 @@ def startup_jobs(corners, results):
 def startup_lines(corners, results, startups):
     lines = ["", "## Start-up at codes 0, 15 and the chosen code", "",
              "The startup bench at each code (`signoff sim " + CONFIG + " startup --corner C",
-             "--samples 0 -D startup_code=N`): from the last EN rise, after a short EN-low pulse, to",
+             "--samples 0 -D startup_code=N`): from the EN rise (from the settled power-down state) to",
              "within 1% of the final current at that code.", "",
              "| corner | code | chosen | t_settle_us | t_settle_b_us | final current A (uA) "
              "| release after EN (us) | released by |",

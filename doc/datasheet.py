@@ -714,7 +714,7 @@ def plot_startup(run: Run, path: Path):
     top.set_ylabel("IOUTA (uA)")
     top.legend(loc="lower right", title="dotted: within 1%")
     bottom.set_ylabel("EN (V)")
-    bottom.set_xlabel("time from the last EN rise (us)")
+    bottom.set_xlabel("time from the EN rise (us)")
     save(fig, path)
     plt.close(fig)
     return corners
@@ -1124,8 +1124,8 @@ def write(args, argv) -> tuple[list, list]:
             f"IOUTA against temperature at every trim code, tt, outputs at 0.8 V, from {got} "
             f"({view_word(run)}). The chosen code is drawn in red."),
         "startup": lambda run, got: (
-            f"Start-up of IOUTA from the last EN rise (10 ns edge through 1 kOhm, after a short "
-            f"EN-low pulse) at {words(got)}, from the startup bench's transient in run {run.label} "
+            f"Start-up of IOUTA from the EN rise (10 ns edge through 1 kOhm, from the settled "
+            f"power-down state) at {words(got)}, from the startup bench's transient in run {run.label} "
             f"({view_word(run)}). The dotted lines mark the time to within 1%."),
         "vout": lambda run, got: (
             f"Output current against output voltage, both outputs swept from 0 V to the supply on "

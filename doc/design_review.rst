@@ -281,7 +281,8 @@ they are used.
      - Not fixed. A buffer of VREP for the replica's well (VWR) was built and drawn; it held
        vref_release within 0.3% at sf, 70 C, but missed trimstep_startup at ss_cold and lost
        operating points in a whole run, and was taken out (design notes). The replica's well is on
-       VREP, so the hot slow crossings stay open.
+       VREP, so at sf, 70 C the kick copies a VREP about 10 mV low and start-up takes 11.4 ms there
+       (24.6 us before the main's well moved, when both wells leaked alike); open.
      - ``make crossings`` (doc/results/crossings.md); signoff/pending, row ``crossings``.
    * - S6
      - The schematic's replica M2 copies carried 92.8 um2 of drain on VREP against 46.4 drawn.

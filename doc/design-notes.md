@@ -388,7 +388,9 @@ for the reasons below; the notes that follow it record its own design failures.
   from the first .op's nets alone mended all but two trim codes. What it bought (vref_release
   within 0.3% at sf, 70 C, where the tied replica keeps about a quarter of its current in its
   well's junctions, review S5) did not outweigh a missed locked-corner row and operating points
-  that a mismatch sample can lose, so the crossing stays open in signoff/pending.
+  that a mismatch sample can lose, so the crossing stays open in signoff/pending. Its price is
+  start-up at sf, 70 C (a crossing, not a locked corner): 11.4 ms, against 24.6 us when both
+  wells sat on their own nodes and leaked alike (make crossings, this change and commit 889c457).
 - **The nfet bias diode of the well buffer sat at 5 mV at sf, 0 C.** A 2/8 nfet leaks about 18 fA
   at zero VGS there, more than the 4 fA of the lvt bias, so the diode ran out of saturation and the
   tail carried 2.3 times the bias. The buffer's first stage then outran its output pole (23 deg of
@@ -469,3 +471,9 @@ for the reasons below; the notes that follow it record its own design failures.
   back to 0 C. Fix: each VREF point in a deck of its own, walked to its point by a VREF sweep from
   the run state, and a margin of 3 mV; model_agree at sf_cold 0.10%, tt 0.13% (model bench,
   extracted core).
+- **The duty record's model drew 7.3% less than the transistors at tt** (make duty, 36.92 against
+  39.82 nA), once the main array's well had its follower. The model's run supply current came from
+  the converter's deck alone (converter and mirror), and the follower's 0.25 uA tail in nb_ref2t was
+  in no deck the fit read: 2.775 uA of run current against the transistors' 3.034. Fix: the run
+  current is the converter deck's plus the 2T deck's supply current, less that deck's bench bias
+  for VBP (iq_ratio 3.00 against 2.75 at tt, model bench, extracted core).
