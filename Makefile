@@ -19,7 +19,8 @@ OPENVAF ?= openvaf
 JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 CONFIG  := signoff/narrowbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc startup ramp line iq pd loop follow trimstep trim vstep glitch powerup model
+BENCHES := dc startup ramp line iq pd loop follow trimstep trim vstep glitch powerup dutycycle \
+           firstedge model
 TYPICAL := build/typical
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/nb_*.py))
 
