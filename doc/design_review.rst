@@ -10,7 +10,8 @@ K4 come from a read-through of the kick-enable gate after its change from RELB t
 with no part in it, who ran no simulation. S1 to S6 and G1 come from the review of the drawn core at
 the slow skew; C1 to C7 from the review of the plan that answers them (wells off the 2T nodes, the EN
 pulse stretcher, the kick-enable gate), held before it was built, with scratch simulations of the
-blocks; D1 to D3 from a second reviewer's runs on the schematic of the change as built.
+blocks; D1 to D3 from a second reviewer's runs on the schematic of the change as built. E1 and E2
+come from runs of the extracted core in duty cycle and after a power-up.
 
 Figures are from the transistor circuit. "CI run" is ``signoff run signoff/narrowbias.toml`` as
 ``.ci/run`` runs it, named in README.md with its commit; it simulates nb_ref2t, nb_vtoi and nb_kick
@@ -363,3 +364,9 @@ they are used.
      - The buffer is gone; the seeded power-down .op now tries gmin 1e-15, 1e-14 and 1e-13 in
        turn.
      - ``make trimsweep`` (start-up at code 15 at every corner).
+   * - E1
+     - EN 200 us in every 20 ms, extracted kick at ss_cold: SB's wiring (18 fF to switching nets)
+       drained 1.06 fC a kick from VREP; start-up missed.
+     - must fix
+     - SB rerouted beside static nets: 0.06 fF.
+     - Row ``dutycycle_startup``.

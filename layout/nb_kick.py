@@ -2,7 +2,8 @@
 VREP, the trim switches), then rows of the follower, its bias, the timers and the logic, and the bias
 resistor, with the MIM capacitors over them. Each row has its gate nets' met2 tracks above
 and its source and drain tracks below; a net used in more than one place runs on a met1 spine
-beside the rows (the capacitors' nets on the left, the others on the right). Writes
+beside the rows (the capacitors' nets on the left, the others on the right, and the follower's
+sense gate SB on a short one of its own between the left spines and the rows). Writes
 build/gds/nb_kick.gds (or the path given), and with --png PATH a picture of it."""
 
 import pathlib
@@ -27,6 +28,8 @@ LVT_SPACE = 0.8   # between two lvt diffusions: their implants 0.38 apart
 SPLIT = 3.6   # between diffusions in n-wells on different nets
 
 # ---- rows: (body, groups), a group (kind, W, L, gates, strips) drawn as one diffusion -------------
+# A row's third item, where there is one, lists nets whose tracks come first in its bands, in that
+# order. The others follow as they first appear.
 P, PL, N = "pfet", "pfet_lvt", "nfet"
 
 
@@ -69,23 +72,29 @@ ROWS = [
         (P, 1, 8, ["KP"], ["C2N", "VDD"]),
         (P, 0.42, 0.5, ["KICK2"], ["KP", "VDD"]),
     ]),
-    # follower pair in common centroid (XFA: VREP, XFB: SB, XFX: H), the output pull-ups, XLCB
+    # follower pair in common centroid (XFA: VREP, XFB: SB, XFX: H), the output pull-ups, XLCB.
+    # SB's gate track lies under H's and ends left of where the switching nets' tracks start. Its
+    # drain track is the first under the tap.
     ("VDD", [
         (PL, 4, 2, ["VREP", "VREP", "SB", "H", "H", "SB", "VREP", "VREP"],
          ["FTAIL", "FA", "FTAIL", "BO", "FTAIL", "BO", "FTAIL", "FA", "FTAIL"]),
-        (P, 0.42, 4, ["KICK2", "KICK2"], ["BOM", "VDD", "SB"]),
+        (P, 0.42, 4, ["KICK2", "KICK2"], ["SB", "VDD", "BOM"]),
         (P, 2, 2, ["RELB"], ["VDD", "VDD"]),
-    ]),
-    # nfet units of KN, the start current, the follower's loads and the window's copies
+    ], ["VREP", "H", "SB"]),
+    # the follower's loads and its switches on SB (XSZ, XSS), nfet units of KN, the start current
+    # and the window's copies. Only static nets lie between the switches and SB's spine, and SB's
+    # track is the first under the tap. VREP's track lies on VSS's, which screens it from the next
+    # row's gate tracks.
     ("VSS", [
+        (N, 4, 8, ["FA", "FA"], ["FA", "VSS", "BO"]),
+        (N, 0.42, 0.5, ["AZ", "SSG"], ["VREP", "SB", "VREF"]),
         (N, 1, 2, ["KN"] * 4, ["KN", "VSS", "KN", "VSS", "KN"]),
         (N, 1, 2, ["KN"], ["KP", "VSS"]),
         (N, 1, 2, ["KN", "KN"], ["VBP", "STS", "VBP"]),
         (N, 1, 0.5, ["KICK"], ["STS", "VSS"]),
         (N, 0.42, 0.5, ["KICK2B"], ["KN", "VSS"]),
-        (N, 4, 8, ["FA", "FA"], ["FA", "VSS", "BO"]),
         (N, 4, 8, ["FA", "FA"], ["FDET", "VSS", "FDET2"]),
-    ]),
+    ], ["SB", "FA", "VREP", "VSS"]),
     # latch, supply-rise inverters, hold enable, kick bias switch, hold sequence gates
     ("VDD", [
         (P, 1, 0.5, ["RELB", "ENIB"], ["VDD", "REL_X", "REL"]),
@@ -164,7 +173,6 @@ ROWS = [
         (N, 0.42, 4, ["RAMP", "RAMP"], ["VDD", "PUM", "VREP"]),
         (N, 2, 2, ["REL"], ["VSS", "VSS"]),
         (N, 0.42, 0.5, ["HG", "KICK2", "KICK2"], ["H", "VREF", "BOM", "BO"]),
-        (N, 0.42, 0.5, ["SSG", "AZ"], ["VREF", "SB", "VREP"]),
     ]),
     # long pull-ups: the detector's six 0.42/20 in series, the hold timers' pairs
     ("VDD", [(P, 0.42, 20, ["VSS"] * 3, ["VDD", "RAMPQ1", "RAMPQ2", "RAMPQ3"])]),
@@ -193,16 +201,26 @@ REP_TAP_BANDS = (0, 1, 2, 3, 4)     # one above each row of dummies
 # Bias resistor: six res_high_po 0.35 x 50 in series, KR to KN
 RES_L, RES_N = 50.0, 6
 
-# MIM capacitors: (name, side in um, top plate, bottom plate), top to bottom over the rows
+# MIM capacitors: (name, side in um, top plate, bottom plate), top to bottom over the rows. XCH
+# follows XT1C so that the plate over SB's wiring is H's, not a timer's.
 CAPS = [("XDC", 50, "RAMPS", "VDD"), ("XCREP", 45, "VREP", "VSS"), ("XT2C", 35, "C2N", "VSS"),
-        ("XCH", 32, "H", "VSS"),
-        ("XT1C", 21, "C1N", "VSS"), ("XT3C", 21, "C3N", "VSS"), ("XT6C", 21, "C6N", "VSS"),
+        ("XT1C", 21, "C1N", "VSS"), ("XCH", 32, "H", "VSS"),
+        ("XT3C", 21, "C3N", "VSS"), ("XT6C", 21, "C6N", "VSS"),
         ("XT7C", 21, "C7N", "VSS")]
 
 PORTS = ["VDD", "VDDI", "VSS", "VREF", "ENI", "ENIB", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VBP",
          "ISNS", "REL", "VREP"]
 BOTTOM = ["VSS", "VDD"]                          # the capacitors' bottom plates
 LEFT = set(BOTTOM) | {c[2] for c in CAPS}        # nets whose spine is left of the rows
+
+# SB's spine lies between the left spines and the rows, where only left-spine nets' tracks reach
+# it, and in the follower's row and the next these are all static. In phase B any coupling from SB
+# to a net that moves between XSS opening and XSZ opening leaves its charge on VREP.
+SB_SPINE = -1.0
+
+# XSP's 4 um gate lies beside its drain strip SB, and the strip's fringe reaches across all of it.
+# A met1 of VDD over the gate, from its source strip, shields it.
+GATE_SHIELD = {"SB": "VDD"}
 
 
 def row_length(lengths):
@@ -219,7 +237,7 @@ def group_length(group):
 SWITCH_ROWS = [REPLICA_P, replica_n([0, 1]), replica_n([2, 3])]
 all_rows = [REPLICA_M2] + SWITCH_ROWS + ROWS
 bands = []
-for body, groups in all_rows:
+for body, groups, *_ in all_rows:
     bands.append({n for g in groups for n in g[3]})
     bands.append({n for g in groups for n in g[4]} | {body})
 bands.append({"VREP", "VSS", "RG1", "RG2", "RG4", "RG8"})      # the replica array
@@ -232,9 +250,9 @@ uses = {}
 for band in bands:
     for net in band:
         uses[net] = uses.get(net, 0) + 1
-spine_nets = sorted({n for n, k in uses.items() if k > 1} | set(PORTS))
+spine_nets = sorted(({n for n, k in uses.items() if k > 1} | set(PORTS)) - {"SB"})
 
-ROW_W = max(sum(group_length(g) + GAP for g in groups) for _, groups in all_rows) + 2.0
+ROW_W = max(sum(group_length(g) + GAP for g in groups) for _, groups, *_ in all_rows) + 2.0
 d = Drawing("nb_kick")
 spines = Spines(d)
 # Left: the bottom plates' nets nearest the rows, so that a capacitor's two straps can share a y
@@ -242,6 +260,7 @@ spines.side(BOTTOM, -2.5, -SPINE)
 spines.side([n for n in spine_nets if n in LEFT - set(BOTTOM)], -2.5 - (len(BOTTOM) + 1) * SPINE,
             -SPINE)
 spines.side([n for n in spine_nets if n not in LEFT], ROW_W + 2.5, SPINE)
+spines.add("SB", SB_SPINE)
 track_ys = []          # every met2 track's y, to keep the capacitors' via stacks clear of them
 wells = {}             # n-well boxes by net
 
@@ -255,7 +274,7 @@ def connect(net, y, xs):
         d.hwire("met2", min(xs) - 0.13, max(xs) + 0.13, y)
 
 
-def draw_row(y_top, body, groups, x0=1.0):
+def draw_row(y_top, body, groups, order=(), x0=1.0):
     """A row of diffusions: gate tracks above, then the body tap (li alone, so that the sources'
     and drains' met1 can cross it) and their tracks below. A row of tall devices gets tap columns
     beside each diffusion too. Groups with a body of their own follow the row's in an n-well of
@@ -263,6 +282,8 @@ def draw_row(y_top, body, groups, x0=1.0):
     bottom."""
     gate_nets = list(dict.fromkeys(n for g in groups for n in g[3]))
     strip_nets = list(dict.fromkeys(n for g in groups for n in g[4]))
+    gate_nets = [n for n in order if n in gate_nets] + [n for n in gate_nets if n not in order]
+    strip_nets = [n for n in order if n in strip_nets] + [n for n in strip_nets if n not in order]
     gate_y = {net: y_top - 0.4 - k * TRACK for k, net in enumerate(gate_nets)}
     y1 = min(gate_y.values()) - 0.9
     wmax = max(g[1] for g in groups)
@@ -289,6 +310,11 @@ def draw_row(y_top, body, groups, x0=1.0):
         elif kind == PL:
             x += LVT_SPACE - GAP
         row = mos_row(d, kind, x, y1 - w, w, l, gnets, snets, strip_y)
+        for (xa, a), (xb, b) in zip(row.strips, row.strips[1:]):
+            if GATE_SHIELD.get(a) == b:
+                d.box("met1", xa + 0.27, y1 - w - 0.25, xb, y1 + 0.04)
+            elif GATE_SHIELD.get(b) == a:
+                d.box("met1", xa, y1 - w - 0.25, xb - 0.27, y1 + 0.04)
         for net, bx0, bx1, by in row.bars:
             gx = (bx0 + bx1) / 2
             d.vwire("met1", gx, by, gate_y[net] + 0.16)
@@ -410,8 +436,8 @@ for ry in (a_top - 0.205, a_bottom + 0.205):
 y = a_bottom - 0.2 - 1.6
 
 # ---- replica switches, the well buffer, then the rows ---------------------------------------------
-for body, groups in SWITCH_ROWS + ROWS:
-    y = draw_row(y, body, groups)
+for row in SWITCH_ROWS + ROWS:
+    y = draw_row(y, *row)
 
 # ---- bias resistor: a serpentine of six stripes, KR at the top stripe's left head, KN at the last's
 r_x0 = 1.0 + RES_HEAD + 1.2
@@ -454,6 +480,8 @@ cap_y = -0.5
 cap_x0 = 1.5
 for name, side, top_net, bottom_net in CAPS:
     bottom_plate, top_plate = mim(d, cap_x0, cap_y - side, side, side)
+    # the bottom plate reaches over SB's spine too, to screen it from the top plate's edge
+    d.box("met3", SB_SPINE - 0.8, bottom_plate[1], bottom_plate[0], bottom_plate[3])
     sy = clear_y(top_plate[1] + 1.0, top_plate[3] - 1.0)
     for net, layer, plate in ((top_net, "met4", top_plate), (bottom_net, "met3", bottom_plate)):
         sx = spines.x[net][0]

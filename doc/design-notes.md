@@ -285,6 +285,24 @@ recorded attempts.
   their lvtn implants (0.18 um around each diffusion) came 0.24 um apart against 0.38 um. Fix:
   neighbouring lvt diffusions in a row are placed 0.8 um apart.
 
+- **Each kick drained VREP through the auto-zero switch on the drawn kick.** With EN high for
+  200 us in every 20 ms (dutycycle bench, extracted core, commit 1064f15), VREP fell 0.24 mV a
+  period at ss_cold and 0.21 mV at sf_cold, 1.06 and 0.90 fC a kick. The replica restores a
+  displaced VREP by only about 3% a period at ss_cold and 0.5% at sf_cold, and its restoring
+  current below the point is at most its M2 current, so VREP's periodic state lay 8.0 mV low at
+  ss_cold and about 155 mV low at sf_cold, where that largest restoring current just meets the
+  drain. Start-up then ran past the 200 us on-time at both. Cause: the drawn SB node coupled 18 fF to nets
+  that switch (SET 7.5 fF on the neighbouring right spine, KICK2 2.6, SSG 1.1, the T6 chain about
+  0.2 each), and any charge that these move onto SB between XSS opening and XSZ opening (phase B)
+  stays on VREP. The schematic has none of it. Fix: SB on a short spine of its own between the
+  left spines and the rows, XSZ and XSS moved into the row under the follower, SB's tracks beside
+  static nets only, a VDD shield over XSP's gate, and the hold capacitor's plate over SB's wiring.
+  SB now couples 0.06 fF to nets that are not static (VREP's own couplings unchanged), a kick
+  leaves +0.056 fC at ss_cold and +0.022 fC at sf_cold, and VREP's periodic state is within
+  0.2 mV of its settled value at both; start-up in every period 28.8 us at ss_cold and 25.1 us at
+  sf_cold (dutycycle bench on this change's circuit). The first kick after a long power-down
+  still lifts VREP by about 0.55 mV, which the replica sheds in the following periods.
+
 ## Kick control and bias
 
 Runs are schematic runs of the whole circuit (`signoff sim`, one bench and corner at a time) unless a
