@@ -103,7 +103,8 @@ CHARACTERISTICS = [
                    digits=2),
     Characteristic("TC at the chosen code, box method over 0 to 70 C", "trim", "tc_best_ppm",
                    "ppm/C", ("tc_trim", "tc_trim_stretch")),
-    Characteristic("Line sensitivity over 1.6 to 1.98 V, box method", "line", "ls_pct_per_v", "%/V",
+    Characteristic("Line sensitivity over 1.6 to 1.98 V at code 8, box method (it rises with the "
+                   "code)", "line", "ls_pct_per_v", "%/V",
                    ("line_sens",)),
     Characteristic("Start-up from a 10 ns EN edge to within 1%", "startup", "t_settle_us", "us",
                    ("startup", "startup_stretch", "startup_mismatch")),
@@ -113,6 +114,16 @@ CHARACTERISTICS = [
                    "ramp_final_vs_op_pct", "%", ("ramp_final",)),
     Characteristic("Start-up from EN when TRIM moved from code 8 to 3 at the stated set-up time "
                    "before EN", "trimstep", "trimstep_t_settle_us", "us", ("trimstep_startup",)),
+    Characteristic("Start-up in every period of 200 us on in every 20 ms, from power-down and at "
+                   "VREP's periodic state", "dutycycle", "dutycycle_t_settle_us", "us",
+                   ("dutycycle_startup",)),
+    Characteristic("VREP's periodic state in that duty cycle against its settled value",
+                   "dutycycle", "vrep_periodic_shift_mv", "mV"),
+    Characteristic("Start-up from the first EN rise 5 ms and 20 ms after a 1 us supply ramp with "
+                   "EN low, the worse", "firstedge", "firstedge_t_settle_us", "us",
+                   ("firstedge_startup",)),
+    Characteristic("Delay after that supply ramp from which the first EN rise meets 100 us",
+                   "firstedge", "firstedge_met_after_s", "s"),
     Characteristic("IOUTA 100 us after a 100 mV supply step, worse step, signed", "vstep",
                    "vstep_err_pct", "%", ("vstep",)),
     Characteristic("IOUTA 100 us after EN-low pulses of 20 ns to 5 us in run, worst pulse, signed",
@@ -815,6 +826,23 @@ def powerup_hold(run: Run) -> str:
             "rising.")
 
 
+def first_edge(run: Run) -> str:
+    """How long after a power-up the first EN rise meets the start-up row, corner by corner."""
+    nominal, _ = run.folders("firstedge")
+    parts = []
+    for corner in nominal:
+        after = run.figure("firstedge", corner, "firstedge_met_after_s")
+        if isinstance(after, Value):
+            text = f"{after.value * 1e3:g} ms" if after.value < 1 else f"{after.value:g} s"
+            parts.append(f"{'more than ' if after.lower_bound else ''}{text} at {corner}")
+    if not parts:
+        return ""
+    return ("After a power-up with EN low, the first EN rise meets the start-up time only once the "
+            "replica has settled, since the kick copies VREP and the supply-rise detector leaves "
+            f"VREP high. In the firstedge bench of run {run.label} ({view_word(run)}; 1 us ramp, "
+            f"code 8) the first rise met 100 us from {words(parts)} after the ramp.")
+
+
 def model_fits(run: Run) -> str:
     """Where the model bench left its fitted parameters (model_params.json) in a run."""
     nominal, _ = run.folders("model")
@@ -1062,11 +1090,16 @@ def write(args, argv) -> tuple[list, list]:
            "states), and keep it static. Raise EN to run and lower it "
            "to power down. Every EN rise starts a kick, so EN may be pulsed as the duty cycle needs, "
            "and the current is within 1% of its final value after the start-up time in the table "
-           "below. The trim corrects the TC, and the magnitude moves with the code. The "
+           "below, except at the first rise soon after a power-up (see below). The trim corrects the TC, and the magnitude moves with the code. The "
            "untrimmed magnitude is reported as it is, not trimmed.", "",
            "After a supply ramp with EN high, the kick holds until the supply-rise detector lets go "
            "and the current then approaches its final value with the replica's own time constant, "
-           "which is seconds at the cold corners (the supply-ramp rows below).", "",
+           "which is seconds at the cold corners (the supply-ramp rows below).", ""]
+    edge = first_edge(extracted) or first_edge(schematic)
+    if edge:
+        md += [edge, ""]
+    md += [
+
            "## Electrical characteristics", "",
            "The figures below come from two runs of `signoff/narrowbias.toml`, at the corners "
            "below and with fixed-seed mismatch samples where a row asks for them. The areas come "

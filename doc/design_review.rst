@@ -370,3 +370,9 @@ they are used.
      - must fix
      - SB rerouted beside static nets: 0.06 fF.
      - Row ``dutycycle_startup``.
+   * - E2
+     - First EN rise 5 ms after a power-up with EN low: the aid leaves VREP high; output +3% at tt,
+       +35% at ss_cold.
+     - must fix
+     - Not fixed: the replica's time constant. The contract states the delay per corner.
+     - Row ``firstedge_startup``.

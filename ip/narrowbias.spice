@@ -2,9 +2,13 @@
 * Only wires the leaf blocks; every device but the n-well diodes on VW and VREP is in them.
 * Port contract: TRIM steady for 2 s before EN rises, and for 12 s at the slow skew (sf, 1.6 V, 0 C),
 * where the always-on replica recovers slowest from a code change (trimstep, code 8 to 3: met with
-* 12 s of set-up there, missed with 8 s). After a supply ramp the kick holds until about 0.5 to
-* 2.2 ms after the supply stops rising, also when EN rises in that time. EN may pulse low at any
-* time; each rise kicks, and a pulse too short to trip the EN input does nothing.
+* 12 s of set-up there, missed with 8 s). After a supply ramp faster than about 60 V/s, the kick
+* holds until about 0.5 to 2.2 ms after the supply stops rising, also when EN rises in that time.
+* After a power-up with EN low, the first EN rise meets the start-up time only from 5 ms after a 1 us
+* ramp at ff_hot and fs_hot, 20 ms at tt, 1 s at ss_cold and 8 s at sf_cold (firstedge, extracted
+* core; the delay run before each missed), since the replica sheds slowly what the supply-rise
+* detector put on VREP. EN may pulse low at any time; each rise kicks, and a pulse too short to trip
+* the EN input does nothing.
 .subckt narrowbias VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUTA IOUTB
 XPG   VDD VSS EN VDDI ENI ENIB nb_pgate
 XREF  VDDI VSS VREF ENIB TRIM0 TRIM1 TRIM2 TRIM3 VBP VW nb_ref2t

@@ -158,6 +158,25 @@ recorded attempts.
   seconds from its point. The capacitance on VREF is what vstep needs, and more M2 current is what
   ipd at ff_hot cannot give (review S2), so the row stays open at sf_cold.
 
+- **firstedge_startup (the first EN rise 5 ms and 20 ms after a power-up with EN low).** The
+  supply-rise detector's aid pulls VREP to about VDD - 0.9 V while the supply rises, and afterwards
+  the replica sheds the excess through its M1 array, whose current falls exponentially as VREP nears
+  its point. From high above, the excess after a time t is about -n UT ln(1 - exp(-t / tau)),
+  whatever the level that the aid left, with tau = C n UT / I of the replica (C is XCREP's 4 pF
+  and the replica's own 0.4 pF). The kick copies that VREP onto VREF, and the main 2T then needs
+  its own time constant. Three attempts, firstedge on the schematic with `-D ipdir` on copies of
+  commit 1064f15's ip/: (1) as built: 5 ms after the ramp +2.5% at tt, +34.5% at ss_cold, +46.5%
+  at sf_cold; met from 20 ms at tt, 2 s at ss_cold, 8 s at sf_cold. (2) XCREP at 1 pF: met from
+  5 ms at tt, 0.5 s at ss_cold, 2 s at sf_cold. (3) No XCREP at all: met from 5 ms at tt, 0.2 s
+  at ss_cold, 1 s at sf_cold. Neither is taken, since both still miss the row at the cold corners
+  by a hundred times, and XCREP is what holds VREP against the charge that each kick moves onto it
+  (the follower's input at enable and release; on the extracted core also VREP's 3.4 fF to the T2
+  timer's node, which rises by the supply in each kick, about 1.2 mV on 4.4 pF and three times that
+  on 1.4 pF, estimated from the extracted capacitance). Meeting
+  100 us from 5 ms at sf_cold needs a tau near 2 ms, against about 2 s there (M2 carries 66 fA),
+  and a faster replica made of the same units has the same tau on its own capacitance. The
+  row stays open, and the port contract states how long after a power-up the first rise meets it.
+
 ## Simulation
 
 - **.op of the whole circuit failed at ss, 1.6 V, 0 C with reltol = 1e-4.** The picoampere nodes jitter
