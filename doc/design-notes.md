@@ -320,7 +320,14 @@ recorded attempts.
   leaves +0.056 fC at ss_cold and +0.022 fC at sf_cold, and VREP's periodic state is within
   0.2 mV of its settled value at both; start-up in every period 28.8 us at ss_cold and 25.1 us at
   sf_cold (dutycycle bench on this change's circuit). The first kick after a long power-down
-  still lifts VREP by about 0.55 mV, which the replica sheds in the following periods.
+  still lifts VREP by about 0.55 mV, which the replica sheds in the following periods. Under
+  mismatch the drain moves: three fixed-seed samples at sf_cold (a scratch copy of the
+  configuration with 3 samples on the row) gave +0.076, -0.270 and -0.057 fC a kick, VREP's
+  periodic state +0.7, -11.6 and -3.4 mV, and start-up 25.7 us, past the on-time, and 25.8 us. The
+  drain follows the follower's offset before its auto-zero (VREF - VREP late in phase A, +6.9,
+  -8.6 and -0.9 mV in those samples), which SB's own capacitance carries onto VREP when XSZ closes.
+  It stays open (signoff/pending, dutycycle_mismatch): the fix changes how VREP is sampled and is
+  reviewed before it is built.
 
 ## Kick control and bias
 
