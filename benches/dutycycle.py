@@ -60,7 +60,7 @@ END_MARGIN = 1e-6
 VREP = "v(xdut.vrep)"
 
 
-def enable(periods: int) -> str:
+def enable() -> str:
     return (f"Ven enp 0 pulse(0 {{vdd}} {T_ON:g} {EDGE:g} {EDGE:g} {ON_TIME - EDGE:.12g} "
             f"{PERIOD:g})")
 
@@ -81,7 +81,7 @@ class Duty:
         """`periods` periods and the start of the next (VREP just before its rise); the plot."""
         stop = periods * PERIOD + T_ON - 2 * EDGE
         guards = [(e + nbsim.HOLD_WINDOW, e + ON_TIME + OFF_TAIL, ON_BOUND) for e in rises(periods)]
-        harness = nbsim.harness_text({"Ven": enable(periods)})
+        harness = nbsim.harness_text({"Ven": enable()})
         if vrep_start is not None:
             harness += f".ic {VREP}={vrep_start:.12g}\n"
         self.runs += 1
