@@ -113,10 +113,7 @@ class Duty:
     def final_currents(self, plot) -> float:
         """Output A of the .op in run, seeded from the end of the first period's on-time."""
         if self.final is None:
-            t = np.real(plot.scale)
-            at = T_ON + ON_TIME - END_MARGIN
-            state = {n: float(np.interp(at, t, np.real(plot[n]))) for n in plot.names
-                     if n.startswith("v(") and "#" not in n and n not in nbsim.DRIVEN_NETS}
+            state = nbsim.last_values(plot, at=T_ON + ON_TIME - END_MARGIN)
             (op,) = self.bench.op(dict(self.bits, en_dc=1), state, tag="op_run")
             if nbsim.value(op, "v(xdut.rel)") < 0.9 * self.vdd:
                 raise SimError("the latch is not released in the .op in run")

@@ -34,11 +34,8 @@ def label(delay: float) -> str:
 
 
 def harness(bits: dict, t_edge: float) -> str:
-    cards = {"Vsup": f"Vsup vsup 0 pwl(0 0 {T_RAMP:g} {{vdd}})",
-             "Ven": f"Ven enp 0 pwl(0 0 {t_edge:.12g} 0 {t_edge + 10e-9:.12g} {{vdd}})"}
-    for k in range(4):
-        cards[f"Vtr{k}"] = f"Vtr{k} tr{k} 0 pwl(0 0 {T_RAMP:g} {{{bits[f'b{k}']}*vdd}})"
-    return nbsim.harness_text(cards)
+    enable = {"Ven": f"Ven enp 0 pwl(0 0 {t_edge:.12g} 0 {t_edge + 10e-9:.12g} {{vdd}})"}
+    return nbsim.harness_text(nbsim.supply_ramp(T_RAMP, bits) | enable)
 
 
 def main():

@@ -168,6 +168,15 @@ def model_card(params: dict) -> str:
                                                    for k, v in sorted(params.items()))
 
 
+def supply_ramp(t_ramp: float, bits: dict) -> dict:
+    """Harness cards (for harness_text) of VDD and the TRIM pins rising from 0 in t_ramp, as logic
+    on the same supply drives them; bits as code_params gives them."""
+    cards = {"Vsup": f"Vsup vsup 0 pwl(0 0 {t_ramp:g} {{vdd}})"}
+    for k in range(4):
+        cards[f"Vtr{k}"] = f"Vtr{k} tr{k} 0 pwl(0 0 {t_ramp:g} {{{bits[f'b{k}']}*vdd}})"
+    return cards
+
+
 def code_params(code: int) -> dict:
     """Harness parameters b0..b3 (TRIM0..TRIM3) for a trim code."""
     if not (isinstance(code, int) and 0 <= code <= 15):
@@ -447,12 +456,15 @@ def second_pass(run, first: dict, state: dict):
         return run(first, "op2_from_op1")
 
 
-def last_values(plot) -> dict:
-    """Every settable net's value at a plot's last point (branch currents and device nets left out)."""
+def last_values(plot, at: float | None = None) -> dict:
+    """Every settable net's value at a plot's last point, or at time `at` of a transient (branch
+    currents and device nets left out)."""
     out = {}
     for name in plot.names[1:] if plot.names[0] == "time" else plot.names:
         if name.startswith("v(") and "#" not in name and name not in DRIVEN_NETS:
-            out[name] = float(plot[name][-1])
+            wave = plot[name]
+            out[name] = float(wave[-1] if at is None else
+                              np.interp(at, np.real(plot.scale), np.real(wave)))
     if not out:
         raise SimError(f"no node voltages in plot {plot.plotname}")
     return out

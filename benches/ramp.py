@@ -27,10 +27,7 @@ def main():
     bits = nbsim.code_params(CODE)
     finals = {}
     for t_ramp, runs_allowed in RAMPS.items():
-        ramp = {"Vsup": f"Vsup vsup 0 pwl(0 0 {t_ramp:g} {{vdd}})",
-                "Ven": f"Ven enp 0 pwl(0 0 {t_ramp:g} {{vdd}})"}
-        for k in range(4):
-            ramp[f"Vtr{k}"] = f"Vtr{k} tr{k} 0 pwl(0 0 {t_ramp:g} {{{bits[f'b{k}']}*vdd}})"
+        ramp = nbsim.supply_ramp(t_ramp, bits) | {"Ven": f"Ven enp 0 pwl(0 0 {t_ramp:g} {{vdd}})"}
         harness = nbsim.harness_text(ramp)
         label = f"{t_ramp * 1e6:g}us"
 
